@@ -1,0 +1,60 @@
+"""From this corner's operating points to the model's words and its predicted output."""
+
+import sys
+
+import numpy as np
+
+import cells
+import spicedeck
+
+sys.path.insert(0, str(spicedeck.ROOT))
+from model import scitrim_model as model  # noqa: E402
+
+SEARCHED = [f"l{k}" for k in range(2, 6)] + [f"u{n}" for n in range(1, 16)]
+
+
+def as_cells(currents):
+    return model.Cells(unary=[currents[name] for name in spicedeck.UNARY],
+                       lbits=[currents[name] for name in spicedeck.LBITS],
+                       dummy=currents.get("dm", model.LSB),
+                       cdac=[currents[name] for name in spicedeck.CBITS])
+
+
+def measure(corner):
+    """Cell currents at the bus and at two output voltages, the mirror's gain and the LED curve."""
+    levels = cells.bus_levels(corner)
+    led_current, led_voltage = cells.led_curve(corner, np.linspace(0.5e-6, 45e-6, 10))
+    low, high = float(led_voltage[-1]), float(led_voltage[0])
+    out, bus, leakage = cells.cell_currents(corner, levels["u15"], [low, high])
+    diode = [4 * model.LSB + 0.64e-6, 64 * model.LSB + 0.64e-6]
+    gains = {"diode": diode} | cells.mirror_gain(corner, diode)
+    return {
+        "levels": levels,
+        "bus": as_cells(bus),
+        "out": as_cells({name: values[0] for name, values in out.items()}),
+        "conductance": as_cells({name: (values[1] - values[0]) / (high - low) for name, values in out.items()} | {"dm": 0.0}),
+        "out_voltage": low,
+        "gains": gains,
+        "leakage": leakage,
+    }
+
+
+def search(measured, name):
+    """The model's two searches of one cell, each swap state with its own mirror gain."""
+    pairs = dict(zip(SEARCHED, model.search_pairs(measured["bus"])))
+    i_a, i_b = pairs[name]
+    gains = measured["gains"]
+    level = max(i_a, i_b) + measured["bus"].cdac.sum() / 2
+    d1 = model.search(i_a, i_b, measured["bus"].cdac, 0, np.interp(level, gains["diode"], gains[0]))
+    d2 = model.search(i_a, i_b, measured["bus"].cdac, 1, np.interp(level, gains["diode"], gains[1]))
+    return d1, d2, int(d1 + d2)
+
+
+def words(measured):
+    w = np.array([search(measured, name)[2] for name in SEARCHED], dtype=np.int64)
+    return w, model.stored_words(w)
+
+
+def predicted_output(measured, stored, voltages):
+    """The model's output at each code, with each cell's conductance at the swept output voltage."""
+    return model.output_currents(measured["out"], stored, measured["conductance"], voltages - measured["out_voltage"])

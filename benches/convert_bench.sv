@@ -1,0 +1,80 @@
+`timescale 1ns/1ps
+
+// Convert bench around the correction path: the stored words come from words.hex
+// and the code steps through the visited codes, HOLD cycles each. The step index
+// leaves with the lines so the bench can tell when each code was applied.
+module convert_bench #(
+  parameter int HOLD = 10
+) (
+  input  logic [1:0]  clock_reset,
+  output logic [23:0] first_part,
+  output logic [23:0] second_part,
+  output logic [23:0] third_part
+);
+
+  localparam int STEPS = 10;
+
+  function automatic logic [9:0] visited(input int step);
+    case (step)
+      0, 8:    return 10'd0;
+      1:       return 10'd1;
+      2:       return 10'd63;
+      3:       return 10'd64;
+      4:       return 10'd511;
+      5:       return 10'd512;
+      6:       return 10'd1022;
+      default: return 10'd1023;
+    endcase
+  endfunction
+
+  logic             clk, rst_n;
+  logic [15:0]      store [19];
+  logic [19*16-1:0] words;
+  logic [9:0]       code;
+  logic [3:0]       step;
+  int               cycle;
+
+  assign {clk, rst_n} = clock_reset;
+
+  initial $readmemh("words.hex", store);
+
+  always_comb
+    for (int i = 0; i < 19; i++) words[16*i +: 16] = store[i];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle <= 0;
+      step  <= 0;
+    end else if (cycle == HOLD - 1) begin
+      cycle <= 0;
+      if (int'(step) < STEPS - 1) step <= step + 1'b1;
+    end else begin
+      cycle <= cycle + 1;
+    end
+  end
+
+  assign code = visited(int'(step));
+
+  logic [15:1] u_o, u_a;
+  logic [5:0]  l_o, l_b;
+  logic [5:2]  l_a;
+  logic        dm_b;
+  logic [6:0]  c_o, c_a, c_b, correction;
+  logic [67:0] lines;
+  logic [3:0]  applied;
+
+  scitrim_lines lines_path (
+    .clk, .rst_n, .code, .words, .cal(1'b0), .search_cell(5'd31), .cdac_a(7'd0), .cdac_b(7'd0),
+    .correction, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b
+  );
+
+  line_pack pack (.u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .lines);
+
+  // the lines lag the code by the correction path's output register
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) applied <= '0;
+    else        applied <= step;
+
+  assign {first_part, second_part, third_part} = {applied, lines};
+
+endmodule

@@ -1,0 +1,47 @@
+"""The controller's RTL in ngspice's d_cosim, built with Verilator through vlnggen."""
+
+import re
+import shutil
+import subprocess
+
+import spicedeck
+
+RTL = sorted((spicedeck.ROOT / "rtl").glob("*.sv"))
+# The shim builds its bit masks from a 32-bit int, so no output port may be wider than 31 bits.
+OUTPUT_PARTS = ["first_part", "second_part", "third_part"]
+
+
+def build(corner, top, bench_sources):
+    """A shared library of the bench's top, whose ports must be one input vector and three 24-bit output parts."""
+    folder = corner.folder / f"{top}_build"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    sources = [str(path) for path in RTL] + [str(spicedeck.ROOT / name) for name in bench_sources]
+    done = subprocess.run(["ngspice", "vlnggen", "--", "-sv", "--top-module", top, "-Wno-fatal", *sources],
+                          cwd=folder, capture_output=True, text=True, timeout=900)
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    library = folder / ".so"
+    if done.returncode != 0 or not library.exists() or "%Error" in done.stdout + done.stderr:
+        raise SystemExit(f"vlnggen failed on {top}; see {folder / 'build.log'}")
+    order = re.findall(r"VL_DATA\(\d*,(\w+),", (folder / "_obj_dir" / "outputs.h").read_text())
+    if order != OUTPUT_PARTS:
+        raise SystemExit(f"{top}: the shim orders the outputs {order}, not {OUTPUT_PARTS}")
+    target = corner.folder / f"{top}.so"
+    library.rename(target)
+    return target
+
+
+def cards(library, inputs, outputs, vdd):
+    """d_cosim between bridges with 2 ns edges; each output drives its line through a logic output's resistance."""
+    if len(outputs) != 72:
+        raise SystemExit(f"the controller has 72 outputs, not {len(outputs)}")
+    digital_in = [f"{name}_digital" for name in inputs]
+    digital_out = [f"{name}_digital" for name in outputs]
+    lines = [f"abridge_in [{' '.join(inputs)}] [{' '.join(digital_in)}] to_logic",
+             f".model to_logic adc_bridge in_low={vdd * 0.5} in_high={vdd * 0.5} rise_delay=1n fall_delay=1n",
+             f"acontroller [{' '.join(digital_in)}] [{' '.join(digital_out)}] controller",
+             f'.model controller d_cosim simulation="{library}"',
+             f"abridge_out [{' '.join(digital_out)}] [{' '.join(name + '_drive' for name in outputs)}] to_analog",
+             f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n"]
+    lines += [f"r_{name} {name}_drive {name} {spicedeck.LINE_RESISTANCE}" for name in outputs]
+    return "\n".join(lines)

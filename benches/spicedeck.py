@@ -1,0 +1,133 @@
+"""Writing and running the ngspice decks of the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LSB = 40e-9
+UNIT = 10e-9
+LINE_RESISTANCE = "2k"
+
+UNARY = [f"u{n}" for n in range(1, 16)]
+LBITS = [f"l{k}" for k in range(6)]
+CBITS = [f"c{k}" for k in range(7)]
+
+
+def line_names():
+    """The controller's select lines in the analog top's port order."""
+    names = []
+    for cell in UNARY:
+        names += [f"{cell}_o", f"{cell}_a"]
+    names += ["l0_o", "l0_b", "l1_o", "l1_b"]
+    for cell in LBITS[2:]:
+        names += [f"{cell}_o", f"{cell}_a", f"{cell}_b"]
+    names += ["dm_b"]
+    for cell in CBITS:
+        names += [f"{cell}_o", f"{cell}_a", f"{cell}_b"]
+    return names
+
+
+LINES = line_names()
+
+
+class Corner:
+    """The corner and sample that signoff asked for, from its environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+
+
+def top_instance(name="x1", nodes=None):
+    """The analog top, with its ports on nodes of the same names unless told otherwise."""
+    nodes = nodes or {}
+    ports = ["vdd", "0", "iref", "out", "pd", "swap", "eq", "cmp_clk", "cmp", *LINES]
+    return f"{name} " + " ".join(nodes.get(port, port) for port in ports) + " scitrim"
+
+
+def deck(corner, title, body, top=True):
+    """A deck on signoff's models and cells, the analog top and the LED stand-in."""
+    parts = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    if top:
+        parts.append(f".include {ROOT / 'spice' / 'scitrim.sp'}")
+    parts.append(f".include {ROOT / 'benches' / 'led_mirror.sp'}")
+    parts.append(body)
+    parts.append(".end")
+    return "\n".join(parts) + "\n"
+
+
+ERRORS = re.compile(r"(?im)^(.*\berror\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*"
+                    r"|.*could not find a valid modelname.*|.*unknown subckt.*|.*no such vector.*|.*not available or has zero length.*)$")
+
+
+def run(corner, name, text, timeout=1800):
+    """Run one deck in the corner's folder; any ngspice error stops the bench."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    found = [line for line in ERRORS.findall(log) if "warning" not in line.lower()]
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit {done.returncode}"
+        raise SystemExit(f"ngspice failed on {name}: {reason.strip()} (see {corner.folder / (name + '.log')})")
+    return log
+
+
+def values(log, name):
+    """Every value printed as 'name = number'."""
+    found = [float(value) for value in re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)]
+    if not found:
+        raise SystemExit(f"the deck printed no {name}")
+    return found
+
+
+def read_columns(path, count):
+    """The columns that wrdata wrote under wr_singlescale: the sweep variable, then each vector."""
+    rows = []
+    for line in Path(path).read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != count + 1:
+            raise SystemExit(f"{path}: a row has {len(words)} numbers where {count + 1} were expected")
+        rows.append([float(word) for word in words])
+    if not rows:
+        raise SystemExit(f"{path} is empty")
+    return [list(column) for column in zip(*rows)]
+
+
+def line_sources(levels, vdd):
+    """DC sources for the select lines, each through a logic output's resistance."""
+    cards = []
+    for line in LINES:
+        level = vdd if levels.get(line, 0) else 0
+        cards.append(f"v_{line} {line}_drive 0 {level}")
+        cards.append(f"r_{line} {line}_drive {line} {LINE_RESISTANCE}")
+    return "\n".join(cards)
+
+
+def normal_levels(code, correction):
+    """Select lines in normal operation for a code and a C-DAC correction word."""
+    levels = {}
+    for n in range(1, 16):
+        levels[f"u{n}_o"] = int(code >> 6 >= n)
+    for k in range(6):
+        levels[f"l{k}_o"] = code >> k & 1
+    for k in range(7):
+        levels[f"c{k}_o"] = correction >> k & 1
+    return levels
+
+
+def print_number(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,414 @@
+"""Scitrim model: swapped search, word arithmetic, correction words and endpoint linearity."""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+CODES = 1024
+UNARY_CELLS = 15
+L_BITS = 6
+CDAC_BITS = 7
+CDAC_MID = 64
+CDAC_MAX = 127
+
+LSB = 40e-9
+CDAC_UNIT = 10e-9
+
+# Words are signed integers in eighths of a C-DAC unit (half units with two
+# more fractional bits). Word index 0..3 holds L bits 2..5, index 4..18 holds
+# unary cells 1..15, which is also the calibration and shift-out order.
+EIGHTHS = 8
+WORD_COUNT = 19
+WORD_BITS = 16
+SEARCH_WORD_BITS = 9
+WORD_NAMES = [f"l{k}" for k in range(2, 6)] + [f"u{n}" for n in range(1, UNARY_CELLS + 1)]
+
+LINE_NAMES = (
+    [f"u{n}_{side}" for n in range(1, UNARY_CELLS + 1) for side in "oa"]
+    + [f"l{k}_{side}" for k in range(2) for side in "ob"]
+    + [f"l{k}_{side}" for k in range(2, L_BITS) for side in "oab"]
+    + ["dm_b"]
+    + [f"c{k}_{side}" for k in range(CDAC_BITS) for side in "oab"]
+)
+
+
+@dataclass
+class Cells:
+    """Currents of every cell in amperes, as seen at one node (a bus or the output)."""
+
+    unary: np.ndarray
+    lbits: np.ndarray
+    dummy: float
+    cdac: np.ndarray = field(default_factory=lambda: CDAC_UNIT * 2.0 ** np.arange(CDAC_BITS))
+
+    def __post_init__(self):
+        self.unary = checked_array(self.unary, UNARY_CELLS, "unary")
+        self.lbits = checked_array(self.lbits, L_BITS, "lbits")
+        self.cdac = checked_array(self.cdac, CDAC_BITS, "cdac")
+        self.dummy = float(checked_array([self.dummy], 1, "dummy")[0])
+
+
+def checked_array(values, length, name):
+    array = np.asarray(values, dtype=float)
+    if array.shape != (length,):
+        raise ValueError(f"{name} needs {length} values, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def ideal_cells(lsb=LSB, cdac_unit=CDAC_UNIT):
+    return Cells(
+        unary=np.full(UNARY_CELLS, 64 * lsb),
+        lbits=lsb * 2.0 ** np.arange(L_BITS),
+        dummy=lsb,
+        cdac=cdac_unit * 2.0 ** np.arange(CDAC_BITS),
+    )
+
+
+def cells_with_error(name, error_lsb, lsb=LSB):
+    """Ideal cells except one (u1..u15 or l0..l5) off by error_lsb, positive high."""
+    cells = ideal_cells(lsb)
+    kind, index = name[0], int(name[1:])
+    if kind == "u" and 1 <= index <= UNARY_CELLS:
+        cells.unary[index - 1] += error_lsb * lsb
+    elif kind == "l" and 0 <= index < L_BITS:
+        cells.lbits[index] += error_lsb * lsb
+    else:
+        raise ValueError(f"no cell named {name}")
+    return cells
+
+
+def random_cells(rng, sigma_unary=0.02, sigma_unit=0.014, sigma_cdac_unit=0.02, ratio=0.0,
+                 lsb=LSB, cdac_unit=CDAC_UNIT):
+    """Cells with Gaussian mismatch. Binary bits are parallel unit cells, so their
+    relative sigma falls with the square root of the unit count; ratio is a
+    systematic excess of every unary cell over the binary cells."""
+    units = 2.0 ** np.arange(L_BITS)
+    cdac_units = 2.0 ** np.arange(CDAC_BITS)
+    return Cells(
+        unary=64 * lsb * (1 + ratio + sigma_unary * rng.standard_normal(UNARY_CELLS)),
+        lbits=units * lsb * (1 + sigma_unit / np.sqrt(units) * rng.standard_normal(L_BITS)),
+        dummy=lsb * (1 + sigma_unit * rng.standard_normal()),
+        cdac=cdac_units * cdac_unit * (1 + sigma_cdac_unit / np.sqrt(cdac_units)
+                                       * rng.standard_normal(CDAC_BITS)),
+    )
+
+
+# Swapped search
+
+def compare(i_a, i_b, cdac, trial_a, trial_b, swap, gain=1.0, offset=0.0):
+    """Comparator decision for one trial, 1 when the mirror's copy of the diode-side
+    bus exceeds the hz-side bus. The offset is a current into hz.
+
+    The sums run bit 0 to 6 in plain floats, the same order as the Icarus bench's
+    comparator, so both reach the same decision on the same currents."""
+    bus_a = float(i_a)
+    bus_b = float(i_b)
+    for bit in range(CDAC_BITS):
+        if trial_a >> bit & 1:
+            bus_a += float(cdac[bit])
+        if trial_b >> bit & 1:
+            bus_b += float(cdac[bit])
+    diode, hz = (bus_b, bus_a) if swap else (bus_a, bus_b)
+    return int(float(gain) * diode - hz + float(offset) > 0.0)
+
+
+def search(i_a, i_b, cdac, swap, gain=1.0, offset=0.0, noise=0.0, rng=None, trace=None):
+    """One search with the crossbar at swap. Returns d in units, +-(code + 1/2),
+    positive when the C-DAC helps busa.
+
+    The first comparison, with the C-DAC off, picks the smaller side, which the
+    C-DAC then helps. A trial bit is kept while the comparison still reads as
+    the first one did, that is, while the helped side does not exceed the other."""
+    if noise and rng is None:
+        raise ValueError("comparator noise needs a random generator")
+
+    def decide(trial_a, trial_b):
+        total_offset = offset + (noise * rng.standard_normal() if noise else 0.0)
+        result = compare(i_a, i_b, cdac, trial_a, trial_b, swap, gain, total_offset)
+        if trace is not None:
+            trace.append((swap, trial_a, trial_b, result))
+        return result
+
+    first = decide(0, 0)
+    helped_a = first == swap
+    code = 0
+    for bit in range(CDAC_BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        result = decide(trial, 0) if helped_a else decide(0, trial)
+        if result == first:
+            code = trial
+    half_units = 2 * code + 1
+    return (half_units if helped_a else -half_units) / 2
+
+
+def swapped_search(i_a, i_b, cdac, gain=1.0, offset=0.0, order=(0, 1), noise=0.0, rng=None,
+                   trace=None):
+    """Both searches of one cell, busa measured against busb. Returns (d1, d2, w) with
+    w = d1 + d2 in units, close to 2 (i_b - i_a) over the C-DAC unit."""
+    d1, d2 = (search(i_a, i_b, cdac, swap, gain, offset, noise, rng, trace) for swap in order)
+    return d1, d2, int(d1 + d2)
+
+
+def search_pairs(bus):
+    """(busa, busb) currents of each of the 19 searches, in word order."""
+    pairs = []
+    for k in range(2, L_BITS):
+        pairs.append((bus.lbits[k], np.sum(bus.lbits[:k]) + bus.dummy))
+    reference = np.sum(bus.lbits) + bus.dummy
+    for n in range(UNARY_CELLS):
+        pairs.append((bus.unary[n], reference))
+    return [(float(a), float(b)) for a, b in pairs]
+
+
+def calibrate(bus, gain=1.0, offset=0.0, noise=0.0, rng=None):
+    """Swap-summed words w (units) and stored words (eighths) from bus currents."""
+    w = np.array([swapped_search(a, b, bus.cdac, gain, offset, noise=noise, rng=rng)[2]
+                  for a, b in search_pairs(bus)], dtype=np.int64)
+    return w, stored_words(w)
+
+
+# Word arithmetic
+
+def round_shift(value, shift):
+    """value / 2**shift rounded to an integer, halves toward +inf (floor(x + 1/2))."""
+    return (value + (1 << (shift - 1))) >> shift
+
+
+def checked_search_words(w):
+    values = np.asarray(w)
+    if values.shape != (WORD_COUNT,):
+        raise ValueError(f"need {WORD_COUNT} search words, got shape {values.shape}")
+    if not np.issubdtype(values.dtype, np.integer):
+        raise ValueError("search words are integers of units")
+    limit = 1 << (SEARCH_WORD_BITS - 1)
+    if np.any(values < -limit) or np.any(values >= limit):
+        raise ValueError(f"search words must fit {SEARCH_WORD_BITS} bits signed")
+    return [int(v) for v in values]
+
+
+def corrections(w):
+    """Corrections in eighths: c_2..c_5, u_1..u_15, their sum S over the unary cells
+    and the mean m = S / 16 rounded."""
+    halves = [4 * v for v in checked_search_words(w)]
+    c = []
+    for k in range(4):
+        c.append(halves[k] + sum(c))
+    l_total = sum(c)
+    u = [halves[4 + n] + l_total for n in range(UNARY_CELLS)]
+    total = sum(u)
+    return c, u, total, round_shift(total, 4)
+
+
+def stored_words(w):
+    """The 19 stored words in eighths: c_k - m 2^k / 64 and u_n - m.
+
+    The L bits' share of the mean is rounded straight from the sum, as
+    S 2^k / 1024, so each stored quantity is rounded once."""
+    c, u, total, mean = corrections(w)
+    l_words = [c[k - 2] - round_shift(total, 10 - k) for k in range(2, L_BITS)]
+    u_words = [value - mean for value in u]
+    return np.array(l_words + u_words, dtype=np.int64)
+
+
+def checked_stored_words(words):
+    values = np.asarray(words)
+    if values.shape != (WORD_COUNT,) or not np.issubdtype(values.dtype, np.integer):
+        raise ValueError(f"need {WORD_COUNT} integer stored words, got {values.shape}")
+    limit = 1 << (WORD_BITS - 1)
+    if np.any(values < -limit) or np.any(values >= limit):
+        raise ValueError(f"stored words must fit {WORD_BITS} bits signed")
+    return [int(v) for v in values]
+
+
+def correction_word(code, words):
+    """C-DAC word of one code: 64 plus the stored words of the active cells,
+    rounded once to a unit and clipped to 0..127."""
+    values = checked_stored_words(words)
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} outside 0..{CODES - 1}")
+    total = CDAC_MID * EIGHTHS
+    total += sum(values[4 + n] for n in range(code >> 6))
+    total += sum(values[k - 2] for k in range(2, L_BITS) if code >> k & 1)
+    return min(max(round_shift(total, 3), 0), CDAC_MAX)
+
+
+def correction_words(words):
+    return np.array([correction_word(code, words) for code in range(CODES)], dtype=np.int64)
+
+
+# Select lines
+
+def select_lines(code=0, words=None, cal=False, cell=0, cdac_a=0, cdac_b=0):
+    """Level of every select line, in the analog top's order. cell is the word index
+    of the cell under search (0..3 L bits 2..5, 4..18 unary cells 1..15)."""
+    lines = dict.fromkeys(LINE_NAMES, 0)
+    if not cal:
+        for n in range(1, (code >> 6) + 1):
+            lines[f"u{n}_o"] = 1
+        for k in range(L_BITS):
+            lines[f"l{k}_o"] = code >> k & 1
+        correction = correction_word(code, words)
+        for k in range(CDAC_BITS):
+            lines[f"c{k}_o"] = correction >> k & 1
+        return lines
+
+    if cell < 4:
+        measured = cell + 2
+        lines[f"l{measured}_a"] = 1
+        for k in range(measured):
+            lines[f"l{k}_b"] = 1
+        lines["dm_b"] = 1
+    elif cell < WORD_COUNT:
+        lines[f"u{cell - 3}_a"] = 1
+        for k in range(L_BITS):
+            lines[f"l{k}_b"] = 1
+        lines["dm_b"] = 1
+    for k in range(CDAC_BITS):
+        lines[f"c{k}_a"] = cdac_a >> k & 1
+        lines[f"c{k}_b"] = (cdac_b & ~cdac_a) >> k & 1
+    return lines
+
+
+def pack_lines(lines):
+    """Lines as one integer, the first line of the analog order in the top bit."""
+    value = 0
+    for name in LINE_NAMES:
+        value = value << 1 | lines[name]
+    return value
+
+
+# Output current and linearity
+
+def selection_matrix(corrections_by_code):
+    """Rows are codes; columns are unary cells, L bits and C-DAC bits."""
+    matrix = np.zeros((CODES, UNARY_CELLS + L_BITS + CDAC_BITS))
+    for code in range(CODES):
+        matrix[code, : code >> 6] = 1
+        for k in range(L_BITS):
+            matrix[code, UNARY_CELLS + k] = code >> k & 1
+        for k in range(CDAC_BITS):
+            matrix[code, UNARY_CELLS + L_BITS + k] = corrections_by_code[code] >> k & 1
+    return matrix
+
+
+def output_currents(out, words=None, conductance=None, output_voltage=None):
+    """Output current at every code, from the cells' output-side currents.
+
+    Without words the C-DAC stays at its mid-code (the raw DAC). Each cell's
+    current may move with the output voltage as conductance (S, a Cells of
+    per-cell values) times output_voltage (V at each code, relative to the
+    voltage at which the currents were taken)."""
+    if words is None:
+        by_code = np.full(CODES, CDAC_MID, dtype=np.int64)
+    else:
+        by_code = correction_words(words)
+    matrix = selection_matrix(by_code)
+    currents = matrix @ np.concatenate([out.unary, out.lbits, out.cdac])
+    if conductance is not None:
+        if output_voltage is None:
+            raise ValueError("conductance needs the output voltage at each code")
+        voltage = checked_array(output_voltage, CODES, "output_voltage")
+        slope = matrix @ np.concatenate([conductance.unary, conductance.lbits, conductance.cdac])
+        currents = currents + slope * voltage
+    return currents
+
+
+def endpoint_fit(currents):
+    """INL at every code and DNL at every step, in LSB of the line through codes
+    0 and 1023."""
+    values = checked_array(currents, CODES, "currents")
+    lsb = (values[-1] - values[0]) / (CODES - 1)
+    if not lsb > 0:
+        raise ValueError("currents do not rise from code 0 to code 1023")
+    inl = (values - values[0] - lsb * np.arange(CODES)) / lsb
+    dnl = np.diff(values) / lsb - 1
+    return inl, dnl
+
+
+def inl_dnl(currents):
+    inl, dnl = endpoint_fit(currents)
+    return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
+
+
+def linearity(bus, out, gain=1.0, offset=0.0, noise=0.0, rng=None, conductance=None,
+              output_voltage=None):
+    """Calibrate on the bus currents, then sweep the output currents."""
+    w, words = calibrate(bus, gain, offset, noise, rng)
+    inl, dnl = inl_dnl(output_currents(out, words, conductance, output_voltage))
+    raw_inl, raw_dnl = inl_dnl(output_currents(out, None, conductance, output_voltage))
+    return {"w": w, "words": words, "inl": inl, "dnl": dnl, "raw_inl": raw_inl,
+            "raw_dnl": raw_dnl}
+
+
+# Files
+
+def write_words_hex(path, words):
+    """Stored words for $readmemh, one 16-bit two's complement word a line. Several
+    sets (an N x 19 array) follow one another."""
+    sets = np.atleast_2d(np.asarray(words))
+    mask = (1 << WORD_BITS) - 1
+    lines = []
+    for values in sets:
+        lines += [f"{value & mask:04x}" for value in checked_stored_words(values)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_words_hex(path):
+    values = [int(line, 16) for line in Path(path).read_text().split()]
+    if not values or len(values) % WORD_COUNT:
+        raise ValueError(f"{path} does not hold whole sets of {WORD_COUNT} words")
+    signed = [v - (1 << WORD_BITS) if v >> (WORD_BITS - 1) else v for v in values]
+    return np.array(signed, dtype=np.int64).reshape(-1, WORD_COUNT)
+
+
+# Command line
+
+def print_words(w, words):
+    print(f"{'cell':>5} {'w':>5} {'stored':>9} {'hex':>5}")
+    for name, search_word, word in zip(WORD_NAMES, w, words):
+        print(f"{name:>5} {search_word:5d} {word / EIGHTHS:9.3f} {int(word) & 0xFFFF:04x}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    words_command = commands.add_parser("words", help="stored words from 19 search words")
+    words_command.add_argument("w", type=int, nargs=WORD_COUNT,
+                               help="search words in units, L bits 2..5 then unary cells 1..15")
+    words_command.add_argument("--hex", type=Path, help="write the stored words for $readmemh")
+
+    random_command = commands.add_parser("random", help="calibrate one mismatch sample")
+    random_command.add_argument("--seed", type=int, default=1)
+    random_command.add_argument("--sigma-unary", type=float, default=0.02)
+    random_command.add_argument("--sigma-unit", type=float, default=0.014)
+    random_command.add_argument("--sigma-cdac-unit", type=float, default=0.02)
+    random_command.add_argument("--ratio", type=float, default=0.0)
+    random_command.add_argument("--gain", type=float, default=1.0, help="mirror gain, diode to output")
+    random_command.add_argument("--offset", type=float, default=0.0, help="comparator offset (A)")
+    random_command.add_argument("--hex", type=Path, help="write the stored words for $readmemh")
+
+    args = parser.parse_args(argv)
+    if args.command == "words":
+        w = np.array(args.w, dtype=np.int64)
+        words = stored_words(w)
+    else:
+        rng = np.random.default_rng(args.seed)
+        cells = random_cells(rng, args.sigma_unary, args.sigma_unit, args.sigma_cdac_unit, args.ratio)
+        result = linearity(cells, cells, args.gain, args.offset)
+        w, words = result["w"], result["words"]
+        print(f"raw INL {result['raw_inl']:.3f} LSB, DNL {result['raw_dnl']:.3f} LSB")
+        print(f"calibrated INL {result['inl']:.3f} LSB, DNL {result['dnl']:.3f} LSB")
+    print_words(w, words)
+    if args.hex:
+        write_words_hex(args.hex, words)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

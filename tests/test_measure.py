@@ -1,0 +1,128 @@
+"""Known answers for the benches' own measurements."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def ringing_step(tau, delay=1e-6, final=41e-6):
+    time = np.linspace(0, 20e-6, 20001)
+    current = np.where(time < delay, 0.0, final * (1 - np.exp(-(time - delay) / tau)))
+    return time, current
+
+
+# settling time
+
+def test_settling_of_first_order_step():
+    tau = 0.5e-6
+    time, current = ringing_step(tau)
+    expected = tau * math.log(41e-6 / 20e-9)
+    assert measure.settling_time(time, current, 1e-6, 20e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_doubles_with_tau():
+    first = measure.settling_time(*ringing_step(0.4e-6), 1e-6, 20e-9)
+    second = measure.settling_time(*ringing_step(0.8e-6), 1e-6, 20e-9)
+    assert second / first == pytest.approx(2.0, rel=0.01)
+
+
+def test_settling_counts_from_the_step_not_from_zero():
+    time, current = ringing_step(0.5e-6, delay=5e-6)
+    assert measure.settling_time(time, current, 5e-6, 20e-9) == pytest.approx(0.5e-6 * math.log(41e-6 / 20e-9), rel=0.01)
+
+
+def test_settling_sees_a_late_glitch():
+    time, current = ringing_step(0.2e-6)
+    current = current.copy()
+    current[(time > 8e-6) & (time < 8.1e-6)] += 100e-9
+    assert measure.settling_time(time, current, 1e-6, 20e-9) == pytest.approx(7.1e-6, abs=0.01e-6)
+
+
+def test_settling_of_a_falling_step():
+    time, current = ringing_step(0.5e-6)
+    assert measure.settling_time(time, 41e-6 - current, 1e-6, 20e-9) == pytest.approx(0.5e-6 * math.log(41e-6 / 20e-9), rel=0.01)
+
+
+@pytest.mark.parametrize("bad", [
+    ([], []),
+    ([0, 1e-6, 2e-6], [0, 1e-6]),
+    ([0, 1e-6, 2e-6], [0, float("nan"), 1e-6]),
+    ([0, 2e-6, 1e-6], [0, 1e-6, 1e-6]),
+])
+def test_settling_refuses_garbled_input(bad):
+    with pytest.raises(ValueError):
+        measure.settling_time(bad[0], bad[1], 0.0, 20e-9)
+
+
+def test_settling_refuses_a_waveform_that_never_settles():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.sin(time * 2e6) * 1e-6
+    current[-1] = 1e-6
+    with pytest.raises(ValueError):
+        measure.settling_time(time, current, 0.0, 20e-9)
+
+
+# endpoint errors
+
+def test_endpoint_errors_of_a_known_bow():
+    codes = np.array([0, 1, 63, 64, 511, 512, 1022, 1023])
+    lsb = 40e-9
+    bow = 0.6 * (1 - ((codes - 511.5) / 511.5) ** 2)
+    currents = 0.64e-6 + codes * lsb + bow * lsb
+    errors, step = measure.endpoint_errors(codes, currents)
+    assert step == pytest.approx(lsb, rel=1e-9)
+    assert errors == pytest.approx(bow, abs=1e-9)
+    assert errors[4] > 0
+
+
+def test_endpoint_errors_keep_their_sign_and_order():
+    codes = np.array([0, 10, 20, 30])
+    lsb = 40e-9
+    currents = codes * lsb + np.array([0, -0.3, 0.7, 0]) * lsb
+    errors, _ = measure.endpoint_errors(codes, currents)
+    assert errors == pytest.approx([0, -0.3, 0.7, 0], abs=1e-9)
+    reversed_errors, _ = measure.endpoint_errors(codes[::-1], currents[::-1])
+    assert reversed_errors == pytest.approx([0, 0.7, -0.3, 0], abs=1e-9)
+
+
+def test_endpoint_errors_use_the_fitted_lsb():
+    codes = np.array([0, 512, 1023])
+    currents = np.array([0, 1.0 + 512 * 2.0, 1023 * 2.0])
+    errors, step = measure.endpoint_errors(codes, currents)
+    assert step == pytest.approx(2.0)
+    assert errors[1] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("codes,currents", [
+    ([0], [1.0]),
+    ([0, 1, 2], [0.0, 1.0]),
+    ([0, 1, 1], [0.0, 1.0, 1.0]),
+    ([0, 1023], [1.0, 0.5]),
+    ([0, 512, 1023], [0.0, float("inf"), 1.0]),
+])
+def test_endpoint_errors_refuse_bad_input(codes, currents):
+    with pytest.raises(ValueError):
+        measure.endpoint_errors(codes, currents)
+
+
+# word error
+
+def test_word_error_is_symmetric_and_exact():
+    assert measure.word_error(-7, -8) == 1
+    assert measure.word_error(-8, -7) == 1
+    assert measure.word_error(12, 14) == 2
+    assert measure.word_error(-3, 3) == 6
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), True])
+def test_word_error_refuses_a_missing_word(bad):
+    with pytest.raises(ValueError):
+        measure.word_error(bad, 3)
+    with pytest.raises(ValueError):
+        measure.word_error(3, bad)

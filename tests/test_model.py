@@ -1,0 +1,336 @@
+"""Known answers for the calibration model."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import scitrim_model as model  # noqa: E402
+
+UNIT = model.CDAC_UNIT
+TOP = 64 * model.LSB
+# a small offset keeps the exact known-answer currents off a tie
+KNOWN_OFFSET = 0.2 * UNIT
+
+
+def argument(i_a, i_b, on_a, on_b, swap, gain, offset):
+    """Comparator input with a continuous ideal C-DAC current on each bus."""
+    bus_a = i_a + on_a * UNIT
+    bus_b = i_b + on_b * UNIT
+    diode, hz = (bus_b, bus_a) if swap else (bus_a, bus_b)
+    return gain * diode - hz + offset
+
+
+def index_of(name):
+    return model.WORD_NAMES.index(name)
+
+
+# Known answers, one cell 1 LSB off
+
+@pytest.mark.parametrize("error", [1.0, -1.0])
+def test_unary_cell_one_lsb_off(error):
+    bus = model.cells_with_error("u1", error)
+    i_a, i_b = model.search_pairs(bus)[index_of("u1")]
+    d1, d2, w = model.swapped_search(i_a, i_b, bus.cdac, offset=KNOWN_OFFSET)
+    assert abs(d1 + 4 * error) <= 0.5 and abs(d2 + 4 * error) <= 0.5
+
+    w_all, words = model.calibrate(bus, offset=KNOWN_OFFSET)
+    expected_w = np.zeros(19, dtype=np.int64)
+    expected_w[index_of("u1")] = -8 * error
+    assert list(w_all) == list(expected_w)
+
+    c, u, total, mean = model.corrections(w_all)
+    assert u[0] == -32 * error
+    assert mean == -2 * error
+    assert words[index_of("u1")] == -30 * error
+    assert model.correction_word(64, words) == (60 if error > 0 else 68)
+    assert model.correction_word(0, words) == 64
+    assert np.sign(words[index_of("u1")]) == -np.sign(error)
+
+    out = model.cells_with_error("u1", error)
+    calibrated, _ = model.inl_dnl(model.output_currents(out, words))
+    raw, _ = model.inl_dnl(model.output_currents(out))
+    assert raw > 0.9
+    assert calibrated < 0.2
+    assert calibrated < raw
+
+
+@pytest.mark.parametrize("error", [1.0, -1.0])
+def test_l_bit_one_lsb_off(error):
+    bus = model.cells_with_error("l3", error)
+    w_all, words = model.calibrate(bus, offset=KNOWN_OFFSET)
+
+    # bit 3 reads high, and every later search sees it in its reference
+    assert w_all[index_of("l2")] == 0
+    assert w_all[index_of("l3")] == -8 * error
+    assert w_all[index_of("l4")] == 8 * error
+    assert w_all[index_of("l5")] == 8 * error
+    assert all(w_all[4:] == 8 * error)
+
+    c, u, total, mean = model.corrections(w_all)
+    assert c == [0, -32 * error, 0, 0]
+    assert u == [0] * 15 and mean == 0
+    assert words[index_of("l3")] == -32 * error
+    assert model.correction_word(8, words) == (60 if error > 0 else 68)
+    assert model.correction_word(4, words) == 64
+    assert np.sign(words[index_of("l3")]) == -np.sign(error)
+
+    out = model.cells_with_error("l3", error)
+    calibrated, _ = model.inl_dnl(model.output_currents(out, words))
+    raw, _ = model.inl_dnl(model.output_currents(out))
+    assert calibrated < raw
+    assert calibrated < 0.2
+
+
+# Swapped search
+
+@pytest.mark.parametrize("difference", [0.9, -0.9, 6.8, -6.8])
+@pytest.mark.parametrize("gain, offset", [(1.0, 0.0), (1.005, 0.4), (0.995, -0.4)])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("exchanged", [False, True])
+def test_search_centre_of_bracket(difference, gain, offset, order, exchanged):
+    i_a, i_b = TOP, TOP + difference * UNIT
+    if exchanged:
+        i_a, i_b = i_b, i_a
+    expected = 2 * (i_b - i_a) / UNIT
+    ideal = model.ideal_cells().cdac
+    d1, d2, w = model.swapped_search(i_a, i_b, ideal, gain, offset * UNIT, order)
+
+    for d, swap in zip((d1, d2), order):
+        assert (2 * d) % 2 == 1
+        code = abs(d) - 0.5
+        on_a = d > 0
+        low = argument(i_a, i_b, code * on_a, code * (not on_a), swap, gain, offset * UNIT)
+        high = argument(i_a, i_b, (code + 1) * on_a, (code + 1) * (not on_a), swap, gain,
+                        offset * UNIT)
+        # the balance lies between the bracket's ends
+        assert low * high <= 0
+    assert abs(w - expected) <= 1
+
+
+def test_search_beats_truncation():
+    # a plain successive approximation returns 6 twice here, w = 12 against 13.6
+    ideal = model.ideal_cells().cdac
+    d1, d2, w = model.swapped_search(TOP, TOP + 6.8 * UNIT, ideal)
+    assert (d1, d2, w) == (6.5, 6.5, 13)
+    d1, d2, w = model.swapped_search(TOP + 6.8 * UNIT, TOP, ideal)
+    assert (d1, d2, w) == (-6.5, -6.5, -13)
+
+
+def test_gain_and_offset_cancel():
+    ideal = model.ideal_cells().cdac
+    difference = 3.3
+    for gain in (0.97, 1.0, 1.03):
+        for offset in (-2.0, 0.0, 2.0):
+            d1, d2, w = model.swapped_search(TOP, TOP + difference * UNIT, ideal, gain,
+                                             offset * UNIT)
+            # each half moves with gain and offset, the sum keeps only a second-order term
+            assert abs(w - 2 * difference) <= 1 + abs(gain - 1) * difference
+            if offset:
+                assert abs(d1 - d2) > 1
+
+
+def test_search_saturates():
+    ideal = model.ideal_cells().cdac
+    assert model.swapped_search(TOP, TOP + 200 * UNIT, ideal)[2] == 255
+    assert model.swapped_search(TOP + 200 * UNIT, TOP, ideal)[2] == -255
+
+
+def test_search_trace_order():
+    trace = []
+    model.swapped_search(TOP, TOP + 6.8 * UNIT, model.ideal_cells().cdac, trace=trace)
+    assert len(trace) == 16
+    assert trace[0] == (0, 0, 0, 0)
+    assert trace[1][:3] == (0, 0x40, 0)
+    assert trace[8][:3] == (1, 0, 0)
+    assert all((swap, a & b) == (index >= 8, 0) for index, (swap, a, b, _) in enumerate(trace))
+
+
+def test_noise_needs_generator():
+    with pytest.raises(ValueError):
+        model.search(TOP, TOP, model.ideal_cells().cdac, 0, noise=1e-9)
+
+
+# Word arithmetic
+
+def test_round_shift_halves_go_up():
+    assert [model.round_shift(value, 4) for value in (-24, -9, -8, -7, 7, 8, 24)] == \
+        [-1, -1, 0, 0, 0, 1, 2]
+
+
+def test_words_by_hand():
+    w = np.zeros(19, dtype=np.int64)
+    w[:4] = [2, -2, 4, 0]
+    c, u, total, mean = model.corrections(w)
+    assert c == [8, 0, 24, 32]
+    assert u == [64] * 15 and total == 960 and mean == 60
+    # L shares 960 2^k / 1024 = 3.75, 7.5, 15, 30, rounded to 4, 8, 15, 30
+    assert list(model.stored_words(w)) == [4, -8, 9, 2] + [4] * 15
+
+
+def test_words_reject_garbled_input():
+    with pytest.raises(ValueError):
+        model.stored_words(np.zeros(18, dtype=np.int64))
+    with pytest.raises(ValueError):
+        model.stored_words(np.full(19, 256))
+    with pytest.raises(ValueError):
+        model.stored_words(np.full(19, 0.5))
+    with pytest.raises(ValueError):
+        model.correction_word(1024, np.zeros(19, dtype=np.int64))
+    with pytest.raises(ValueError):
+        model.correction_word(5, np.full(19, 1 << 15))
+
+
+def test_correction_clips():
+    assert model.correction_word(1023, np.full(19, -(1 << 15))) == 0
+    assert model.correction_word(1023, np.full(19, (1 << 15) - 1)) == 127
+    assert model.correction_word(0, np.full(19, (1 << 15) - 1)) == 64
+
+
+def test_stored_words_fit_any_search_words():
+    rng = np.random.default_rng(7)
+    for w in [np.full(19, -256), np.full(19, 255), *rng.integers(-256, 256, (200, 19))]:
+        words = model.stored_words(w)
+        assert np.all(np.abs(words) < 1 << 15)
+
+
+def test_unary_ratio_becomes_gain():
+    cells = model.ideal_cells()
+    cells.unary *= 1.01
+    result = model.linearity(cells, cells, offset=KNOWN_OFFSET)
+    assert result["raw_inl"] > 0.5
+    # what stays is the final rounding and the quantisation of the words
+    assert result["inl"] < 0.25
+    # the shared part is taken out, so the C-DAC sees little of it
+    assert np.all(np.abs(result["words"]) <= 2 * model.EIGHTHS)
+
+
+def test_words_hex_round_trip(tmp_path):
+    words = model.stored_words(model.calibrate(model.cells_with_error("u1", 1.0),
+                                               offset=KNOWN_OFFSET)[0])
+    path = tmp_path / "words.hex"
+    model.write_words_hex(path, words)
+    text = path.read_text().split()
+    assert len(text) == 19 and text[index_of("u1")] == "ffe2" and text[index_of("u2")] == "0002"
+    assert list(model.read_words_hex(path)[0]) == list(words)
+    with pytest.raises(ValueError):
+        model.write_words_hex(path, np.full(19, 1 << 15))
+
+
+# Select lines
+
+def test_line_order_matches_top():
+    names = model.LINE_NAMES
+    assert len(names) == 68
+    assert names[:4] == ["u1_o", "u1_a", "u2_o", "u2_a"]
+    assert names[30:38] == ["l0_o", "l0_b", "l1_o", "l1_b", "l2_o", "l2_a", "l2_b", "l3_o"]
+    assert names[46:50] == ["dm_b", "c0_o", "c0_a", "c0_b"]
+    assert names[-1] == "c6_b"
+
+
+def test_lines_normal_and_calibration():
+    words = model.stored_words(model.calibrate(model.cells_with_error("u1", 1.0),
+                                               offset=KNOWN_OFFSET)[0])
+    high = {name for name, level in model.select_lines(64 + 5, words).items() if level}
+    correction = model.correction_word(64 + 5, words)
+    assert high == {"u1_o", "l0_o", "l2_o"} | {f"c{k}_o" for k in range(7) if correction >> k & 1}
+
+    high = {name for name, level in model.select_lines(cal=True, cell=1, cdac_a=3).items() if level}
+    assert high == {"l3_a", "l0_b", "l1_b", "l2_b", "dm_b", "c0_a", "c1_a"}
+    high = {name for name, level in model.select_lines(cal=True, cell=4, cdac_b=64).items()
+            if level}
+    assert high == {"u1_a", "dm_b", "c6_b"} | {f"l{k}_b" for k in range(6)}
+
+
+# Endpoint linearity
+
+CODES = np.arange(1024)
+
+
+def test_inl_of_known_bow():
+    x = CODES / 1023
+    for sign in (1, -1):
+        currents = 1e-6 + 40e-9 * (CODES + sign * 0.6 * 4 * x * (1 - x))
+        inl, dnl = model.endpoint_fit(currents)
+        assert model.inl_dnl(currents)[0] == pytest.approx(0.6, abs=1e-5)
+        assert np.sign(inl[511]) == sign
+        assert np.max(np.abs(dnl)) < 0.003
+
+
+def test_dnl_of_one_step():
+    for step in (0.3, -0.3):
+        currents = 40e-9 * (CODES + step * (CODES >= 512))
+        fitted = 1 + step / 1023
+        inl, dnl = model.inl_dnl(currents)
+        assert dnl == pytest.approx(abs((1 + step) / fitted - 1), rel=1e-9)
+        assert inl == pytest.approx(abs(step) * 511 / 1023 / fitted, rel=1e-9)
+        assert np.argmax(np.abs(model.endpoint_fit(currents)[1])) == 511
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_at_either_end(sign):
+    deviation = np.zeros(1024)
+    deviation[1], deviation[1022] = 0.5 * sign, -0.3 * sign
+    assert model.inl_dnl(CODES + deviation)[0] == pytest.approx(0.5)
+    assert model.inl_dnl(CODES + deviation[::-1])[0] == pytest.approx(0.5)
+
+    steps = np.ones(1023)
+    steps[0], steps[1], steps[-1] = 1 + 0.4 * sign, 1 - 0.1 * sign, 1 - 0.3 * sign
+    currents = np.concatenate([[0.0], np.cumsum(steps)])
+    assert model.inl_dnl(currents)[1] == pytest.approx(0.4)
+    currents = np.concatenate([[0.0], np.cumsum(steps[::-1])])
+    assert model.inl_dnl(currents)[1] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("currents", [
+    np.arange(1023.0),
+    np.arange(1025.0),
+    np.where(CODES == 300, np.nan, CODES * 1.0),
+    np.where(CODES == 0, np.inf, CODES * 1.0),
+    np.arange(1024.0)[::-1],
+    np.zeros(1024),
+    np.arange(1024.0).reshape(32, 32),
+])
+def test_linearity_rejects_garbled_input(currents):
+    with pytest.raises(ValueError):
+        model.endpoint_fit(currents)
+
+
+def test_cells_reject_garbled_input():
+    ideal = model.ideal_cells()
+    with pytest.raises(ValueError):
+        model.Cells(ideal.unary[:14], ideal.lbits, ideal.dummy, ideal.cdac)
+    with pytest.raises(ValueError):
+        model.Cells(ideal.unary, ideal.lbits, np.nan, ideal.cdac)
+    with pytest.raises(ValueError):
+        model.Cells(ideal.unary, ideal.lbits, ideal.dummy, np.append(ideal.cdac, 1e-6))
+
+
+def test_output_conductance():
+    cells = model.ideal_cells()
+    slope = model.Cells(np.full(15, 1e-9), np.zeros(6), 0.0, np.zeros(7))
+    voltage = np.full(1024, 0.5)
+    moved = model.output_currents(cells, None, slope, voltage) - model.output_currents(cells)
+    assert moved == pytest.approx(0.5e-9 * (CODES >> 6), abs=1e-18)
+    with pytest.raises(ValueError):
+        model.output_currents(cells, None, slope)
+
+
+# Mismatch samples
+
+def test_calibration_on_mismatch_samples():
+    for seed in range(20):
+        rng = np.random.default_rng(seed)
+        bus = model.random_cells(rng, ratio=0.01)
+        result = model.linearity(bus, bus, gain=1.01, offset=0.5 * UNIT)
+        assert result["inl"] < min(0.75, result["raw_inl"])
+        assert result["dnl"] < 0.5
+
+
+def test_command_line(tmp_path, capsys):
+    w = ["0"] * 4 + ["-8"] + ["0"] * 14
+    assert model.main(["words", *w, "--hex", str(tmp_path / "words.hex")]) == 0
+    assert "-3.750" in capsys.readouterr().out
+    assert (tmp_path / "words.hex").read_text().split()[4] == "ffe2"

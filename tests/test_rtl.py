@@ -1,0 +1,240 @@
+"""Controller RTL against the model, in Icarus, and a Yosys read of every module.
+
+Running this file as a script rewrites the vectors in tests/cases."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import scitrim_model as model  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "tests" / "rtl" / "scitrim_bench.sv"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CASE_FILES = ["rtl_search.txt", "rtl_words.txt", "rtl_lines.txt", "rtl_stored_words.hex"]
+SEED = 20261219
+KNOWN = [("u1", 1.0), ("u1", -1.0), ("l3", 1.0), ("l3", -1.0)]
+KNOWN_OFFSET = 0.2 * model.CDAC_UNIT
+
+
+# Vectors
+
+def search_line(set_index, slot, wake, keep_awake, i_a, i_b, cdac, gain, offset):
+    trace = []
+    d1, d2, w = model.swapped_search(i_a, i_b, cdac, gain, offset, trace=trace)
+    fields = [set_index, slot, wake, keep_awake]
+    fields += [repr(float(value)) for value in (i_a, i_b, gain, offset, *cdac)]
+    fields += [int(2 * d1), int(2 * d2), w]
+    for swap, trial_a, trial_b, result in trace:
+        fields += [swap, f"{trial_a:02x}", f"{trial_b:02x}", result]
+    return " ".join(str(field) for field in fields), w
+
+
+def search_cases(rng, word_sets):
+    lines = []
+
+    # known answers, each a whole calibration as the sequencer would run it
+    for set_index, (name, error) in enumerate(KNOWN):
+        bus = model.cells_with_error(name, error)
+        pairs = model.search_pairs(bus)
+        w_set = []
+        for slot, (i_a, i_b) in enumerate(pairs):
+            line, w = search_line(set_index, slot, int(slot == 0), int(slot < len(pairs) - 1),
+                                  i_a, i_b, bus.cdac, 1.0, KNOWN_OFFSET)
+            lines.append(line)
+            w_set.append(w)
+        word_sets.append(model.stored_words(np.array(w_set)))
+
+    # +-0.9 and +-6.8 units, with busa and busb exchanged
+    ideal = model.ideal_cells()
+    top = 64 * model.LSB
+    for difference in (0.9, -0.9, 6.8, -6.8):
+        for gain, offset in ((1.0, 0.0), (1.01, 0.3), (0.99, -0.3)):
+            i_b = top + difference * model.CDAC_UNIT
+            lines.append(search_line(-1, 18, 0, 0, top, i_b, ideal.cdac, gain,
+                                     offset * model.CDAC_UNIT)[0])
+            lines.append(search_line(-1, 18, 1, 0, i_b, top, ideal.cdac, gain,
+                                     offset * model.CDAC_UNIT)[0])
+
+    # out of range both ways
+    for difference in (200.0, -200.0):
+        lines.append(search_line(-1, 18, 0, 0, top, top + difference * model.CDAC_UNIT,
+                                 ideal.cdac, 1.0, 0.0)[0])
+
+    # random cells, gains and offsets
+    for index in range(240):
+        base = top if index % 2 else 4 * model.LSB * 2 ** rng.integers(0, 4)
+        i_a = base * (1 + 0.02 * rng.standard_normal())
+        i_b = i_a + rng.normal(0, 10) * model.CDAC_UNIT
+        units = 2.0 ** np.arange(model.CDAC_BITS)
+        cdac = model.CDAC_UNIT * units * (1 + 0.02 / np.sqrt(units) * rng.standard_normal(7))
+        gain = 1 + 0.03 * rng.uniform(-1, 1)
+        offset = rng.uniform(-1, 1) * model.CDAC_UNIT
+        slot = int(rng.integers(0, 19))
+        lines.append(search_line(-1, slot, int(rng.integers(0, 2)), int(rng.integers(0, 2)),
+                                 i_a, i_b, cdac, gain, offset)[0])
+    return lines
+
+
+def word_cases(rng, word_sets):
+    w_sets = []
+    for name, error in KNOWN:
+        w_sets.append(model.calibrate(model.cells_with_error(name, error), 1.0, KNOWN_OFFSET)[0])
+    w_sets += [np.zeros(19, dtype=np.int64), np.full(19, -256), np.full(19, 255)]
+    for index in range(150):
+        if index % 3:
+            w_sets.append(np.clip(np.round(rng.normal(0, 12, 19)), -256, 255).astype(np.int64))
+        else:
+            w_sets.append(rng.integers(-256, 256, 19))
+    lines = []
+    for w in w_sets:
+        words = model.stored_words(w)
+        lines.append(" ".join(str(int(value)) for value in [*w, *words]))
+
+    # calibrated sets for the line cases
+    for index in range(14):
+        cells = model.random_cells(rng, ratio=0.01 * rng.uniform(-1, 1))
+        word_sets.append(model.calibrate(cells, 1 + 0.02 * rng.uniform(-1, 1),
+                                         rng.uniform(-1, 1) * model.CDAC_UNIT)[1])
+    return lines
+
+
+def line_cases(rng, word_sets):
+    # full-range words clip the correction both ways
+    for index in range(4):
+        word_sets.append(rng.integers(-(1 << 15), 1 << 15, 19))
+    word_sets.append(np.full(19, -(1 << 15)))
+    word_sets.append(np.full(19, (1 << 15) - 1))
+
+    lines = []
+
+    def add(set_index, code, cal, cell, cdac_a, cdac_b):
+        selected = model.select_lines(code, word_sets[set_index], bool(cal), cell, cdac_a, cdac_b)
+        correction = model.correction_word(code, word_sets[set_index])
+        lines.append(f"{set_index} {code:03x} {cal} {cell:02x} {cdac_a:02x} {cdac_b:02x} "
+                     f"{correction:02x} {model.pack_lines(selected):017x}")
+
+    fixed_codes = [0, 1, 63, 64, 65, 511, 512, 960, 1022, 1023]
+    for set_index in range(len(word_sets)):
+        for code in fixed_codes + [int(code) for code in rng.integers(0, 1024, 12)]:
+            add(set_index, code, 0, 0, 0, 0)
+
+    patterns = [(0, 0), (0x7F, 0), (0, 0x7F), (0x7F, 0x7F), (0x55, 0x2A), (0x2A, 0x55)]
+    for cell in range(32):
+        for cdac_a, cdac_b in patterns:
+            add(0, int(rng.integers(0, 1024)), 1, cell, cdac_a, cdac_b)
+    for index in range(64):
+        add(int(rng.integers(0, len(word_sets))), int(rng.integers(0, 1024)), 1,
+            int(rng.integers(0, 19)), int(rng.integers(0, 128)), int(rng.integers(0, 128)))
+    return lines
+
+
+def write_cases(folder):
+    """Bench vectors. Every text file starts with its case count."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rng = np.random.default_rng(SEED)
+    word_sets = []
+    search = search_cases(rng, word_sets)
+    words = word_cases(rng, word_sets)
+    lines = line_cases(rng, word_sets)
+    (folder / "rtl_search.txt").write_text("\n".join([str(len(search))] + search) + "\n")
+    (folder / "rtl_words.txt").write_text("\n".join([str(len(words))] + words) + "\n")
+    (folder / "rtl_lines.txt").write_text(
+        "\n".join([f"{len(lines)} {len(word_sets)}"] + lines) + "\n")
+    model.write_words_hex(folder / "rtl_stored_words.hex", np.array(word_sets))
+
+
+# Icarus
+
+def require(tool):
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not installed, so the controller bench cannot run")
+    return path
+
+
+def run_bench(cases, work, sources=RTL):
+    require("iverilog")
+    require("vvp")
+    binary = Path(work) / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(BENCH)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(binary), f"+cases={cases}/"], capture_output=True,
+                         text=True, timeout=600)
+    output = ran.stdout + ran.stderr
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", output, re.M))
+    assert {"checks", "failures", "unknown_outputs"} <= figures.keys(), output[-3000:]
+    return {name: int(value) for name, value in figures.items()}, output
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return run_bench(CASES, tmp_path_factory.mktemp("bench"))
+
+
+def test_cases_are_current(tmp_path):
+    write_cases(tmp_path)
+    for name in CASE_FILES:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), \
+            f"{name} is stale, rerun python3 tests/test_rtl.py"
+
+
+def test_rtl_matches_model(bench):
+    figures, output = bench
+    assert figures["failures"] == 0, output[-5000:]
+    assert figures["checks"] > 20000, output[-2000:]
+
+
+def test_no_unknown_output_after_reset(bench):
+    figures, output = bench
+    assert figures["unknown_outputs"] == 0, output[-2000:]
+
+
+def test_bench_catches_a_wrong_vector(tmp_path):
+    for name in CASE_FILES:
+        shutil.copy(CASES / name, tmp_path / name)
+
+    # second search case one unit off in w; last normal-mode line case one code off
+    search = (tmp_path / "rtl_search.txt").read_text().splitlines()
+    fields = search[2].split()
+    fields[17] = str(int(fields[17]) + 1)
+    search[2] = " ".join(fields)
+    (tmp_path / "rtl_search.txt").write_text("\n".join(search) + "\n")
+
+    lines = (tmp_path / "rtl_lines.txt").read_text().splitlines()
+    fields = lines[1].split()
+    fields[6] = f"{(int(fields[6], 16) + 1) % 128:02x}"
+    lines[1] = " ".join(fields)
+    (tmp_path / "rtl_lines.txt").write_text("\n".join(lines) + "\n")
+
+    figures, output = run_bench(tmp_path, tmp_path)
+    assert figures["failures"] == 2, output[-3000:]
+
+
+def test_synthesised_netlist_matches_model(tmp_path):
+    """Yosys reads the RTL through slang, and its netlist passes the same bench."""
+    require("yosys")
+    netlists = []
+    for top in ("scitrim_search", "scitrim_words", "scitrim_lines"):
+        netlist = tmp_path / f"{top}.v"
+        script = (f"read_slang {' '.join(map(str, RTL))} --top {top}; synth -top {top}; "
+                  f"check -assert; write_verilog -noattr {netlist}")
+        ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                             cwd=tmp_path, timeout=600)
+        assert ran.returncode == 0, ran.stdout[-3000:] + ran.stderr[-3000:]
+        netlists.append(netlist)
+    figures, output = run_bench(CASES, tmp_path, netlists)
+    assert figures["failures"] == 0 and figures["unknown_outputs"] == 0, output[-5000:]
+
+
+if __name__ == "__main__":
+    write_cases(CASES)
