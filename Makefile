@@ -2,12 +2,14 @@
 CONFIG := signoff/scitrim.toml
 BENCHES := convert linearity search compliance startup
 PYTHON ?= python3
-TOOLS := ngspice iverilog vvp yosys sta signoff
+TOOLS := ngspice iverilog vvp verilator yosys sta signoff
 
-.PHONY: all tools setup check test signoff calibrate clean $(BENCHES)
+.PHONY: all tools setup check test signoff clean $(BENCHES)
 
 all: $(BENCHES)
-	@cat build/signoff/scitrim.sim.*/spec/table.md 2>/dev/null | grep -v '^$$' || true
+	@echo "Results at the typical corner (schematic):"
+	@head -2 build/signoff/scitrim.sim.convert/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/scitrim.sim.$$bench/spec/table.md; done
 
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner tt

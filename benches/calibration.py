@@ -21,32 +21,29 @@ def as_cells(currents):
 
 
 def measure(corner):
-    """Cell currents at the bus and at two output voltages, the mirror's gain and the LED curve."""
+    """Cell currents at the bus and at two output voltages, the mirror's transfer and the LED curve."""
     levels = cells.bus_levels(corner)
     led_current, led_voltage = cells.led_curve(corner, np.linspace(0.5e-6, 45e-6, 10))
     low, high = float(led_voltage[-1]), float(led_voltage[0])
     out, bus, leakage = cells.cell_currents(corner, levels["u15"], [low, high])
-    diode = [4 * model.LSB + 0.64e-6, 64 * model.LSB + 0.64e-6]
-    gains = {"diode": diode} | cells.mirror_gain(corner, diode)
     return {
         "levels": levels,
         "bus": as_cells(bus),
         "out": as_cells({name: values[0] for name, values in out.items()}),
         "conductance": as_cells({name: (values[1] - values[0]) / (high - low) for name, values in out.items()} | {"dm": 0.0}),
         "out_voltage": low,
-        "gains": gains,
+        "mirror": cells.mirror_transfer(corner, bus),
         "leakage": leakage,
     }
 
 
 def search(measured, name):
-    """The model's two searches of one cell, each swap state with its own mirror gain."""
+    """The model's two searches of one cell, each swap state with its own mirror gain and offset."""
     pairs = dict(zip(SEARCHED, model.search_pairs(measured["bus"])))
     i_a, i_b = pairs[name]
-    gains = measured["gains"]
-    level = max(i_a, i_b) + measured["bus"].cdac.sum() / 2
-    d1 = model.search(i_a, i_b, measured["bus"].cdac, 0, np.interp(level, gains["diode"], gains[0]))
-    d2 = model.search(i_a, i_b, measured["bus"].cdac, 1, np.interp(level, gains["diode"], gains[1]))
+    mirror = measured["mirror"]
+    d1 = model.search(i_a, i_b, measured["bus"].cdac, 0, mirror[0]["gain"], mirror[0]["offset"])
+    d2 = model.search(i_a, i_b, measured["bus"].cdac, 1, mirror[1]["gain"], mirror[1]["offset"])
     return d1, d2, int(d1 + d2)
 
 

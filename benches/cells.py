@@ -1,4 +1,9 @@
-"""Operating-point measurements that the model reads: cell currents, the mirror's gain, the LED curve."""
+"""Operating-point measurements that the model reads: cell currents, the mirror's gain, the LED curve.
+
+ngspice draws each device's mismatch in the order the deck lists them, so every deck here holds
+the whole analog top first and the LED stand-in second, exactly as the sweep and the transient
+decks do. Inner nets are then forced or measured by their flattened names (x1.busa).
+"""
 
 import numpy as np
 
@@ -17,6 +22,16 @@ vref_meter iref_source iref 0
 """
 
 
+def circuit(led_node="out"):
+    """The analog top, then the LED stand-in on led_node, in the order every deck keeps."""
+    return spicedeck.top_instance(nodes={"out": "out"}) + f"\nxled vled {led_node} led_mirror\n"
+
+
+def controls(pd, swap=0, eq=0):
+    return (f"vpd pd 0 {'{vdd}' if pd else 0}\nvswap swap 0 {'{vdd}' if swap else 0}\n"
+            f"veq eq 0 {'{vdd}' if eq else 0}\nvclk cmp_clk 0 0\n")
+
+
 def search_levels(cell):
     """Select lines that put a cell on busa and its reference on busb."""
     levels = {f"{cell}_a": 1, "dm_b": 1}
@@ -30,44 +45,47 @@ def bus_levels(corner, cells=("u15", "l2")):
     """The diode node ref while each given cell's search runs, with the C-DAC off and eq closed."""
     found = {}
     for cell in cells:
-        controls = "vpd pd 0 0\nvswap swap 0 0\nveq eq 0 {vdd}\nvclk cmp_clk 0 0\n"
-        body = (SUPPLY + controls + spicedeck.line_sources(search_levels(cell), corner.vdd) + "\n"
-                + spicedeck.top_instance(nodes={"out": "out"}) + "\nxled vled out led_mirror\n"
-                + ".control\nset num_threads=1\nop\nprint v(x1.ref)\n.endc\n")
+        body = (SUPPLY + controls(pd=0, eq=1) + spicedeck.line_sources(search_levels(cell), corner.vdd) + "\n"
+                + circuit() + ".control\nset num_threads=1\nop\nprint v(x1.ref)\n.endc\n")
         log = spicedeck.run(corner, f"ref_{cell}", spicedeck.deck(corner, f"ref during the search of {cell}", body))
         found[cell] = spicedeck.values(log, "v(x1.ref)")[0]
     return found
 
 
-def cell_currents(corner, bus_voltage, out_voltages):
-    """Each cell's current into out at each given voltage and into its bus at bus_voltage, less leakage."""
-    steps = [None] + [(cell, "out") for cell in ON_OUT] + [(cell, "bus") for cell in CELLS]
-    sources = []
+def indexed_sources(steps, vdd):
+    """Select lines as functions of a swept node index: step i raises the lines that steps[i] names."""
+    cards = []
     for line in LINES:
-        indices = [index for index, step in enumerate(steps) if step and
-                   (step[1] == "out" and line == f"{step[0]}_o" or step[1] == "bus" and line == BUS_LINE[step[0]])]
+        indices = [index for index, raised in enumerate(steps) if line in raised]
         test = " + ".join(f"(abs(v(index) - {index}) < 0.5)" for index in indices) or "0"
-        sources.append(f"b_{line} {line}_drive 0 v = {corner.vdd} * ({test})")
-        sources.append(f"r_{line} {line}_drive {line} {spicedeck.LINE_RESISTANCE}")
-    runs = []
-    for number, voltage in enumerate(out_voltages):
-        runs.append(f"alter vout dc = {voltage}\ndc vindex 0 {len(steps) - 1} 1\n"
-                    f"wrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n")
-    body = (SUPPLY + "vpd pd 0 {vdd}\nvindex index 0 0\n"
-            f"vout out 0 {out_voltages[0]}\nvbusa busa 0 {bus_voltage}\nvbusb busb 0 {bus_voltage}\n"
-            + "\n".join(sources) + "\n"
-            + "xbias vdd 0 iref pd vbn vbq vcn vcp vbc scitrim_bias\n"
-            + "xarray vdd 0 vbn vbq vcn out busa busb " + " ".join(LINES) + " scitrim_array\n"
+        cards.append(f"b_{line} {line}_drive 0 v = {vdd} * ({test})")
+        cards.append(f"r_{line} {line}_drive {line} {spicedeck.LINE_RESISTANCE}")
+    return "\n".join(cards)
+
+
+def cell_currents(corner, bus_voltage, out_voltages):
+    """Each cell's current into out at each given voltage and into its bus at bus_voltage, less leakage.
+
+    The sense path stays powered down, so its park holds the buses; the forcing sources take the park's
+    current too, which the all-dump step at index 0 removes.
+    """
+    plan = [None] + [(cell, "out") for cell in ON_OUT] + [(cell, "bus") for cell in CELLS]
+    steps = [set() if step is None else {f"{step[0]}_o" if step[1] == "out" else BUS_LINE[step[0]]} for step in plan]
+    runs = [f"alter vout dc = {voltage}\ndc vindex 0 {len(plan) - 1} 1\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n"
+            for number, voltage in enumerate(out_voltages)]
+    body = (SUPPLY + controls(pd=1) + "vindex index 0 0\n"
+            f"vout out 0 {out_voltages[0]}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
+            + indexed_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
             + ".control\nset num_threads=1\nset wr_singlescale\n" + "".join(runs) + ".endc\n")
-    spicedeck.run(corner, "cells", spicedeck.deck(corner, "cell currents", body, top=False))
+    spicedeck.run(corner, "cells", spicedeck.deck(corner, "cell currents", body))
     out = {cell: [] for cell in ON_OUT}
     bus = {}
     for number in range(len(out_voltages)):
         _, into_out, into_busa, into_busb = spicedeck.read_columns(corner.folder / f"cells_{number}.txt", 3)
-        if len(into_out) != len(steps):
-            raise SystemExit(f"cells_{number}.txt has {len(into_out)} points where {len(steps)} were expected")
+        if len(into_out) != len(plan):
+            raise SystemExit(f"cells_{number}.txt has {len(into_out)} points where {len(plan)} were expected")
         # A source's current flows from its positive node through it, so a sink reads negative.
-        for index, step in enumerate(steps):
+        for index, step in enumerate(plan):
             if step is None:
                 continue
             cell, where = step
@@ -76,38 +94,44 @@ def cell_currents(corner, bus_voltage, out_voltages):
             elif number == 0:
                 column = into_busb if BUS_LINE[cell].endswith("_b") else into_busa
                 bus[cell] = column[0] - column[index]
-    leakage = {"out": -into_out[0], "busa": -into_busa[0], "busb": -into_busb[0]}
+    leakage = {"out": -into_out[0]}
     return out, bus, leakage
 
 
-def mirror_gain(corner, diode_currents):
-    """Current out of the mirror into hz held at ref, over the diode's current, in both swap states."""
-    gains = {}
+def mirror_transfer(corner, bus):
+    """Current that the mirror drives into hz, held at ref, against the diode-side bus current.
+
+    For each swap state two loads go on the diode side, so a line through the two points gives the
+    gain and the standing offset that the comparator sees (gain * diode - hz + offset).
+    """
+    loads = {0: [{"l2_a"}, {"u15_a", "c6_a"}], 1: [{"l2_b"}, {"l5_b", "c6_b", "c5_b"}]}
+    currents = {0: [bus["l2"], bus["u15"] + bus["c6"]], 1: [bus["l2"], bus["l5"] + bus["c6"] + bus["c5"]]}
+    result = {}
     for swap in (0, 1):
-        diode_bus, hz_bus = ("busa", "busb") if swap == 0 else ("busb", "busa")
-        rows = []
-        for number, current in enumerate(diode_currents):
-            body = (SUPPLY + f"vpd pd 0 0\nvswap swap 0 {'{vdd}' if swap else 0}\nveq eq 0 0\n"
-                    f"isink {diode_bus} 0 {current}\n"
-                    f"ehold hold 0 ref 0 1\nvhz hold {hz_bus} 0\n"
-                    "xbias vdd 0 iref pd vbn vbq vcn vcp vbc scitrim_bias\n"
-                    "xsense vdd 0 busa busb swap eq pd vbn vcn vcp ref hz scitrim_sense\n"
-                    ".control\nset num_threads=1\nop\nprint i(vhz)\n.endc\n")
-            log = spicedeck.run(corner, f"mirror_{swap}_{number}", spicedeck.deck(corner, "mirror gain", body, top=False))
-            into_hz = -spicedeck.values(log, "i(vhz)")[0]
-            rows.append(into_hz / current)
-        gains[swap] = rows
-    return gains
+        hz_bus = "busb" if swap == 0 else "busa"
+        body = (SUPPLY + controls(pd=0, swap=swap) + "vindex index 0 0\n"
+                f"ehold hold 0 x1.ref 0 1\nvhz hold x1.{hz_bus} 0\n"
+                + indexed_sources(loads[swap], corner.vdd) + "\n" + circuit()
+                + f".control\nset num_threads=1\nset wr_singlescale\ndc vindex 0 1 1\nwrdata mirror_{swap}.txt i(vhz)\n.endc\n")
+        spicedeck.run(corner, f"mirror_{swap}", spicedeck.deck(corner, f"mirror transfer, swap {swap}", body))
+        _, through = spicedeck.read_columns(corner.folder / f"mirror_{swap}.txt", 1)
+        # The mirror pushes current into the held bus, which leaves through vhz from its negative node.
+        into_hz = [-value for value in through]
+        diode = currents[swap]
+        gain = (into_hz[1] - into_hz[0]) / (diode[1] - diode[0])
+        result[swap] = {"gain": gain, "offset": into_hz[0] - gain * diode[0]}
+    return result
 
 
 def led_curve(corner, currents):
-    """Voltage at out for each current drawn from the LED stand-in."""
+    """Voltage at the LED stand-in's input for each current it sources."""
     points = " ".join(f"{current:.6e}" for current in currents)
-    body = ("vled vled 0 {vdd}\niload out 0 0\nxled vled out led_mirror\n"
+    body = (SUPPLY + controls(pd=1) + spicedeck.line_sources({}, corner.vdd) + "\n"
+            + circuit("led_in") + "iload led_in 0 0\nvout out 0 1\n"
             ".control\nset num_threads=1\n"
-            f"foreach current {points}\nalter iload dc = $current\nop\nprint v(out)\nend\n.endc\n")
-    log = spicedeck.run(corner, "led", spicedeck.deck(corner, "LED stand-in curve", body, top=False))
-    voltages = spicedeck.values(log, "v(out)")
+            f"foreach current {points}\nalter iload dc = $current\nop\nprint v(led_in)\nend\n.endc\n")
+    log = spicedeck.run(corner, "led", spicedeck.deck(corner, "LED stand-in curve", body))
+    voltages = spicedeck.values(log, "v(led_in)")
     if len(voltages) != len(currents):
         raise SystemExit("the LED curve lost points")
     return np.array(currents), np.array(voltages)

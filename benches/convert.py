@@ -36,6 +36,8 @@ def main():
             + cosim.cards(library, ["clk", "rst_n"], outputs, corner.vdd) + "\n"
             + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
             "vout_meter led_side out 0\nxled vled led_side led_mirror\n"
+            # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear.
+            ".option method=gear\n"
             ".control\nset num_threads=1\nset wr_singlescale\n"
             f"tran 50n {stop}u 0 200n\n"
             "wrdata convert.txt i(vout_meter) i(vdd_meter) i(vref_meter) v(u15_o) "

@@ -17,18 +17,19 @@ def main():
     corrections = model.correction_words(words)
 
     currents, voltages = sweep.output_currents(corner, "calibrated", corrections)
-    raw_currents, _ = sweep.output_currents(corner, "raw", [model.CDAC_MID] * model.CODES)
     inl, dnl = model.inl_dnl(currents)
-    raw_inl, raw_dnl = model.inl_dnl(raw_currents)
 
+    # Each DC point that flips a driver costs about 130 Newton iterations, so the raw DAC is not swept
+    # on transistors a second time; the model gives it from the same cells at the swept output voltages.
     predicted = calibration.predicted_output(measured, words, np.array(voltages))
     model_inl, model_dnl = model.inl_dnl(predicted)
+    raw_inl, raw_dnl = model.inl_dnl(calibration.predicted_output(measured, None, np.array(voltages)))
 
     cdac = measured["out"].cdac
     cdac_step = abs(cdac[6] - cdac[:6].sum() - model.CDAC_UNIT) / model.LSB
 
-    spicedeck.print_number("raw_inl_lsb", raw_inl)
-    spicedeck.print_number("raw_dnl_lsb", raw_dnl)
+    spicedeck.print_number("model_raw_inl_lsb", raw_inl)
+    spicedeck.print_number("model_raw_dnl_lsb", raw_dnl)
     spicedeck.print_number("inl_lsb", inl)
     spicedeck.print_number("dnl_lsb", dnl)
     spicedeck.print_number("model_inl_lsb", model_inl)

@@ -34,7 +34,7 @@ Xdrive vdd vss nor gate scitrim_drive
 * One short device replaces 64 units. It runs a few percent off 64 units, which the
 * calibration takes up as a gain change.
 .subckt scitrim_unary vdd vss vbn vcn out busa sel_o sel_a
-Xsource x vbn vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=3 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ 0.8% sigma at 2.56 uA
+Xsource x vbn vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=3 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ 0.65% sigma at 2.56 uA
 Xcascode d vcn x vss sky130_fd_pr__nfet_01v8 w=8 l=8 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for output resistance
 Xout out gate_o d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 mV at 2.56 uA
 Xbus busa gate_a d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as out switch
@@ -46,7 +46,7 @@ Xdrive_d vdd vss sel_o sel_a gate_d scitrim_dump2
 
 * binary cell of 2^k units, out or one bus, else dump
 .subckt scitrim_cell3 vdd vss vb vcn out bus sel_o sel_x units=1 wsw=0.42
-Xsource x vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2% sigma at 10 nA
+Xsource x vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.7% sigma at 10 nA, 1.6% at 40 nA
 Xcascode d vcn x vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 40 nA
 Xout out gate_o d vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.5 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ long for low leakage
 Xbus bus gate_x d vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.5 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ long for low leakage
@@ -58,7 +58,7 @@ Xdrive_d vdd vss sel_o sel_x gate_d scitrim_dump2
 
 * binary cell of 2^k units, out, busa or busb, else dump
 .subckt scitrim_cell4 vdd vss vb vcn out busa busb sel_o sel_a sel_b units=1 wsw=0.42
-Xsource x vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2% sigma at 10 nA
+Xsource x vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.7% sigma at 10 nA, 1.6% at 40 nA
 Xcascode d vcn x vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult={units} m={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 40 nA
 Xout out gate_o d vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.5 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ long for low leakage
 Xbusa busa gate_a d vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.5 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ long for low leakage

@@ -1,0 +1,50 @@
+"""Search bench: the wake-up and both swapped searches on transistors, against the model's search on the same currents."""
+
+import re
+import sys
+
+import calibration
+import cosim
+import measure
+import spicedeck
+
+# word index in the engine's order, and the cell's name
+SEARCHED = {18: "u15", 3: "l5", 0: "l2"}
+BENCH_SOURCES = ["benches/line_pack.sv", "benches/search_bench.sv"]
+STOP_US = 400
+
+
+def main():
+    corner = spicedeck.Corner()
+    measured = calibration.measure(corner)
+    expected = {name: calibration.search(measured, name) for name in SEARCHED.values()}
+    library = cosim.build(corner, "search_bench", BENCH_SOURCES)
+
+    outputs = ["pd", "swap", "eq", "cmp_clk", *spicedeck.LINES]
+    body = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\n"
+            "iref vdd iref_source 1u\nriref vdd iref_source 100meg\nvref_meter iref_source iref 0\n"
+            "vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)\nrclk clk_source clk 200\n"
+            "vreset reset_source 0 pwl(0 0 1.5u 0 1.502u {vdd})\nrreset reset_source rst_n 200\n"
+            + cosim.cards(library, ["clk", "rst_n", "cmp"], outputs, corner.vdd) + "\n"
+            + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
+            "xled vled out led_mirror\n"
+            # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear.
+            ".option method=gear\n"
+            ".control\nset num_threads=1\n"
+            f"tran 50n {STOP_US}u 0 100n\n.endc\n")
+    log = spicedeck.run(corner, "search", spicedeck.deck(corner, "search", body))
+
+    found = {}
+    for cell, word, first, second in re.findall(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$", log):
+        found[int(cell)] = (int(first) / 2, int(second) / 2, int(word))
+    for index, name in SEARCHED.items():
+        if index not in found:
+            raise SystemExit(f"the engine returned no word for {name}")
+        for source, (d1, d2, w) in (("transistors", found[index]), ("model", expected[name])):
+            print(f"{name} {source}: d1 = {d1:+.1f} d2 = {d2:+.1f} w = {w:+d}")
+        figure = "l2_word_error_codes" if name == "l2" else "word_error_codes"
+        spicedeck.print_number(figure, measure.word_error(found[index][2], expected[name][2]))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

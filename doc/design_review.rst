@@ -1,0 +1,79 @@
+Design review
+=============
+
+Before any circuit was drawn, the plan was read by reviewers who had no part in it and who worked
+concrete cases through it by hand. A second reading of the plan and the specification found one more
+case. Every case that held is listed here with the fix that the design now carries and the test or run
+that covers it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 16 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Unary cell 1 runs 1 LSB high. The first plan stored the negative of the correction, so code 64
+       took 68 units and the output rose by 2 LSB instead of staying put.
+     - Every linearity and function row fails.
+     - A stored word is a correction. Unary cell n stores u_n - m and L bit k stores c_k - m 2^k/64,
+       so a high cell stores a negative word.
+     - ``tests/test_model.py`` and ``tests/test_rtl.py``: one unary cell and one L bit 1 LSB high and
+       1 LSB low; the high cell's word is negative and calibrated INL is below raw INL. The linearity
+       bench prints the model's raw INL of the same run's cells, ``model_raw_inl_lsb``, beside the
+       calibrated transistor INL, ``inl_lsb``.
+   * - 2
+     - A plain successive-approximation search returns the largest code that does not overshoot. With
+       I_busb - I_busa = 6.8 units both searches return 6, so w = 12 against 13.6.
+     - search_words fails in most runs; INL misses in a few percent of samples.
+     - Each search returns the centre of its final bracket, d = +-(code + 1/2).
+     - Model and RTL cases at +-0.9 and +-6.8 units with the side order both ways. The search bench
+       compares the transistor words with the model's search on the same run's currents.
+   * - 3
+     - The C-DAC's 63 to 64 step had sigma 0.113 LSB with 4% units at 10 nA, and the plan had no DNL
+       budget.
+     - dnl misses in 1 to 2% of samples.
+     - The unit cell is 2 um wide and 12 um long, sized for 2% sigma at 10 nA. The plan now budgets
+       INL at 0.58 LSB and DNL at 0.48 LSB.
+     - The linearity bench prints ``cdac_step_lsb`` for each sample. The yield run of the model is not
+       built yet and is on the pending list.
+   * - 4
+     - The convert bench saw only the analog supply, because the controller ran in d_cosim and drew
+       nothing, and ideal bridges drove the switch gates.
+     - The supply row could pass with a controller drawing 80 uA.
+     - Each cell drives its own switch gates from vdd. The convert bench synthesises the controller to
+       the kit's standard cells and adds its OpenSTA power at 1 MHz.
+     - The convert bench prints ``analog_ua``, ``controller_ua`` and their sum ``total_ua``.
+   * - 5
+     - A calibration started by the tester had no wake-up, so the first comparison of L bit 2 came
+       2 us after pd fell, with the buses slewing from a fixed park level.
+     - A misread first trial puts c_5 off by up to 32 LSB, and every later word with it.
+     - Every search starts with the same 64-cycle wake-up with the cells parked and the equalise
+       closed. While pd is high the buses are held at a replica of ref.
+     - The startup bench measures a pd release. The search bench starts in normal operation with pd
+       high and gives each searched cell its own wake-up.
+   * - 6
+     - A model without output conductance, the LED mirror and leakage spends about 0.1 of the 0.15 LSB
+       agreement before any real error.
+     - model_agreement misses.
+     - The model reads each cell's output conductance and the LED stand-in's curve from the same run.
+     - The linearity bench prints ``model_gap_lsb`` at tt.
+   * - 7
+     - The first CI estimate left out the planted faults, each of which reruns its row at every
+       corner.
+     - CI time over its aim.
+     - Faults are aimed at short benches.
+     - The README records the time of the last CI run.
+   * - 8
+     - With lvt PMOS in the sense mirror, ref sits at vdd - Vsg, 0.82 V at 64 LSB and 1.04 V at 4 LSB
+       at ss_cold. That is above a PMOS-input preamp's range of about 0.9 V, so L bit 2's search can
+       read the wrong sign, and no gated bench ran L bit 2.
+     - A false word for L bit 2, which enters every later correction.
+     - The mirror uses regular-threshold PMOS, which puts ref between 0.50 V and 1.13 V over the
+       corners and mirror currents. The lvt-input preamp covers that with at least 116 mV of margin
+       at both ends.
+     - The search bench searches L bit 2 at every corner, and the project's own row ``search_l2``
+       holds its word to 1 code.

@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and fix.
+
+ngspice's Icarus bridge stalls
+------------------------------
+
+The convert bench's first transient, with the correction path in d_cosim under Icarus, made no
+progress at all. A two-register test module showed the cause: the bridge stalls once two output
+variables of the Verilog module change in the same time step. We now build the bench wrappers with
+Verilator through vlnggen. The Verilator shim in turn builds its bit masks from a 32-bit integer, so
+output bits above 30 came out wrong; each wrapper now has three 24-bit outputs, and the bench checks
+their order in the generated header.
+
+Mismatch draws depend on the deck
+---------------------------------
+
+The first measurement decks held the bias and the array alone, or the bias and the sense path
+alone. ngspice draws each device's mismatch in the order of the deck, so those devices did not carry
+the draws of the whole top that the sweep and the transient simulate, and the model's words belonged
+to other cells. Every deck now holds the whole analog top first and the LED stand-in second, and
+forces inner nets by their flattened names (``x1.busa``).
+
+Cell currents read with the wrong sign
+--------------------------------------
+
+The first words were near -111 units for every unary cell, because the current of a voltage source
+holding a sinking node reads negative and the bench took it as positive. The bench now negates it,
+and the search bench's words agree with the model's.
+
+Static sweep cost
+-----------------
+
+Every DC point that flips a cell's driver costs about 130 Newton iterations, so a 1024-code sweep takes
+about 20 minutes. Iteration limits, KLU and a Gray-code order of the codes gained less than 15%. We
+sweep the calibrated DAC once per run and take the raw INL from the model on the same cells.
+
+Sense path lost a small comparison after a large one
+----------------------------------------------------
+
+After an integration that drove ``hz`` to ``vdd``, the charge shared when the equalise switch closed
+pushed ``ref`` up, and at 160 nA the bus cells could not pull it back within the 1 us of equalise. The
+next comparison of 2.5 nA then saw an error of about 11 nA. A fixed sink of 12 unit cells (0.48 uA) now
+stands on ``ref`` and another on ``hz`` while the sense path is on. Their mismatch appears as an
+offset, which the two swapped searches cancel.
