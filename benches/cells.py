@@ -76,7 +76,7 @@ def cell_currents(corner, bus_voltage, out_voltages):
     body = (SUPPLY + controls(pd=1) + "vindex index 0 0\n"
             f"vout out 0 {out_voltages[0]}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
             + indexed_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
-            + ".control\nset num_threads=1\nset wr_singlescale\n" + "".join(runs) + ".endc\n")
+            + spicedeck.SWEEP_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n" + "".join(runs) + ".endc\n")
     spicedeck.run(corner, "cells", spicedeck.deck(corner, "cell currents", body))
     out = {cell: [] for cell in ON_OUT}
     bus = {}
@@ -111,7 +111,7 @@ def mirror_transfer(corner, bus):
         hz_bus = "busb" if swap == 0 else "busa"
         body = (SUPPLY + controls(pd=0, swap=swap) + "vindex index 0 0\n"
                 f"ehold hold 0 x1.ref 0 1\nvhz hold x1.{hz_bus} 0\n"
-                + indexed_sources(loads[swap], corner.vdd) + "\n" + circuit()
+                + indexed_sources(loads[swap], corner.vdd) + "\n" + circuit() + spicedeck.SWEEP_OPTIONS + "\n"
                 + f".control\nset num_threads=1\nset wr_singlescale\ndc vindex 0 1 1\nwrdata mirror_{swap}.txt i(vhz)\n.endc\n")
         spicedeck.run(corner, f"mirror_{swap}", spicedeck.deck(corner, f"mirror transfer, swap {swap}", body))
         _, through = spicedeck.read_columns(corner.folder / f"mirror_{swap}.txt", 1)

@@ -15,7 +15,7 @@ HOLD_US = 10
 VISITED = [0, 1, 63, 64, 511, 512, 1022, 1023, 0, 1023]
 STEP = 9
 CONTROLLER = ["scitrim_lines", "scitrim_search", "scitrim_words"]
-BENCH_SOURCES = ["benches/line_pack.sv", "benches/convert_bench.sv"]
+BENCH_SOURCES = ["benches/line_pack.sv", "benches/bench_lines.sv", "benches/convert_bench.sv"]
 STEP_BITS = [f"step{bit}" for bit in range(3, -1, -1)]
 
 

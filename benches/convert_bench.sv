@@ -55,20 +55,12 @@ module convert_bench #(
 
   assign code = visited(int'(step));
 
-  logic [15:1] u_o, u_a;
-  logic [5:0]  l_o, l_b;
-  logic [5:2]  l_a;
-  logic        dm_b;
-  logic [6:0]  c_o, c_a, c_b, correction;
   logic [67:0] lines;
   logic [3:0]  applied;
 
-  scitrim_lines lines_path (
-    .clk, .rst_n, .code, .words, .cal(1'b0), .search_cell(5'd31), .cdac_a(7'd0), .cdac_b(7'd0),
-    .correction, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b
+  bench_lines path (
+    .clk, .rst_n, .code, .words, .cal(1'b0), .search_cell(5'd31), .cdac_a(7'd0), .cdac_b(7'd0), .lines
   );
-
-  line_pack pack (.u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .lines);
 
   // the lines lag the code by the correction path's output register
   always_ff @(posedge clk or negedge rst_n)

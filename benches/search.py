@@ -10,7 +10,7 @@ import spicedeck
 
 # word index in the engine's order, and the cell's name
 SEARCHED = {18: "u15", 3: "l5", 0: "l2"}
-BENCH_SOURCES = ["benches/line_pack.sv", "benches/search_bench.sv"]
+BENCH_SOURCES = ["benches/line_pack.sv", "benches/bench_lines.sv", "benches/search_bench.sv"]
 STOP_US = 400
 
 

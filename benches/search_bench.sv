@@ -58,19 +58,11 @@ module search_bench #(
     .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy
   );
 
-  logic [15:1] u_o, u_a;
-  logic [5:0]  l_o, l_b;
-  logic [5:2]  l_a;
-  logic        dm_b;
-  logic [6:0]  c_o, c_a, c_b, correction;
   logic [67:0] lines;
 
-  scitrim_lines lines_path (
-    .clk, .rst_n, .code(10'd0), .words('0), .cal(busy), .search_cell(target), .cdac_a, .cdac_b,
-    .correction, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b
+  bench_lines path (
+    .clk, .rst_n, .code(10'd0), .words('0), .cal(busy), .search_cell(target), .cdac_a, .cdac_b, .lines
   );
-
-  line_pack pack (.u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .lines);
 
   assign {first_part, second_part, third_part} = {pd, swap, eq, cmp_clk, lines};
 

@@ -55,6 +55,12 @@ def top_instance(name="x1", nodes=None):
     return f"{name} " + " ".join(nodes.get(port, port) for port in ports) + " scitrim"
 
 
+# A DC point that flips a cell's drivers can take a few hundred Newton iterations. Past the default
+# limit of 100 ngspice falls back to gmin stepping, which costs far more. A limit of 1000 was worse
+# still, because each gmin step may then spend it all on a point that will not converge.
+SWEEP_OPTIONS = ".options itl2=300"
+
+
 def deck(corner, title, body, top=True):
     """A deck on signoff's models and cells, the analog top and the LED stand-in."""
     parts = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]

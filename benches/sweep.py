@@ -39,9 +39,7 @@ def output_currents(corner, name, corrections):
             "vcode code 0 0\n" + code_sources(corrections, corner.vdd) + "\n"
             + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
             "vout_meter led_side out 0\nxled vled led_side led_mirror\n"
-            # A code that flips a cell's drivers needs up to about 130 Newton iterations; a higher limit
-            # spares the gmin stepping that the default of 100 falls into.
-            ".options itl2=200\n"
+            + spicedeck.SWEEP_OPTIONS + "\n"
             ".control\nset num_threads=1\nset wr_singlescale\ndc vcode 0 1023 1\n"
             f"wrdata {name}.txt i(vout_meter) v(out)\n.endc\n")
     spicedeck.run(corner, name, spicedeck.deck(corner, f"static sweep {name}", body))

@@ -32,8 +32,11 @@ and the search bench's words agree with the model's.
 Static sweep cost
 -----------------
 
-Every DC point that flips a cell's driver costs about 130 Newton iterations, so a 1024-code sweep takes
-about 20 minutes. Iteration limits, KLU and a Gray-code order of the codes gained less than 15%. We
+The first 1024-code sweep did not finish in 25 minutes. A DC point that flips a cell's drivers can take
+a few hundred Newton iterations; past the default limit of 100, ngspice fell back to gmin stepping,
+which cost several times more. A limit of 1000 helped the code sweep but made the cell-current sweep
+far slower, since each gmin step could then spend the whole limit on a point that would not converge.
+At 300 both sweeps take about 80 iterations a code and give the same currents. KLU and a Gray-code order of the codes gained less than 15%. We
 sweep the calibrated DAC once per run and take the raw INL from the model on the same cells.
 
 Sense path lost a small comparison after a large one
