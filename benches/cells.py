@@ -71,13 +71,15 @@ def cell_currents(corner, bus_voltage, out_voltages):
     """
     plan = [None] + [(cell, "out") for cell in ON_OUT] + [(cell, "bus") for cell in CELLS]
     steps = [set() if step is None else {f"{step[0]}_o" if step[1] == "out" else BUS_LINE[step[0]]} for step in plan]
-    runs = [f"alter vout dc = {voltage}\ndc vindex 0 {len(plan) - 1} 1\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n"
-            for number, voltage in enumerate(out_voltages)]
-    body = (SUPPLY + controls(pd=1) + "vindex index 0 0\n"
-            f"vout out 0 {out_voltages[0]}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
-            + indexed_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
-            + spicedeck.SWEEP_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n" + "".join(runs) + ".endc\n")
-    spicedeck.run(corner, "cells", spicedeck.deck(corner, "cell currents", body))
+    # Each output voltage gets a deck of its own: a second sweep in the same deck, even after a
+    # reset, sometimes fell into a gmin stepping that took minutes.
+    for number, voltage in enumerate(out_voltages):
+        body = (SUPPLY + controls(pd=1) + "vindex index 0 0\n"
+                f"vout out 0 {voltage}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
+                + indexed_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
+                + spicedeck.SWEEP_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n"
+                f"dc vindex 0 {len(plan) - 1} 1\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n.endc\n")
+        spicedeck.run(corner, f"cells_{number}", spicedeck.deck(corner, "cell currents", body))
     out = {cell: [] for cell in ON_OUT}
     bus = {}
     for number in range(len(out_voltages)):

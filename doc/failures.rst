@@ -47,3 +47,14 @@ pushed ``ref`` up, and at 160 nA the bus cells could not pull it back within the
 next comparison of 2.5 nA then saw an error of about 11 nA. A fixed sink of 12 unit cells (0.48 uA) now
 stands on ``ref`` and another on ``hz`` while the sense path is on. Their mismatch appears as an
 offset, which the two swapped searches cancel.
+
+Some mismatch samples would not converge
+----------------------------------------
+
+Even with the iteration limit raised, the cell-current sweep of some mismatch samples took minutes, at
+about 850 Newton iterations a point. The cause was ngspice's HSPICE compatibility mode
+(``ngbehavior=hsa``), which signoff's start-up file sets: under it the kit's mismatch draws come out
+differently, and some draws made every point hard. The same deck without it took 28 seconds, and with
+mismatch switched off the two modes agree to 1e-7. The command benches now run every one of their
+decks with signoff's start-up file less that one line, so each deck of a run carries the same draws.
+The plain decks (startup, compliance) still run under hsa.
