@@ -23,7 +23,7 @@ def as_cells(currents):
 def measure(corner):
     """Cell currents at the bus and at two output voltages, the mirror's transfer and the LED curve."""
     levels = cells.bus_levels(corner)
-    led_current, led_voltage = cells.led_curve(corner, np.linspace(0.5e-6, 45e-6, 10))
+    _, led_voltage = cells.led_curve(corner, np.linspace(0.5e-6, 45e-6, 10))
     low, high = float(led_voltage[-1]), float(led_voltage[0])
     out, bus, leakage = cells.cell_currents(corner, levels["u15"], [low, high])
     return {
