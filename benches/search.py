@@ -34,6 +34,14 @@ def main():
             f"tran 50n {STOP_US}u 0 100n\n.endc\n")
     log = spicedeck.run(corner, "search", spicedeck.deck(corner, "search", body))
 
+    # analog figures of this sample beside the word counts, so the samples can be told apart
+    pairs = dict(zip(calibration.SEARCHED, calibration.model.search_pairs(measured["bus"])))
+    for name in SEARCHED.values():
+        spicedeck.print_number(f"{name}_bus_na", pairs[name][0] * 1e9)
+    for swap in (0, 1):
+        spicedeck.print_number(f"mirror_gain_swap{swap}", measured["mirror"][swap]["gain"])
+        spicedeck.print_number(f"mirror_offset_swap{swap}_na", measured["mirror"][swap]["offset"] * 1e9)
+
     found = {}
     for cell, word, first, second in re.findall(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$", log):
         found[int(cell)] = (int(first) / 2, int(second) / 2, int(word))
