@@ -10,7 +10,7 @@ Xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * vbn, iref into one short device at the unit cells' density
 * A copy made of 25 unit cells would add 5 pF to vbn and slow the start-up.
 Xin_c iref vcn in_x vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ short, Vx near the cells'
-Xin_s in_x iref vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=3 ad=4.234 as=4.234 pd=29.78 ps=29.78 $ 25 units in W/L, 1 uA
+Xin_s in_x iref vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=3 ad=4.234 as=4.234 pd=29.78 ps=29.78 $ W tuned for 40 nA a unit cell at tt from 1 uA
 Rvbn iref vbn sky130_fd_pr__res_generic_m1 w=1 l=10 $ the pin and vbn are one net
 
 * PMOS mirror for vcn and vbq
@@ -26,7 +26,7 @@ Xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 mult=6 m=6 ad=0.29 as=0.29 
 * vbq, one short device at the C-DAC's current density
 * A copy made of 100 unit cells would add 20 pF to vbq and slow the start-up.
 Xq_c vbq vcn q_x vss sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ short, Vx near the cells'
-Xq_s q_x vbq vss vss sky130_fd_pr__nfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 100 units in W/L, 1 uA
+Xq_s q_x vbq vss vss sky130_fd_pr__nfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ W tuned for 10 nA a unit cell at tt from 1 uA
 
 * vcp, off while pd=1
 Xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense cascode gate, first cut
