@@ -31,10 +31,8 @@ Xdrive vdd vss nor gate scitrim_drive
 .ends scitrim_dump3
 
 * unary cell, 64 units, out or busa, else dump
-* One short device replaces 64 units. It runs a few percent off 64 units, which the
-* calibration takes up as a gain change.
 .subckt scitrim_unary vdd vss vbn vcn out busa sel_o sel_a
-Xsource x vbn vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=3 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ 0.65% sigma at 2.56 uA
+Xsource x vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult=64 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 64 units, tracks the L-DAC over temperature
 Xcascode d vcn x vss sky130_fd_pr__nfet_01v8 w=8 l=8 mult=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for output resistance
 Xout out gate_o d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 mV at 2.56 uA
 Xbus busa gate_a d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as out switch
@@ -112,12 +110,12 @@ Xc5 vdd vss vbq vcn out busa busb c5_o c5_a c5_b scitrim_cell4 units=32 wsw=0.84
 Xc6 vdd vss vbq vcn out busa busb c6_o c6_a c6_b scitrim_cell4 units=64 wsw=1.68
 
 * estimated wire loads
-* The array is about 150 um on a side; each line below spans it with its branches.
-Cw_out out vss 0.4p
-Cw_busa busa vss 0.3p
-Cw_busb busb vss 0.3p
-Cw_vbn vbn vss 0.3p
+* The unit-built source array is about 250 um on a side; each line below spans it with its branches.
+Cw_out out vss 0.7p
+Cw_busa busa vss 0.55p
+Cw_busb busb vss 0.55p
+Cw_vbn vbn vss 0.5p
 Cw_vbq vbq vss 0.3p
-Cw_vcn vcn vss 0.3p
+Cw_vcn vcn vss 0.5p
 
 .ends scitrim_array
