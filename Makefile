@@ -4,14 +4,14 @@ BENCHES := convert linearity search compliance startup
 PYTHON ?= python3
 TOOLS := ngspice iverilog vvp verilator yosys sta signoff
 
-.PHONY: all tools setup check test signoff clean $(BENCHES)
+.PHONY: all tools setup check test signoff clean layout extracted picture $(BENCHES)
 
 all: $(BENCHES)
 	@echo "Results at the typical corner (schematic):"
 	@head -2 build/signoff/scitrim.sim.convert/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/scitrim.sim.$$bench/spec/table.md; done
 
-$(BENCHES): setup
+$(BENCHES): setup extracted
 	signoff sim $(CONFIG) $@ --corner tt
 
 tools:
@@ -23,12 +23,25 @@ setup: tools
 check: setup
 	$(PYTHON) -m pytest tests -q
 
-signoff: setup
+signoff: setup extracted
 	signoff run $(CONFIG)
+	signoff run signoff/scitrim_array.toml
 
 test: check signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# drawn array, written to build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/scitrim_array.tcl
+
+# Magic's extraction, with each cell's parallel units merged for the benches of signoff/scitrim.toml
+extracted: layout
+	signoff extract signoff/scitrim_array.toml scitrim_array
+	$(PYTHON) layout/merge_units.py build/extracted/scitrim_array.spice build/extracted/scitrim_array.merged.spice
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/scitrim_array.gds -rd png=doc/layout.png
 
 clean:
 	rm -rf build

@@ -109,13 +109,4 @@ Xc4 vdd vss vbq vcn out busa busb c4_o c4_a c4_b scitrim_cell4 units=16
 Xc5 vdd vss vbq vcn out busa busb c5_o c5_a c5_b scitrim_cell4 units=32 wsw=0.84
 Xc6 vdd vss vbq vcn out busa busb c6_o c6_a c6_b scitrim_cell4 units=64 wsw=1.68
 
-* estimated wire loads
-* The unit-built source array is about 250 um on a side; each line below spans it with its branches.
-Cw_out out vss 0.7p
-Cw_busa busa vss 0.55p
-Cw_busb busb vss 0.55p
-Cw_vbn vbn vss 0.5p
-Cw_vbq vbq vss 0.3p
-Cw_vcn vcn vss 0.5p
-
 .ends scitrim_array
