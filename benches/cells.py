@@ -63,7 +63,7 @@ def indexed_sources(steps, vdd):
     return "\n".join(cards)
 
 
-def cell_currents(corner, bus_voltage, out_voltages):
+def cell_currents(corner, bus_voltage, out_voltages, temp=None):
     """Each cell's current into out at each given voltage and into its bus at bus_voltage, less leakage.
 
     The sense path stays powered down, so its park holds the buses; the forcing sources take the park's
@@ -79,7 +79,7 @@ def cell_currents(corner, bus_voltage, out_voltages):
                 + indexed_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
                 + spicedeck.SWEEP_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n"
                 f"dc vindex 0 {len(plan) - 1} 1\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n.endc\n")
-        spicedeck.run(corner, f"cells_{number}", spicedeck.deck(corner, "cell currents", body))
+        spicedeck.run(corner, f"cells_{number}", spicedeck.deck(corner, "cell currents", body, temp=temp))
     out = {cell: [] for cell in ON_OUT}
     bus = {}
     for number in range(len(out_voltages)):

@@ -1,10 +1,12 @@
 """Linearity bench: the model's words from this corner's cell currents, then all 1024 codes on transistors."""
 
+import os
 import sys
 
 import numpy as np
 
 import calibration
+import drift
 import spicedeck
 import sweep
 from calibration import model
@@ -16,6 +18,11 @@ def main():
     w, words = calibration.words(measured)
     corrections = model.correction_words(words)
 
+    # The words serve wherever the temperature goes, so the same sample's cells are measured again
+    # 20 C toward the middle of the range, to be corrected by this temperature's words.
+    drifted = calibration.measure_at(corner, measured, drift.drift_temperature(os.environ.get("SIGNOFF_TEMP")))
+    drift.check_moved(measured["out"], drifted["out"])
+
     currents, voltages = sweep.output_currents(corner, "calibrated", corrections)
     inl, dnl = model.inl_dnl(currents)
 
@@ -24,6 +31,9 @@ def main():
     predicted = calibration.predicted_output(measured, words, np.array(voltages))
     model_inl, model_dnl = model.inl_dnl(predicted)
     raw_inl, raw_dnl = model.inl_dnl(calibration.predicted_output(measured, None, np.array(voltages)))
+
+    drift_inl, drift_dnl = drift.drift_inl_dnl(words, drifted, voltages)
+    unit = drift.unit_current(measured["out"])
 
     cdac = measured["out"].cdac
     cdac_step = abs(cdac[6] - cdac[:6].sum() - model.CDAC_UNIT) / model.LSB
@@ -36,6 +46,11 @@ def main():
     spicedeck.print_number("model_dnl_lsb", model_dnl)
     spicedeck.print_number("model_gap_lsb", abs(model_inl - inl))
     spicedeck.print_number("cdac_step_lsb", cdac_step)
+    spicedeck.print_number("drift_temp_c", drifted["temp"])
+    spicedeck.print_number("drift_inl_lsb", drift_inl)
+    spicedeck.print_number("drift_dnl_lsb", drift_dnl)
+    spicedeck.print_number("unit_na", unit * 1e9)
+    spicedeck.print_number("unit_error_pct", drift.unit_error_pct(unit))
     for name, value in zip(model.WORD_NAMES, w):
         print(f"search word {name} = {value}")
 

@@ -61,9 +61,13 @@ def top_instance(name="x1", nodes=None):
 SWEEP_OPTIONS = ".options itl2=300"
 
 
-def deck(corner, title, body, top=True):
+def deck(corner, title, body, top=True, temp=None):
     """A deck on signoff's models and cells, the analog top and the LED stand-in."""
     parts = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    if temp is not None:
+        # ngspice keeps the last .temp card (a later .options temp is ignored), and the mismatch draws
+        # do not depend on it, so the deck holds the same sample at another temperature
+        parts.insert(2, f".temp {temp:g}")
     if top:
         parts.append(f".include {ROOT / 'spice' / 'scitrim.sp'}")
     parts.append(f".include {ROOT / 'benches' / 'led_mirror.sp'}")
