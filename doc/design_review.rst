@@ -77,3 +77,67 @@ that covers it. No limit of the specification was eased.
        at both ends.
      - The search bench searches L bit 2 at every corner, and the project's own row ``search_l2``
        holds its word to 1 code.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as a design review of its netlists, its waveforms and a whole CI run,
+with small simulations of single devices and of the calibration at other temperatures. The revised
+plan was read once more by a reviewer with no part in it. These are its cases, numbered on from the
+table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 16 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Each unary cell was one W=37.5 L=3 device against L-DAC units of W=2 L=12. The kit bins them
+       apart, and their ratio moved by 0.08% per C at tt, so words taken at 27 C left 0.82 LSB INL
+       and 0.91 LSB DNL at 40 C.
+     - inl and dnl fail within 13 C of the calibration temperature.
+     - Every current source is built of the unit device. A unary cell is 64 units, and the devices
+       that set vbn and vbq are units at the cells' density.
+     - The rows ``drift_inl`` and ``drift_dnl`` at every corner: the model's calibrated INL and DNL on
+       the same sample's transistor cell currents 20 C toward the middle of the range, with the
+       words of the corner's temperature.
+   * - 10
+     - The bias devices were L=3 against L=12 cells, so the unit current did not track iref/25.
+     - Full scale moves by about 9% over process and temperature.
+     - As 9. The reference is 25 units fed by iref, copied into the diodes of vbn and vbq through
+       unit-built PMOS mirrors, with every NMOS at the cells' cascode density.
+     - The row ``unit_current`` at every corner. The crossed corners of ``doc/corners.rst`` give
+       full scale between 41.03 and 41.27 uA.
+   * - 11
+     - The 1024-code sweep cost 95 to 302 Newton iterations a code, and ten of fifteen linearity
+       runs passed the bench's 1,800 s timeout on a loaded machine.
+     - CI fails, and its verdict depends on the machine's load.
+     - The sweep is made cheaper (``doc/failures.rst``, "Static sweep cost") and every run is guarded
+       by iteration counts, never by seconds.
+     - CI's wall and CPU time in the README.
+   * - 12
+     - With unit-built cells about 1,250 units hang on vbn, some 86 pF. A 25-unit reference at 1 uA
+       settles it with a time constant of about 3.9 us, and the start-up row fails.
+     - startup fails at every corner.
+     - vbn is held by a 200-unit diode at 8 uA, the same 40 nA a unit, fed by a unit-built PMOS copy
+       of the reference. While vcn is low the reference branch carries nothing, its node rises and a
+       small device pulls the PMOS mirror on; once the branch takes iref that device is off.
+     - The startup row at every corner, and the planted fault that draws the vbn diode at the
+       reference's size.
+   * - 13
+     - The wire loads assumed a 150 um array. Unit-built cells make it about 250 um, and the buses
+       carry about 1.8 times their estimate.
+     - The search integrates on more capacitance than simulated.
+     - The array is drawn, and every bench simulates its extraction.
+     - search_words and search_l2 on the extracted array at every corner.
+   * - 14
+     - The comparator's offset is about 4.3 mV at tt in one sample, and hz carries 0.48 pF in one swap
+       state against 0.40 pF in the other, so after the swap sum about 0.7 nA remains.
+     - The model has no offset term; at 4 sigma of offset the residue grows.
+     - The model takes the comparator's offset and each swap state's hz capacitance.
+     - The search rows at every corner cover the transistors. The model's terms and its yield run
+       are not built yet and stay on the pending list.

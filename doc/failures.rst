@@ -58,3 +58,18 @@ differently, and some draws made every point hard. The same deck without it took
 mismatch switched off the two modes agree to 1e-7. The command benches now run every one of their
 decks with signoff's start-up file less that one line, so each deck of a run carries the same draws.
 The plain decks (startup, compliance) still run under hsa.
+
+The extracted array simulated four times slower
+-----------------------------------------------
+
+Magic writes one netlist line for each drawn device. For the unit-built array that is 2,243 devices,
+213 of them shorted dummies, against 686 devices once parallel units are merged, and the start-up
+transient at ss_cold took 4.5 minutes on it against 1.5 minutes on the merged netlist (30 us of the
+same transient: 75 s against 20 s on the schematic). The capacitors add only about 15%. Units of one
+cell share their gate, source and drain, so they are exactly in parallel. ``make extracted`` therefore
+runs ``signoff extract`` and ``layout/merge_units.py``, which writes each group of parallel devices as
+one line with ``mult=N m=N`` and drops the shorted dummies, and ``signoff/scitrim.toml`` simulates that
+netlist through its ``extracted`` key. signoff matches it against the schematic and its capacitance
+against Magic's before any bench runs. The kit scales a device's mismatch by 1/sqrt(mult), so a merged
+cell draws the same spread as its units drawn one by one. The analog configuration,
+``signoff/scitrim_array.toml``, still simulates Magic's own netlist.

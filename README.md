@@ -6,9 +6,10 @@ steps. Its current cells are small, so their raw matching is far from 10 bits; a
 tester raises `test`, it weighs each cell against the others with a 7-bit calibration DAC (C-DAC) and a
 current comparator, and from then on adds a correction current to every code.
 
-This is the first cut of the whole circuit: every analog block is in transistors, and the search
-engine and correction path are in SystemVerilog. The sequencer over all cells, test mode, the serial
-port and the layout come later (see `signoff/pending`).
+Every analog block is in transistors, and the current-cell array with its C-DAC is drawn in Magic and
+simulated from its extraction in every bench. The search engine and correction path are in
+SystemVerilog. The sequencer over all cells, test mode, the serial port and the model's yield run come
+later (see `signoff/pending`).
 
 ```
  iref -> bias --vbn,vcn--------------> array (15 unary, 6 binary, dummy, 7 C-DAC) --out--> LED driver
@@ -79,6 +80,36 @@ the model, `model/scitrim_model.py`, and matches the RTL bit for bit.
 Every search starts with a 64-cycle wake-up with the cells parked on the buses and the equalise
 closed. While `pd` is high the buses are held at a replica of `ref`.
 
+Every current source is the one unit device, an nfet_01v8 of W=2 L=12 at 40 nA. A unary cell is 64
+units, an L bit 2^k units, and a C-DAC bit 2^k units at a quarter of the density on `vbq`. The kit's
+model bins give other widths and lengths another current and another temperature slope, so only
+devices of one size hold the unary-to-binary ratio that the words assume when the temperature moves
+after calibration. The bias is built the same way. `iref` flows into 25 units, a cascoded copy of them
+feeds a PMOS mirror of unit-built devices, and that mirror feeds a 200-unit diode at 8 uA for `vbn`
+and a 100-unit diode at 1 uA for `vbq`, so the unit current is iref/25 at every corner. The large `vbn`
+diode charges the gates of about 1,250 units at start-up eight times faster than `iref` could. While
+`vcn` is still low the reference branch carries nothing, its node rises and a small device pulls the
+PMOS mirror on; once the branch takes `iref` the device is off.
+
+## Layout
+
+![Drawn array](doc/layout.png)
+
+`layout/scitrim_array.tcl` draws `scitrim_array` with Magic's device generators and painted wires,
+and `make layout` writes it to `build/layout`. The array is 310 by 513 um (0.159 mm2), of which the
+source array with its ring of dummy units is 286 by 298 um. Unary cells fill the outer columns. The L
+bits, the dummy and the C-DAC bits sit in the four middle columns in pairs placed point-symmetric about
+the centre, and cascodes, switches and local drivers are in bands above and below. `doc/layout.md`
+describes the floorplan and gives the extracted wiring capacitance of each line.
+
+Magic's extraction has one line for each of the 2,243 drawn devices. `make extracted` merges the units
+of each cell, which are exactly in parallel, into one line with `mult=N m=N` and drops the shorted
+dummies, which leaves 686 devices and all of the extracted capacitance. signoff matches that netlist
+against the schematic, and `signoff/scitrim.toml` simulates it in every bench. The kit scales a device's
+mismatch by 1/sqrt(mult), so a merged cell draws the same spread as its units one by one.
+`signoff/scitrim_array.toml` signs off DRC, LVS, the extraction and the compliance row on Magic's own
+netlist.
+
 ## Ports
 
 | Pin | Direction | Function |
@@ -99,25 +130,31 @@ The analog top is `spice/scitrim.sp`. Its leaf blocks are `spice/scitrim_bias.sp
 | Folder | Contents |
 |---|---|
 | `spice/` | the analog blocks and the analog top |
+| `layout/` | the array's Magic script, the merge of its parallel units, the picture script |
 | `rtl/` | search engine (`scitrim_search`), word arithmetic (`scitrim_words`), correction path and select lines (`scitrim_lines`) |
 | `model/` | the Python model: swapped search, words, correction, INL and DNL by endpoint fit |
 | `benches/` | the sign-off benches (decks and commands), their measurements, and the bench wrappers for d_cosim |
 | `tests/` | tests of the model, the RTL against the model, and the benches' measurements |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
-| `doc/` | the design review and the design failures met so far |
+| `signoff/` | the sign-off configurations, the locked rows and the pending list |
+| `runs/` | the crossed-corner configuration, run outside CI |
+| `doc/` | the design review, the crossed corners, the layout and the design failures met so far |
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, Icarus Verilog, Verilator, Yosys and OpenSTA and the SKY130 kit under `$PDK_ROOT`. Only a run
+ngspice, Icarus Verilog, Verilator, Yosys, OpenSTA, Magic, Netgen and KLayout and the SKY130 kit under
+`$PDK_ROOT`. Only a run
 of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means everything that
 failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, runs every bench at the typical corner and prints the results table |
-| `make test` | runs CI: the tests, then `signoff run` on `signoff/scitrim.toml`, then prints the pending list |
+| `make test` | runs CI: the tests, the layout and its extraction, then `signoff run` on `signoff/scitrim.toml` and `signoff/scitrim_array.toml`, then prints the pending list |
 | `make check` | the tests alone |
+| `make layout` | draws the array into `build/layout` |
+| `make extracted` | extracts the array and merges its parallel units |
+| `make picture` | redraws `doc/layout.png` |
 
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
