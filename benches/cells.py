@@ -72,20 +72,20 @@ def cell_currents(corner, bus_voltage, out_voltages, temp=None):
     plan = [None] + [(cell, "out") for cell in ON_OUT] + [(cell, "bus") for cell in CELLS]
     steps = [set() if step is None else {f"{step[0]}_o" if step[1] == "out" else BUS_LINE[step[0]]} for step in plan]
     # Each output voltage gets a deck of its own: a second sweep in the same deck, even after a
-    # reset, sometimes fell into a gmin stepping that took minutes.
+    # reset, sometimes fell into a gmin stepping that took minutes. Each step is held in a
+    # transient, as in the code sweep.
     for number, voltage in enumerate(out_voltages):
-        body = (SUPPLY + controls(pd=1) + "vindex index 0 0\n"
-                f"vout out 0 {voltage}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
-                + indexed_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
-                + spicedeck.SWEEP_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n"
-                f"dc vindex 0 {len(plan) - 1} 1\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n.endc\n")
+        body = (SUPPLY + controls(pd=1)
+                + f"vout out 0 {voltage}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
+                + spicedeck.held_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
+                + spicedeck.HELD_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n"
+                + spicedeck.held_analysis(len(plan)) + f"\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n.endc\n")
         spicedeck.run(corner, f"cells_{number}", spicedeck.deck(corner, "cell currents", body, temp=temp))
     out = {cell: [] for cell in ON_OUT}
     bus = {}
     for number in range(len(out_voltages)):
-        _, into_out, into_busa, into_busb = spicedeck.read_columns(corner.folder / f"cells_{number}.txt", 3)
-        if len(into_out) != len(plan):
-            raise SystemExit(f"cells_{number}.txt has {len(into_out)} points where {len(plan)} were expected")
+        into_out, into_busa, into_busb = spicedeck.held_points(corner.folder / f"cells_{number}.txt", len(plan),
+                                                               settled=(0, 1, 2))
         # A source's current flows from its positive node through it, so a sink reads negative.
         for index, step in enumerate(plan):
             if step is None:

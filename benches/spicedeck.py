@@ -60,6 +60,18 @@ def top_instance(name="x1", nodes=None):
 # still, because each gmin step may then spend it all on a point that will not converge.
 SWEEP_OPTIONS = ".options itl2=300"
 
+# Held steps
+# A DC point that flips a driver throws Newton's first iterates off the rails, and the parked buses
+# and the LED node take hundreds of iterations to return. A transient step ramps the same lines
+# over RISE, where the node capacitances keep every iterate close, and holds them for HOLD, 20 times
+# the ringing of the bias loop after a unary step at ss_cold. Gear, because trapezoidal steps ring
+# in the held currents; trtol=100, because only the end of each hold is read.
+HOLD = 200e-6
+RISE = 200e-9
+HELD_OPTIONS = ".options method=gear trtol=100"
+# largest change of a held current over its last time step
+SETTLED = 10e-12
+
 
 def deck(corner, title, body, top=True, temp=None):
     """A deck on signoff's models and cells, the analog top and the LED stand-in."""
@@ -97,13 +109,17 @@ def start_up_folder(corner):
     return folder
 
 
-def run(corner, name, text, timeout=1800):
-    """Run one deck in the corner's folder; any ngspice error stops the bench."""
+def run(corner, name, text):
+    """Run one deck in the corner's folder; any ngspice error stops the bench.
+
+    No time limit in seconds: each deck ends by its own iteration limits and stop time, so the load
+    of the machine cannot decide a result.
+    """
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(start_up_folder(corner)))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True,
-                          timeout=timeout, env=environment)
+                          env=environment)
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
     found = [line for line in ERRORS.findall(log) if "warning" not in line.lower()]
@@ -156,6 +172,62 @@ def normal_levels(code, correction):
     for k in range(7):
         levels[f"c{k}_o"] = correction >> k & 1
     return levels
+
+
+def held_sources(steps, vdd):
+    """Select lines as PWL sources through the line resistance, one held step for each set in steps.
+
+    Each set names the lines raised during that step; a line that changes ramps over RISE at the
+    step's start, and step i ends at (i + 1) * HOLD.
+    """
+    if not steps:
+        raise SystemExit("a held sweep needs at least one step")
+    cards = []
+    for line in LINES:
+        levels = [vdd if line in raised else 0.0 for raised in steps]
+        corners = [(0.0, levels[0])]
+        for index in range(1, len(steps)):
+            if levels[index] != levels[index - 1]:
+                corners += [(index * HOLD, levels[index - 1]), (index * HOLD + RISE, levels[index])]
+        if len(corners) == 1:
+            cards.append(f"v_{line} {line}_drive 0 {levels[0]:g}")
+        else:
+            cards.append(f"v_{line} {line}_drive 0 pwl(" + " ".join(f"{time:.10g} {level:g}" for time, level in corners) + ")")
+        cards.append(f"r_{line} {line}_drive {line} {LINE_RESISTANCE}")
+    return "\n".join(cards)
+
+
+def held_analysis(count):
+    """The transient that runs count held steps; tstep sets only the first time step."""
+    return f"tran {HOLD / 100:g} {count * HOLD:.10g} 0 {HOLD / 2:g}"
+
+
+def held_points(path, count, settled=(0,)):
+    """Every column at the end of each held step, from wrdata's output of a held transient.
+
+    The end of each step is a breakpoint, so ngspice lands on it. A step fails the bench unless the
+    columns listed in settled changed by less than SETTLED over its last time step.
+    """
+    rows = [[float(word) for word in line.split()] for line in Path(path).read_text().split("\n") if line.strip()]
+    if not rows or any(len(row) != len(rows[0]) for row in rows):
+        raise SystemExit(f"{path} is empty or ragged")
+    times = [row[0] for row in rows]
+    picked = []
+    index = 0
+    for step in range(count):
+        end = (step + 1) * HOLD
+        while index < len(rows) and times[index] < end - 1e-6 * HOLD:
+            index += 1
+        if index >= len(rows) or abs(times[index] - end) > 1e-6 * HOLD:
+            raise SystemExit(f"{path}: no time point at the end of held step {step}")
+        if times[index - 1] < end - HOLD + RISE:
+            raise SystemExit(f"{path}: held step {step} has no time point after its ramp")
+        for column in settled:
+            moved = rows[index][column + 1] - rows[index - 1][column + 1]
+            if abs(moved) > SETTLED:
+                raise SystemExit(f"{path}: held step {step} did not settle, column {column} moved {moved:.3g}")
+        picked.append(rows[index][1:])
+    return [list(column) for column in zip(*picked)]
 
 
 def print_number(name, value):

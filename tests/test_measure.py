@@ -9,6 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+import spicedeck  # noqa: E402
+import sweep  # noqa: E402
 
 
 def ringing_step(tau, delay=1e-6, final=41e-6):
@@ -126,3 +128,53 @@ def test_word_error_refuses_a_missing_word(bad):
         measure.word_error(bad, 3)
     with pytest.raises(ValueError):
         measure.word_error(3, bad)
+
+
+# held steps of the static sweep
+
+
+def test_held_sources_ramp_only_the_lines_that_change():
+    cards = spicedeck.held_sources([{"l0_o"}, set(), {"l0_o", "u1_o"}], 1.8).split("\n")
+    hold, rise = spicedeck.HOLD, spicedeck.RISE
+    l0 = next(card for card in cards if card.startswith("v_l0_o "))
+    corners = [float(word) for word in l0.split("pwl(")[1].rstrip(")").split()]
+    assert corners == pytest.approx([0, 1.8, hold, 1.8, hold + rise, 0, 2 * hold, 0, 2 * hold + rise, 1.8])
+    assert "v_u2_o u2_o_drive 0 0" in cards
+    assert sum(card.startswith("r_") for card in cards) == len(spicedeck.LINES)
+
+
+def test_code_steps_follow_the_code_and_the_word():
+    steps = sweep.code_steps([64] * 1023 + [5])
+    assert steps[0] == {"c6_o"}
+    assert steps[1] == {"l0_o", "c6_o"}
+    assert steps[64] == {"u1_o", "c6_o"}
+    assert steps[1023] == {f"u{n}_o" for n in range(1, 16)} | {f"l{k}_o" for k in range(6)} | {"c0_o", "c2_o"}
+
+
+def held_file(tmp_path, ends, last_move=0.0):
+    """wrdata rows of a held transient: a ramp point, a settling point and the end of each step."""
+    hold = spicedeck.HOLD
+    lines = ["0 0 1"]
+    for step, value in enumerate(ends):
+        lines.append(f"{step * hold + spicedeck.RISE:.12g} {value + 5e-9:.12g} 1")
+        lines.append(f"{(step + 0.6) * hold:.12g} {value - last_move:.12g} 1")
+        lines.append(f"{(step + 1) * hold:.12g} {value:.12g} {step}")
+    path = tmp_path / "held.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_held_points_take_the_end_of_each_step(tmp_path):
+    currents, volts = spicedeck.held_points(held_file(tmp_path, [1e-6, 2e-6, 3e-6]), 3)
+    assert currents == pytest.approx([1e-6, 2e-6, 3e-6])
+    assert volts == [0, 1, 2]
+
+
+def test_held_points_refuse_a_step_that_still_moves(tmp_path):
+    with pytest.raises(SystemExit, match="did not settle"):
+        spicedeck.held_points(held_file(tmp_path, [1e-6, 2e-6], last_move=3 * spicedeck.SETTLED), 2)
+
+
+def test_held_points_refuse_a_missing_step(tmp_path):
+    with pytest.raises(SystemExit, match="no time point"):
+        spicedeck.held_points(held_file(tmp_path, [1e-6, 2e-6]), 3)
