@@ -26,8 +26,8 @@ def main():
     currents, voltages = sweep.output_currents(corner, "calibrated", corrections)
     inl, dnl = model.inl_dnl(currents)
 
-    # Each DC point that flips a driver costs about 130 Newton iterations, so the raw DAC is not swept
-    # on transistors a second time; the model gives it from the same cells at the swept output voltages.
+    # A code costs about 75 Newton iterations even as a held step, so the raw DAC is not swept on
+    # transistors a second time; the model gives it from the same cells at the swept output voltages.
     predicted = calibration.predicted_output(measured, words, np.array(voltages))
     model_inl, model_dnl = model.inl_dnl(predicted)
     raw_inl, raw_dnl = model.inl_dnl(calibration.predicted_output(measured, None, np.array(voltages)))

@@ -69,8 +69,10 @@ SWEEP_OPTIONS = ".options itl2=300"
 HOLD = 200e-6
 RISE = 200e-9
 HELD_OPTIONS = ".options method=gear trtol=100"
-# largest change of a held current over its last time step
-SETTLED = 10e-12
+# Largest change of a held current over its last time step. The worst code seen moved by 7 pA, and
+# every code agreed with a DC point within 0.015 nA. We allow 30 pA so that a slower sample does not
+# stop the bench, still well under the 0.1 nA to which the sweep must hold its currents.
+SETTLED = 30e-12
 
 
 def deck(corner, title, body, top=True, temp=None):

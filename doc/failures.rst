@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix.
+Each failure met while building the design, with its cause and fix.
 
 ngspice's Icarus bridge stalls
 ------------------------------
@@ -39,6 +39,66 @@ far slower, since each gmin step could then spend the whole limit on a point tha
 At 300 both sweeps take about 80 iterations a code and give the same currents. KLU and a Gray-code order of the codes gained less than 15%. We
 sweep the calibrated DAC once per run and take the raw INL from the model on the same cells.
 
+Code sweep stalled on the parked buses
+--------------------------------------
+
+The 1024-code DC sweep spent most of its Newton iterations on nodes that barely move between codes.
+A code change flips only digital nodes in the driven cells (select line, inverter, NOR, switch gates);
+the switch drains move by 10 mV and ``out`` by a few mV. We toggled ``l0`` alone twenty times at
+ss_cold, seed 1, and counted Newton iterations with ``rusage``, the first operating point included
+(it alone takes 799 on the whole top):
+
+=====================================================  ==========
+deck, 21 points                                        iterations
+=====================================================  ==========
+whole analog top and LED stand-in                      11,850
+same, ``out`` held by a source                         8,974
+same, ``x1.busa`` and ``x1.busb`` held by sources      831
+same, ``out`` and both buses held                      390
+the ``l0`` cell alone, ideal bias, ``out`` held        317
+=====================================================  ==========
+
+With the buses held a toggle costs a few iterations, so they are where Newton stalls. A failing
+point leaves the buses, ``ref``, ``hz``, the park node, ``out`` and the ``d`` and ``x`` nodes of
+the switched cells still moving by tens of mV in its last iterates. The buses hang on the
+powered-down sense path (park diode at 160 nA, crossbar) and come back only after hundreds of
+iterations, or not within itl2, so a quarter of the codes fell back to gmin stepping. Holding each
+code twice, so that each new code starts from the last solution without ngspice's linear
+extrapolation, did not help.
+
+The sweep is now a transient (``benches/spicedeck.py``, held steps). Each code is one step: the
+changed select lines ramp over 200 ns through the same 2 kOhm, and the code is held for 200 us with
+gear integration and trtol=100. The node capacitances keep every Newton iterate close, so a time
+step takes two to four iterations. The hold is long because each large code change kicks ``vcn``
+and ``vbn`` and the bias loop rings for about 10 us at ss_cold: a 2 us hold left errors up to 1.3
+nA after the unary steps. The bench reads each code at the end of its hold, where ngspice lands on
+the breakpoint, and fails if the current moved by more than 10 pA over the last time step. The
+cell-current decks of ``benches/cells.py`` hold their steps the same way: the first of them at
+ss_cold, sample 2, took 10,351 iterations with 12 gmin fallbacks as a DC sweep and 4,483 as held
+steps (45 s against 23 s of analysis, run side by side), and its cell currents moved by at most
+0.014 nA. No deck has a time limit in seconds any more; each ends at its stop time or at ngspice's
+iteration limits.
+
+Every code's current agrees with the DC sweep within 0.003 nA at ss_cold (both samples) and 0.014 nA
+at tt, and the bench prints the same INL and DNL. The gain is smaller than we aimed for:
+
+=========  ==========  ==========================  ========================
+corner     sweep       iterations a code           ngspice analysis time, s
+=========  ==========  ==========================  ========================
+ss_cold    DC          235 (255 gmin fallbacks)    1084
+ss_cold    held steps  74                          400
+tt         DC          95 (54 gmin fallbacks)      534
+tt         held steps  75                          452
+=========  ==========  ==========================  ========================
+
+Each figure comes from the sweep deck that ``signoff sim signoff/scitrim.toml linearity --corner
+ss_cold --samples 2`` wrote for sample 1 (``calibrated.sp``), run again as ``ngspice -b`` with
+``rusage all`` after the analysis; the tt decks use the same netlist, seed and correction words
+with the tt header. CPU times vary by about 30% with the load of the machine, so the iteration
+counts are the firmer figures. Each code takes about 19 time steps of two to four iterations: four
+in the ramp, and the rest while the step grows from 10 ns back to 100 us, which ngspice allows only
+by a factor of two a step.
+
 Sense path lost a small comparison after a large one
 ----------------------------------------------------
 
@@ -73,3 +133,15 @@ netlist through its ``extracted`` key. signoff matches it against the schematic 
 against Magic's before any bench runs. The kit scales a device's mismatch by 1/sqrt(mult), so a merged
 cell draws the same spread as its units drawn one by one. The analog configuration,
 ``signoff/scitrim_array.toml``, still simulates Magic's own netlist.
+
+Unit current off by more than 2% with the old bias
+--------------------------------------------------
+
+With the unary cells already built of 64 units but the bias still on its short devices (W=14.6 L=3
+for vbn), the linearity bench gave a unit current of 38.86 to 39.00 nA at ss_cold (2.5 to 2.8% low)
+and 40.77 to 40.89 nA at ff_hot (up to 2.2% high), and 40.13 nA at 27 C against 39.47 nA at 47 C at
+tt (``signoff sim signoff/scitrim.toml linearity --samples 2``, two samples a corner). The reference
+device sat in another model bin and at another length than the cells, so it tracked them only to a
+gain that moved with process and temperature. The bias is now built of the unit device, 25 units for
+iref and 200 and 100 for the vbn and vbq diodes, all at the cells' cascode density, and the full-scale
+current of the compliance bench stays between 41.03 and 41.27 uA over the locked and crossed corners.
