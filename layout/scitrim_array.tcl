@@ -421,6 +421,25 @@ set globals {vss vdd vcn out busa busb}
 set band_left -6.0
 
 # one band of rows, from the channel outward (direction 1 up, -1 down)
+# devices of one kind left to right from x, with a tap within 12 um of every diffusion (LU.2, LU.3)
+proc place_run {list_name index devices tap net x} {
+    global pin
+    upvar 1 $list_name items
+    set tapped -100.0
+    foreach device $devices {
+        lassign $pin([lindex $device 0],box) bx1 by1 bx2 by2
+        if {$x + $bx2 - $bx1 - $tapped > 12.0} {
+            lappend items [list $index $tap $x $net]
+            set tapped $x
+            set x [expr {$x + 1.1}]
+        }
+        set ox [expr {$x - $bx1}]
+        lappend items [list $index device $ox {*}$device]
+        set x [expr {$ox + $bx2 + 0.4}]
+    }
+    return $x
+}
+
 proc band {rows direction start} {
     global pin spine globals band_left line_y line_x occupied_bottom occupied_top
     upvar #0 band_labels labels
@@ -433,35 +452,12 @@ proc band {rows direction start} {
         set x $band_left
         foreach segment $row {
             lassign $segment ndevices pdevices
-            # a tap within 12 um of every diffusion (LU.2, LU.3)
-            set tapped -100.0
-            foreach device $ndevices {
-                lassign $pin([lindex $device 0],box) bx1 by1 bx2 by2
-                if {$x + $bx2 - $bx1 - $tapped > 12.0} {
-                    lappend items [list $index ptap $x vss]
-                    set tapped $x
-                    set x [expr {$x + 1.1}]
-                }
-                set ox [expr {$x - $bx1}]
-                lappend items [list $index device $ox {*}$device]
-                set x [expr {$ox + $bx2 + 0.4}]
-            }
+            set x [place_run items $index $ndevices ptap vss $x]
             if {[llength $pdevices]} {
                 set x [expr {$x + 0.6}]
                 set well_left $x
                 set x [expr {$x + 0.4}]
-                set tapped -100.0
-                foreach device $pdevices {
-                    lassign $pin([lindex $device 0],box) bx1 by1 bx2 by2
-                    if {$x + $bx2 - $bx1 - $tapped > 12.0} {
-                        lappend items [list $index ntap $x vdd]
-                        set tapped $x
-                        set x [expr {$x + 1.1}]
-                    }
-                    set ox [expr {$x - $bx1}]
-                    lappend items [list $index device $ox {*}$device]
-                    set x [expr {$ox + $bx2 + 0.4}]
-                }
+                set x [place_run items $index $pdevices ntap vdd $x]
                 lappend wells [list $index $well_left [expr {$x + 0.1}]]
                 set x [expr {$x + 0.8}]
             }
