@@ -20,10 +20,9 @@ benches as ``signoff/scitrim.toml`` and holds each to the same limit. Each bench
    signoff sim runs/corners/crossed.toml compliance --out build/crossed_compliance
    signoff sim runs/corners/crossed.toml search --corner NAME --out build/crossed_search_NAME
 
-The startup and compliance figures come from the extracted array (its parallel units merged, as in
-every bench). The search runs started before the array had its layout key simulate the schematic with
-estimated wire loads, and the table says which. No crossing has a mismatch sample, so every cell sits
-at its nominal current.
+Every figure comes from the extracted array, its parallel units merged as in every bench. No crossing
+has a mismatch sample, so every cell sits at its nominal current. Two crossings were also searched
+with the two mismatch samples of the locked search rows (``--samples 2``).
 
 Results
 -------
@@ -43,83 +42,84 @@ Results
      - 20.9
      - 41.19
      - 0.18
-     - 2 (schematic)
-     - 1 (schematic)
+     - 1
+     - 1
    * - ss_low_supply_hot
      - ss, 1.62 V, 70 C, high
      - 20.8
      - 41.13
      - 0.06
-     - 1 (schematic)
-     - 2 (schematic)
+     - 1
+     - 2
    * - ff_low_supply_hot
      - ff, 1.62 V, 70 C, low
      - 19.4
      - 41.13
      - 0.09
-     - 0 (schematic)
-     - 0 (schematic)
+     - 0
+     - 0
    * - ff_high_supply_cold
      - ff, 1.98 V, 0 C, low
      - 19.5
      - 41.18
      - 0.23
-     - FF_HIGH_WORDS
-     - FF_HIGH_L2
+     - 0
+     - 0
    * - sf_low_supply_cold
      - sf, 1.62 V, 0 C, typical
      - 20.2
      - 41.03
      - 0.10
-     - SF_LOW_WORDS
-     - SF_LOW_L2
+     - 1
+     - 0
    * - fs_low_supply_cold
      - fs, 1.62 V, 0 C, typical
      - 21.3
      - 41.05
      - 0.07
-     - 1 (schematic)
-     - 1 (schematic)
+     - 1
+     - 1
    * - sf_high_supply_hot
      - sf, 1.98 V, 70 C, typical
      - 19.4
      - 41.25
      - 0.18
-     - 0 (schematic)
-     - 2 (schematic)
+     - 0
+     - 1
    * - fs_high_supply_hot
      - fs, 1.98 V, 70 C, typical
      - 20.9
      - 41.27
      - 0.15
-     - 0 (schematic)
-     - 1 (schematic)
+     - 0
+     - 1
    * - ss_passives_low
      - ss, 1.62 V, 0 C, low
      - 21.9
      - 41.04
      - 0.07
-     - SS_PASSIVES_WORDS
-     - SS_PASSIVES_L2
+     - 1
+     - 1
    * - ff_passives_high
      - ff, 1.98 V, 70 C, high
      - 19.8
      - 41.25
      - 0.18
-     - FF_PASSIVES_WORDS
-     - FF_PASSIVES_L2
+     - 0
+     - 1
 
 What failed
 -----------
 
 The bias starts within 22 us and the full-scale current stays within 0.6% at every crossing, and
-compliance keeps a wide margin. The search missed its 1-code limit by one code at three crossings,
-always on an L bit whose nominal balance is exactly zero. L bit 5 is 32 units against bits 0 to 4 and
-the dummy, also 32 units, and L bit 2 is 4 units against 4. With no mismatch the difference that the
-search weighs is a small fraction of a C-DAC unit, so each of the two searches returns plus or minus
-half a unit and the swap sum is -1, 0 or +1 by the sign of that fraction. At ss_high_supply_cold the
-transistors gave -1 for L bit 5 where the model's search on the DC currents gave +1, and at
-ss_low_supply_hot and sf_high_supply_hot the same happened for L bit 2 with the signs the other way.
-Both sides agree that the cell is balanced within half a unit (5 nA, an eighth of an LSB), but the row
-counts the step from -1 to +1 as 2 codes. The locked search rows run with mismatch samples, where the
-balance is seldom this close to zero. The misses stay listed in ``signoff/pending`` with these figures.
+compliance keeps a wide margin. The search missed its 1-code limit by one code at one crossing,
+ss_low_supply_hot, on L bit 2, whose nominal balance is exactly zero: it is 4 units against bits 0 and
+1 and the dummy, also 4 units. With no mismatch the difference that the search weighs is a small
+fraction of a C-DAC unit, so each of the two searches returns plus or minus half a unit and the swap
+sum is -1, 0 or +1 by the sign of that fraction. The transistors gave +1 where the model's search on
+the DC currents gave -1. Both agree that the cell is balanced within half a unit (5 nA, an eighth of
+an LSB), but the row counts the step from -1 to +1 as 2 codes. The same knife edge gave 2 codes for
+L bit 5 at ss_high_supply_cold and for L bit 2 at sf_high_supply_hot in earlier runs on the schematic
+with estimated wire loads, and 1 code on the extracted array. Both crossings were searched again with
+the two mismatch samples of the locked rows, and every word was within 1 code. The miss stays listed
+in ``signoff/pending`` with its figure.
