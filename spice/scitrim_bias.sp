@@ -14,7 +14,7 @@ Xr_s r_x iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult=25 m=25 ad=0.58 as=0
 * copy of the reference into the PMOS mirror
 Xp_c vbp vcn p_x vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=25 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as reference cascode
 Xp_s p_x iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult=25 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 units, 1 uA
-Xref_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS unit, 0.25 uA each
+Xref_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS unit, 62.5 nA each, for 0.6% ratio sigma
 
 * start-up
 * While vcn is low the reference branch carries nothing, iref lifts its own node and this device
@@ -24,16 +24,16 @@ Xstart vbp iref vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 * vbn, a 200-unit diode at 8 uA
 * vbn carries the gates of about 1,250 units. The large diode charges them eight times faster
 * than iref alone and settles them with eight times the gm, at the same 40 nA a unit.
-Xn_p vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 mult=32 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 PMOS units, 8 uA
+Xn_p vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 mult=128 m=128 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 128 PMOS units, 8 uA
 Xn_c vbn vcn n_x vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=200 m=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cell cascode density
 Xn_s n_x vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult=200 m=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 units, 40 nA each
 
 * vcn, unit Vgs plus about 0.25 V
-Xcn_p vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 mult=9 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 PMOS units, 2.25 uA
+Xcn_p vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 mult=36 m=36 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 36 PMOS units, 2.25 uA
 Xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks vbn plus 0.25 V over corners
 
 * vbq, a 100-unit diode at a quarter of the density
-Xq_p vbq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 PMOS units, 1 uA
+Xq_p vbq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 PMOS units, 1 uA
 Xq_c vbq vcn q_x vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=100 m=100 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ C-DAC cascode density
 Xq_s q_x vbq vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 mult=100 m=100 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 units, 10 nA each
 
