@@ -20,7 +20,10 @@ benches as ``signoff/scitrim.toml`` and holds each to the same limit. Each bench
    signoff sim runs/corners/crossed.toml compliance --out build/crossed_compliance
    signoff sim runs/corners/crossed.toml search --corner NAME --out build/crossed_search_NAME
 
-Every figure comes from the extracted array, its parallel units merged as in every bench. No crossing
+Every figure comes from the extracted array, its parallel units merged as in every bench. The search
+crossings ran while the bias's PMOS mirror was still 4 and 32 units of W=2 L=4, before it became 16
+and 128 units of W=2 L=8 at half the density for a smaller spread; that change sets the same vbn
+within its mismatch, and the startup and compliance crossings were run again on the present bias. No crossing
 has a mismatch sample, so every cell sits at its nominal current. Two crossings were also searched
 with the two mismatch samples of the locked search rows (``--samples 2``).
 

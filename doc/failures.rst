@@ -145,3 +145,16 @@ device sat in another model bin and at another length than the cells, so it trac
 gain that moved with process and temperature. The bias is now built of the unit device, 25 units for
 iref and 200 and 100 for the vbn and vbq diodes, all at the cells' cascode density, and the full-scale
 current of the compliance bench stays between 41.03 and 41.27 uA over the locked and crossed corners.
+
+Unit current spread through the bias's PMOS mirror
+--------------------------------------------------
+
+The first unit-built bias copied the reference into the vbn diode through a PMOS mirror of 4 and 32
+units of W=2 L=4. In the first clean-clone CI run its linearity samples gave a unit current of 39.69 to
+41.33 nA over five samples at tt and three at ss_cold, up to 3.3% from 40 nA, from the cell-current
+decks of the run (the run was stopped before it printed its rows). The small PMOS diode set the spread:
+a 12-seed run of that mirror alone gave a ratio sigma of 1.56%. With W=2 L=16 units the sigma fell to
+0.46%, but at ss_cold the bias then settled with vcn at 0.53 V instead of 0.84 V and the start-up
+took 50 us, because the lower vbp starved the reference copy's cascode. The mirror is now 16 and 128
+units of W=2 L=8 at half the density (0.64% sigma in the same 12-seed run), which keeps vbp above its
+old level at ss_cold and starts within 23.5 us at the three corners.
