@@ -16,16 +16,16 @@ benches as ``signoff/scitrim.toml`` and holds each to the same limit. Each bench
 .. code-block:: sh
 
    make extracted
-   signoff sim runs/corners/crossed.toml startup --out build/crossed_startup
-   signoff sim runs/corners/crossed.toml compliance --out build/crossed_compliance
+   signoff sim runs/corners/crossed.toml startup -j 2 --out build/crossed_startup
+   signoff sim runs/corners/crossed.toml compliance -j 2 --out build/crossed_compliance
    signoff sim runs/corners/crossed.toml search --corner NAME --out build/crossed_search_NAME
 
 Every figure comes from the extracted array, its parallel units merged as in every bench. The search
 crossings ran while the bias's PMOS mirror was still 4 and 32 units of W=2 L=4, before it became 16
-and 128 units of W=2 L=8 at half the density for a smaller spread; that change sets the same vbn
-within its mismatch, and the startup and compliance crossings were run again on the present bias. No crossing
+and 128 units of W=2 L=8 at half the density for a smaller spread. That change sets the same vbn within
+its mismatch, and the startup and compliance crossings were run again on the present bias. No crossing
 has a mismatch sample, so every cell sits at its nominal current. Two crossings were also searched
-with the two mismatch samples of the locked search rows (``--samples 2``).
+with the two mismatch samples of the locked search rows (``--samples 2 -j 2``).
 
 Results
 -------
@@ -42,71 +42,71 @@ Results
      - Word error, l2 (codes, at most 1)
    * - ss_high_supply_cold
      - ss, 1.98 V, 0 C, high
-     - 20.9
-     - 41.19
+     - 22.5
+     - 41.17
      - 0.18
      - 1
      - 1
    * - ss_low_supply_hot
      - ss, 1.62 V, 70 C, high
-     - 20.8
-     - 41.13
+     - 23.2
+     - 41.14
      - 0.06
      - 1
      - 2
    * - ff_low_supply_hot
      - ff, 1.62 V, 70 C, low
-     - 19.4
-     - 41.13
+     - 21.9
+     - 41.12
      - 0.09
      - 0
      - 0
    * - ff_high_supply_cold
      - ff, 1.98 V, 0 C, low
-     - 19.5
-     - 41.18
+     - 21.3
+     - 41.15
      - 0.23
      - 0
      - 0
    * - sf_low_supply_cold
      - sf, 1.62 V, 0 C, typical
-     - 20.2
-     - 41.03
+     - 22.1
+     - 41.05
      - 0.10
      - 1
      - 0
    * - fs_low_supply_cold
      - fs, 1.62 V, 0 C, typical
-     - 21.3
-     - 41.05
+     - 22.8
+     - 41.07
      - 0.07
      - 1
      - 1
    * - sf_high_supply_hot
      - sf, 1.98 V, 70 C, typical
-     - 19.4
-     - 41.25
+     - 22.1
+     - 41.21
      - 0.18
      - 0
      - 1
    * - fs_high_supply_hot
      - fs, 1.98 V, 70 C, typical
-     - 20.9
-     - 41.27
+     - 23.0
+     - 41.22
      - 0.15
      - 0
      - 1
    * - ss_passives_low
      - ss, 1.62 V, 0 C, low
-     - 21.9
-     - 41.04
+     - 23.2
+     - 41.07
      - 0.07
      - 1
      - 1
    * - ff_passives_high
      - ff, 1.98 V, 70 C, high
-     - 19.8
-     - 41.25
+     - 22.1
+     - 41.21
      - 0.18
      - 0
      - 1
@@ -114,7 +114,7 @@ Results
 What failed
 -----------
 
-The bias starts within 22 us and the full-scale current stays within 0.6% at every crossing, and
+The bias starts within 23.2 us and the full-scale current stays within 0.4% at every crossing, and
 compliance keeps a wide margin. The search missed its 1-code limit by one code at one crossing,
 ss_low_supply_hot, on L bit 2, whose nominal balance is exactly zero: it is 4 units against bits 0 and
 1 and the dummy, also 4 units. With no mismatch the difference that the search weighs is a small
