@@ -111,7 +111,7 @@ table above.
      - As 9. The reference is 25 units fed by iref, copied into the diodes of vbn and vbq through
        unit-built PMOS mirrors, with every NMOS at the cells' cascode density.
      - The row ``unit_current`` at every corner. The crossed corners of ``doc/corners.rst`` give
-       full scale between 41.03 and 41.27 uA.
+       full scale between 41.05 and 41.22 uA.
    * - 11
      - The 1024-code sweep cost 95 to 302 Newton iterations a code, and ten of fifteen linearity
        runs passed the bench's 1,800 s timeout on a loaded machine.

@@ -144,7 +144,7 @@ tt (``signoff sim signoff/scitrim.toml linearity --samples 2``, two samples a co
 device sat in another model bin and at another length than the cells, so it tracked them only to a
 gain that moved with process and temperature. The bias is now built of the unit device, 25 units for
 iref and 200 and 100 for the vbn and vbq diodes, all at the cells' cascode density, and the full-scale
-current of the compliance bench stays between 41.03 and 41.27 uA over the locked and crossed corners.
+current of the compliance bench stays between 41.05 and 41.22 uA over the crossed corners.
 
 Unit current spread through the bias's PMOS mirror
 --------------------------------------------------

@@ -16,19 +16,22 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import scitrim_model as model  # noqa: E402
+import spicedeck  # noqa: E402
 
 
 def inl_plot(run, target):
-    codes, currents, _ = np.loadtxt(run / "calibrated.txt", unpack=True)
-    inl, dnl = model.endpoint_fit(currents)
+    currents, _ = spicedeck.held_points(run / "calibrated.txt", 1024)
+    codes = np.arange(1024)
+    inl, dnl = model.endpoint_fit(np.array(currents))
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     axes[0].plot(codes, inl, linewidth=0.8)
     axes[0].set_ylabel("INL (LSB)")
     axes[1].plot(codes[1:], dnl, linewidth=0.8)
     axes[1].set_ylabel("DNL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"Calibrated linearity, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    axes[0].set_title(f"Calibrated linearity, extracted array, {run.parent.name}/{run.name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
@@ -43,7 +46,7 @@ def step_plot(run, target):
     axes.plot((time[window] - start) * 1e6, out[window] * 1e6, linewidth=0.8)
     axes.set_xlabel("time from the code change (us)")
     axes.set_ylabel("out (uA)")
-    axes.set_title(f"Zero to full-scale step into the LED stand-in, schematic, {run.parent.name}/{run.name}", fontsize=9)
+    axes.set_title(f"Zero to full-scale step into the LED stand-in, extracted array, {run.parent.name}/{run.name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
