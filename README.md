@@ -86,7 +86,8 @@ model bins give other widths and lengths another current and another temperature
 devices of one size hold the unary-to-binary ratio that the words assume when the temperature moves
 after calibration. The bias is built the same way. `iref` flows into 25 units, a cascoded copy of them
 feeds a PMOS mirror of unit-built devices, and that mirror feeds a 200-unit diode at 8 uA for `vbn`
-and a 100-unit diode at 1 uA for `vbq`, so the unit current is iref/25 at every corner. The large `vbn`
+and a 100-unit diode at 1 uA for `vbq`, so the unit current follows iref/25 at every corner within
+the mismatch of the reference and the mirror (the unit_current row below). The large `vbn`
 diode charges the gates of about 1,250 units at start-up eight times faster than `iref` could. While
 `vcn` is still low the reference branch carries nothing, its node rises and a small device pulls the
 PMOS mirror on; once the branch takes `iref` the device is off.
