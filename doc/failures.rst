@@ -157,4 +157,6 @@ a 12-seed run of that mirror alone gave a ratio sigma of 1.56%. With W=2 L=16 un
 0.46%, but at ss_cold the bias then settled with vcn at 0.53 V instead of 0.84 V and the start-up
 took 50 us, because the lower vbp starved the reference copy's cascode. The mirror is now 16 and 128
 units of W=2 L=8 at half the density (0.64% sigma in the same 12-seed run), which keeps vbp above its
-old level at ss_cold and starts within 23.5 us at the three corners.
+old level at ss_cold and starts within 23.5 us at the three corners. In the clean-clone CI run that
+followed, the unit current still missed 2% in four of fifteen samples (2.42% at worst, at ff_hot), so
+the row stays in ``signoff/pending`` with its attempts under ``runs/attempts/``.
