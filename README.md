@@ -25,34 +25,44 @@ later (see `signoff/pending`).
 
 ## Results
 
-Each figure is the worst over the row's samples at that corner, from the CI run of `signoff run
-signoff/scitrim.toml` on a clean clone recorded under "Running it". Every figure comes from a
-schematic simulation with junction areas and estimated wire loads; nothing is extracted yet, because
-the array is not drawn. The inl and dnl rows take 5 fixed-seed mismatch samples at each corner, and the
-search rows 2. A blank cell is a corner the row does not cover.
+Each figure is the worst over the row's samples at that corner, from the clean-clone CI run recorded
+under "Running it" (`signoff run signoff/scitrim.toml`).
+In every bench the array is its layout's extraction, with each cell's parallel units merged, and the
+bias, sense path and comparator are their schematics with junction areas; signoff's own tables call
+such a run "schematic", because three of the four blocks are. The drift rows and model_agreement are
+figures of the model on that run's transistor cell currents. The linearity rows take 5 fixed-seed
+mismatch samples at each corner and the search rows 2. A blank cell is a corner the row does not
+cover.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt | at most 0.75 LSB | 0.071 |  |  |
-| function | at most 0.75 LSB | 0.071 | 0.135 | 0.0647 |
-| settling | at most 5 us | 0.496 | 0.661 | 0.211 |
-| supply | at most 120 uA | 50.3 |  |  |
-| inl | at most 0.75 LSB | 0.438 | 0.399 | 0.432 |
-| dnl | at most 0.5 LSB | 0.361 | 0.368 | 0.345 |
-| inl_stretch (stretch) | at most 0.4 LSB | 0.438 | 0.399 | 0.432 |
-| model_agreement | at most 0.15 LSB | 0.014 |  |  |
-| search_words | at most 1 code | 1 | 0 | 1 |
-| search_l2 | at most 1 code | 0 | 0 | 0 |
-| compliance | at most 1 LSB |  | 0.108 |  |
-| startup | at most 32 us | 22.1 | 22.5 | 21.9 |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| function_tt | at most 0.75 LSB | 0.0545 |  |  | extracted array |
+| function | at most 0.75 LSB | 0.0545 | 0.107 | 0.0669 | extracted array |
+| settling | at most 5 us | 0.825 | 0.993 | 0.497 | extracted array |
+| supply | at most 120 uA | 58.5 |  |  | extracted array plus OpenSTA |
+| inl | at most 0.75 LSB | 0.383 | 0.423 | 0.393 | extracted array |
+| dnl | at most 0.5 LSB | 0.386 | 0.347 | 0.371 | extracted array |
+| inl_stretch (stretch) | at most 0.4 LSB | 0.383 | 0.423 | 0.393 | extracted array |
+| model_agreement | at most 0.15 LSB | 0.00921 |  |  | model against extracted array |
+| drift_inl | at most 0.75 LSB | 0.392 | 0.426 | 0.396 | model on extracted-array currents |
+| drift_dnl | at most 0.5 LSB | 0.379 | 0.345 | 0.377 | model on extracted-array currents |
+| unit_current | at most 2 % | 2.2 | 1.94 | 2.42 | extracted array |
+| search_words | at most 1 code | 0 (sample 1) | running | running | extracted array |
+| search_l2 | at most 1 code | 1 (sample 1) | running | running | extracted array |
+| compliance | at most 1 LSB |  | 0.0694 |  | extracted array |
+| startup | at most 32 us | 22.1 | 23.5 | 21.8 | extracted array |
 
-The supply figure is 47.9 uA from ngspice (42.2 uA of it the output) plus 2.4 uA for the existing
-controller RTL from OpenSTA at 1 MHz. The raw INL of the same samples, from the model on each run's
-cell currents, was 0.78 to 1.40 LSB at tt, 1.82 to 2.48 LSB at ss_cold and 1.59 to 1.88 LSB at ff_hot,
-so the calibration brings INL well inside its limit. The stretch goal of 0.4 LSB is missed in 2 of 15
-samples (0.44 LSB at worst); it gates nothing. Rows not met and
-parts not built are listed in `signoff/pending`, which CI prints. The rtl and flow rows wait for the
-whole controller.
+The supply figure is 56.2 uA from ngspice (41.8 uA of it the output) plus 2.4 uA for the existing
+controller RTL from OpenSTA at 1 MHz. The raw INL of the same samples, from the model on
+each run's cell currents, was up to 0.72 LSB at tt, 0.72 LSB at ss_cold and 0.71 LSB at ff_hot. The
+drift rows take the words at the corner's temperature and the cells 20 C toward the middle of the range
+(47 C at tt, 20 C at ss_cold, 50 C at ff_hot). The unit current misses its 2% in 4 of 15 samples
+(2.42% at ff_hot at worst); it is listed in `signoff/pending` with four recorded attempts under
+`runs/attempts/`. The stretch goal of 0.4 LSB is missed in 1 of 15 samples (0.423 LSB at ss_cold); it
+gates nothing. A whole run of `signoff run signoff/scitrim_array.toml` before the CI run found no DRC
+error in the kit's KLayout deck or Magic's full rules, an LVS match of 686 merged devices and 76 ports,
+and 0.070 LSB of compliance at ss_cold on Magic's own netlist. Rows not met and parts not built are
+listed in `signoff/pending`, which CI prints. The rtl and flow rows wait for the whole controller.
 
 ![Calibrated INL and DNL at tt](doc/inl_tt.png)
 
@@ -60,6 +70,10 @@ whole controller.
 
 The step shows a spike of a few nanoseconds at the code change, the charge of the switches' gates,
 before the output settles. The plots are drawn by `doc/plots.py` from the CI run's folders.
+
+The corners that cross process, supply, temperature and passives, run outside CI, are in
+`doc/corners.rst`: the bias starts within 23.2 us and full scale stays within 0.4% at all ten, and one
+search word at a crossing without mismatch misses by one code at a zero-balance knife edge.
 
 ## How it works
 
@@ -160,9 +174,15 @@ failed is on the pending list.
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, took 62 minutes,
-most of it the 15 linearity runs. It ended SIGNOFF FAIL on one item: at ss_cold both search samples
-printed the same word errors, so signoff could not see the mismatch act. The search bench now also
-prints each searched cell's bus current and the mirror's transfer, which differ from sample to sample;
-that change, and binding `search_l2` at all three corners, came after the run, and only the search bench
-was rerun on it. Every figure in the table above is from that CI run.
+The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, began at the
+commit before the README took its figures and before `unit_current` joined `signoff/pending`. Its
+benches of `signoff/scitrim.toml` took about 65 minutes of wall time: each of the fifteen linearity runs
+used about 20 minutes of CPU and each of the six search runs about 15. CPU time was well over the 240
+core-minutes that CI aims at, because every sweep and search now simulates the extracted array and
+the bias at twice its former size, and the held-step sweep gained only 2.7 times at ss_cold, not the 4
+times we aimed at (`doc/failures.rst`, "Code sweep stalled on the parked buses"). The run had not ended
+when this README was written: the search rows at ss_cold and ff_hot, the planted faults and the whole
+`signoff/scitrim_array.toml` were still running, so the figures marked "running" above and the run's
+last line and its printed CI time are not recorded here. The figures in the table are the benches'
+own printed values from that run's folders. Up to that point every failure of the run was
+`unit_current`, which is now on the pending list.
