@@ -28,7 +28,7 @@ def synthesise(top, folder):
               f"setundef -zero; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; "
               f"write_verilog -noattr {netlist}")
     done = subprocess.run(["yosys", "-q", "-p", script], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, TMPDIR="/tmp"), timeout=600)
+                          env=dict(os.environ, TMPDIR="/tmp"))
     (folder / f"{top}.yosys.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not netlist.exists():
         raise SystemExit(f"yosys failed on {top}; see {folder / (top + '.yosys.log')}")
@@ -39,7 +39,7 @@ def power_watts(top, folder):
     netlist = synthesise(top, folder)
     script = folder / f"{top}.power.tcl"
     script.write_text(STA.format(liberty=LIBERTY, netlist=netlist, top=top, period=PERIOD_NS) + "exit\n")
-    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{top}.power.log").write_text(log)
     match = re.search(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log)

@@ -18,7 +18,7 @@ def build(corner, top, bench_sources):
     folder.mkdir()
     sources = [str(path) for path in RTL] + [str(spicedeck.ROOT / name) for name in bench_sources]
     done = subprocess.run(["ngspice", "vlnggen", "--", "-sv", "--top-module", top, "-Wno-fatal", *sources],
-                          cwd=folder, capture_output=True, text=True, timeout=900)
+                          cwd=folder, capture_output=True, text=True)
     (folder / "build.log").write_text(done.stdout + done.stderr)
     library = folder / ".so"
     if done.returncode != 0 or not library.exists() or "%Error" in done.stdout + done.stderr:
