@@ -47,8 +47,8 @@ cover.
 | drift_inl | at most 0.75 LSB | 0.392 | 0.426 | 0.396 | model on extracted-array currents |
 | drift_dnl | at most 0.5 LSB | 0.379 | 0.345 | 0.377 | model on extracted-array currents |
 | unit_current | at most 2 % | 2.2 | 1.94 | 2.42 | extracted array |
-| search_words | at most 1 code | 0 (sample 1) | running | running | extracted array |
-| search_l2 | at most 1 code | 1 (sample 1) | running | running | extracted array |
+| search_words | at most 1 code | 1 | 1 | 1 | extracted array |
+| search_l2 | at most 1 code | 1 | 0 | 1 | extracted array |
 | compliance | at most 1 LSB |  | 0.0694 |  | extracted array |
 | startup | at most 32 us | 22.1 | 23.5 | 21.8 | extracted array |
 
@@ -181,8 +181,7 @@ used about 20 minutes of CPU and each of the six search runs about 15. CPU time 
 core-minutes that CI aims at, because every sweep and search now simulates the extracted array and
 the bias at twice its former size, and the held-step sweep gained only 2.7 times at ss_cold, not the 4
 times we aimed at (`doc/failures.rst`, "Code sweep stalled on the parked buses"). The run had not ended
-when this README was written: the search rows at ss_cold and ff_hot, the planted faults and the whole
-`signoff/scitrim_array.toml` were still running, so the figures marked "running" above and the run's
-last line and its printed CI time are not recorded here. The figures in the table are the benches'
+when this README was written: the planted faults and the whole `signoff/scitrim_array.toml` were still
+running, so the run's last line and its printed CI time are not recorded here. The figures in the table are the benches'
 own printed values from that run's folders. Up to that point every failure of the run was
 `unit_current`, which is now on the pending list.
