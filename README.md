@@ -175,13 +175,13 @@ The controller runs inside ngspice through d_cosim, built by Verilator. We use V
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, began at the
-commit before the README took its figures and before `unit_current` joined `signoff/pending`. Its
-benches of `signoff/scitrim.toml` took about 65 minutes of wall time: each of the fifteen linearity runs
-used about 20 minutes of CPU and each of the six search runs about 15. CPU time was well over the 240
-core-minutes that CI aims at, because every sweep and search now simulates the extracted array and
-the bias at twice its former size, and the held-step sweep gained only 2.7 times at ss_cold, not the 4
-times we aimed at (`doc/failures.rst`, "Code sweep stalled on the parked buses"). The run had not ended
-when this README was written: the planted faults and the whole `signoff/scitrim_array.toml` were still
-running, so the run's last line and its printed CI time are not recorded here. The figures in the table are the benches'
-own printed values from that run's folders. Up to that point every failure of the run was
-`unit_current`, which is now on the pending list.
+commit before the README took its figures and before `unit_current` joined `signoff/pending`. Its spec
+check of `signoff/scitrim.toml` took 3,977 s (66 minutes) of wall time and passed 13 of 18 rows; the
+other five were `unit_current` and the four controller rows already on the pending list. Each of the
+fifteen linearity runs used about 20 minutes of CPU and each of the six search runs about 15, so CPU
+time was well over the 240 core-minutes that CI aims at. Every sweep and search now simulates the
+extracted array and the larger bias, and the held-step sweep gained only 2.7 times at ss_cold, not the
+4 times we aimed at (`doc/failures.rst`, "Code sweep stalled on the parked buses"). The planted faults
+and the whole `signoff/scitrim_array.toml` were still running when this README was written, so the
+run's last line and its printed CI time are not recorded here. The figures in the table are the
+benches' own printed values from that run's folders.
