@@ -3,7 +3,7 @@
 .subckt scitrim_bias vdd vss iref pd vbn vbq vcn vcp vbc
 
 * pd buffer
-Xpd_up pd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, 80 nA, an open pd powers down
+Xpd_up pd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak copy of vbp, about 13 nA, so an open pd powers down
 Xpdb_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xpdb_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
