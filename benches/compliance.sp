@@ -102,19 +102,21 @@ Rc6_b low c6_b 2k
 
 .control
 set num_threads=1
-dc Vout 0.6 1.2 0.6
+* 13 points, for the largest move over the range and the datasheet's curve
+dc Vout 0.6 1.2 0.05
 let iout = -i(Vout)
 let vout = v(out)
 let fs_shift_lsb = 1e3
 * A short or shifted sweep gives the failing value.
-if length(iout) eq 2
+if length(iout) eq 13
   if abs(vout[0] - 0.6) lt 1m
-    if abs(vout[1] - 1.2) lt 1m
-      let fs_shift_lsb = abs(iout[1] - iout[0]) / 40n
+    if abs(vout[12] - 1.2) lt 1m
+      let fs_shift_lsb = (vecmax(iout) - vecmin(iout)) / 40n
     end
   end
 end
-let fs_full_scale_ua = iout[1] * 1e6
+wrdata compliance.txt iout
+let fs_full_scale_ua = iout[12] * 1e6
 echo "fs_full_scale_ua = $&fs_full_scale_ua"
 echo "fs_shift_lsb = $&fs_shift_lsb"
 .endc
