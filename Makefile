@@ -4,7 +4,7 @@ BENCHES := convert linearity search compliance startup
 PYTHON ?= python3
 TOOLS := ngspice iverilog vvp verilator yosys sta signoff
 
-.PHONY: all tools setup check test signoff clean layout extracted picture $(BENCHES)
+.PHONY: all tools setup check test signoff clean layout extracted picture calibrate $(BENCHES)
 
 all: $(BENCHES)
 	@echo "Results at the typical corner (schematic):"
@@ -39,6 +39,16 @@ layout:
 extracted: layout
 	signoff extract signoff/scitrim_array.toml scitrim_array
 	$(PYTHON) layout/merge_units.py build/extracted/scitrim_array.spice build/extracted/scitrim_array.merged.spice
+
+# Full power-up calibration on transistors at each corner, outside CI; the printed records land in
+# runs/calibrate. signoff runs two mismatch samples at least, so each corner gets seeds 1 and 2.
+CALIBRATE_CORNERS := tt ss_cold ff_hot
+
+calibrate: $(addprefix calibrate_,$(CALIBRATE_CORNERS))
+
+calibrate_%: setup extracted
+	signoff sim runs/calibrate/calibrate.toml calibrate --corner $* --samples 2 -j 2 --out build/calibrate/$* > runs/calibrate/$*.txt 2>&1 || { tail -20 runs/calibrate/$*.txt; exit 1; }
+	tail -12 runs/calibrate/$*.txt
 
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/scitrim_array.gds -rd png=doc/layout.png

@@ -1,0 +1,86 @@
+"""Full power-up calibration on transistors: the whole controller in d_cosim, all 19 searches."""
+
+import re
+import resource
+import sys
+
+import numpy as np
+
+import calibration
+import cosim
+import measure
+import spicedeck
+from calibration import model
+
+BENCH_SOURCES = ["benches/line_pack.sv", "benches/calibrate_bench.sv"]
+RELEASE_US = 1.5
+# wake-up and 19 cells of two searches, about 0.7 ms, with margin
+STOP_US = 900
+WORD = re.compile(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$")
+
+
+def transistor_words(log):
+    """The 19 swap-summed words in the engine's order, from the wrapper's lines; each must appear once."""
+    found = {}
+    for index, word, first, second in WORD.findall(log):
+        index = int(index)
+        if index in found:
+            raise ValueError(f"word {index} was stored twice")
+        if int(word) != int(first) + int(second):
+            raise ValueError(f"word {index} = {word} is not d1 + d2 = {first} + {second}")
+        found[index] = int(word)
+    missing = [model.WORD_NAMES[index] for index in range(model.WORD_COUNT) if index not in found]
+    if missing or len(found) != model.WORD_COUNT:
+        raise ValueError(f"no word for {', '.join(missing) or 'an unknown cell'}")
+    if not re.search(r"(?m)^calibration done\s*$", log):
+        raise ValueError("busy never fell")
+    return np.array([found[index] for index in range(model.WORD_COUNT)], dtype=np.int64)
+
+
+def code_voltages(measured):
+    """out's voltage at each code, interpolated between zero and full scale on the LED stand-in."""
+    low, high = measured["out_voltages"]
+    return high + (low - high) * np.arange(model.CODES) / (model.CODES - 1)
+
+
+def main():
+    corner = spicedeck.Corner()
+    measured = calibration.measure(corner)
+    expected, _ = calibration.words(measured)
+    library = cosim.build(corner, "calibrate_bench", BENCH_SOURCES)
+
+    outputs = ["pd", "swap", "eq", "cmp_clk", *spicedeck.LINES]
+    body = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\n"
+            "iref vdd iref_source 1u\nriref vdd iref_source 100meg\nvref_meter iref_source iref 0\n"
+            "vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)\nrclk clk_source clk 200\n"
+            f"vreset reset_source 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.002:g}u {{vdd}})\n"
+            "rreset reset_source rst_n 200\n"
+            + cosim.cards(library, ["clk", "rst_n", "cmp"], outputs, corner.vdd) + "\n"
+            + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
+            "xled vled out led_mirror\n"
+            ".option method=gear\n"
+            ".control\nset num_threads=1\n"
+            f"tran 50n {STOP_US}u 0 100n\n.endc\n")
+    log = spicedeck.run(corner, "calibrate", spicedeck.deck(corner, "calibrate", body))
+    found = transistor_words(log)
+
+    print("cell  transistors  model")
+    for name, ours, theirs in zip(model.WORD_NAMES, found, expected):
+        print(f"{name:>4}  {ours:+11d}  {theirs:+5d}")
+    errors = [measure.word_error(ours, theirs) for ours, theirs in zip(found, expected)]
+    spicedeck.print_number("worst_word_error_codes", max(errors))
+    spicedeck.print_number("words_off_by_more_than_one", sum(error > 1 for error in errors))
+
+    voltages = code_voltages(measured)
+    for source, words in (("transistor", found), ("model", expected)):
+        stored = model.stored_words(words)
+        inl, dnl = model.inl_dnl(calibration.predicted_output(measured, stored, voltages))
+        spicedeck.print_number(f"{source}_words_inl_lsb", inl)
+        spicedeck.print_number(f"{source}_words_dnl_lsb", dnl)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spicedeck.print_number("cpu_s", used.ru_utime + used.ru_stime)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

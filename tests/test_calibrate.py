@@ -1,0 +1,60 @@
+"""Known answers for the words that the full calibration bench reads from its log."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import calibrate  # noqa: E402
+from calibration import model  # noqa: E402
+
+
+def log_of(words, done=True, order=None):
+    lines = ["some ngspice chatter"]
+    for index in order or range(len(words)):
+        first = words[index] // 2
+        lines.append(f"word {index} = {words[index]} d1 = {first} d2 = {words[index] - first}")
+    if done:
+        lines.append("calibration done")
+    return "\n".join(lines) + "\n"
+
+
+WORDS = [3 * index - 20 for index in range(model.WORD_COUNT)]
+
+
+def test_words_in_engine_order_whatever_the_log_order():
+    reverse = list(range(model.WORD_COUNT))[::-1]
+    assert calibrate.transistor_words(log_of(WORDS, order=reverse)).tolist() == WORDS
+
+
+def test_missing_word_fails():
+    text = log_of(WORDS).replace("word 7 =", "ward 7 =")
+    with pytest.raises(ValueError, match="u4"):
+        calibrate.transistor_words(text)
+
+
+def test_repeated_word_fails():
+    text = log_of(WORDS) + "word 3 = 1 d1 = 0 d2 = 1\n"
+    with pytest.raises(ValueError, match="twice"):
+        calibrate.transistor_words(text)
+
+
+def test_word_not_the_sum_of_its_searches_fails():
+    text = log_of(WORDS).replace("word 0 = -20 d1 = -10 d2 = -10", "word 0 = -20 d1 = -10 d2 = 10")
+    with pytest.raises(ValueError, match="not d1"):
+        calibrate.transistor_words(text)
+
+
+def test_calibration_that_never_ends_fails():
+    with pytest.raises(ValueError, match="busy"):
+        calibrate.transistor_words(log_of(WORDS, done=False))
+
+
+def test_code_voltages_run_from_zero_to_full_scale():
+    voltages = calibrate.code_voltages({"out_voltages": (0.9, 1.3)})
+    assert voltages.size == model.CODES
+    assert voltages[0] == pytest.approx(1.3)
+    assert voltages[-1] == pytest.approx(0.9)
+    assert np.all(np.diff(voltages) < 0)
