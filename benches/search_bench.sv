@@ -54,7 +54,7 @@ module search_bench #(
   end
 
   scitrim_search engine (
-    .clk, .rst_n, .start, .wake(1'b1), .keep_awake(1'b0), .cmp,
+    .clk, .rst_n, .start, .stop(1'b0), .wake(1'b1), .keep_awake(1'b0), .cmp,
     .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy
   );
 

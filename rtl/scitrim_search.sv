@@ -5,13 +5,15 @@
 // comparisons, the first with swap low and the second with swap high. The first
 // comparison of a search picks the smaller side for the C-DAC to help, seven
 // more set its bits MSB first, and the result is the centre of the final
-// bracket, d = +-(2 code + 1) half units, positive on busa.
+// bracket, d = +-(2 code + 1) half units, positive on busa. A stop returns the
+// engine to idle at once and keeps the last results.
 module scitrim_search #(
   parameter int WAKE_CYCLES = 64
 ) (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              start,
+  input  logic              stop,
   input  logic              wake,
   input  logic              keep_awake,
   input  logic              cmp,
@@ -85,6 +87,18 @@ module scitrim_search #(
       w        <= '0;
       done     <= 1'b0;
       busy     <= 1'b0;
+    end else if (stop) begin
+      state  <= IDLE;
+      count  <= '0;
+      trial  <= '0;
+      probe  <= '0;
+      pd     <= ~keep_awake;
+      swap   <= 1'b0;
+      eq     <= 1'b1;
+      cdac_a <= '0;
+      cdac_b <= '0;
+      done   <= 1'b0;
+      busy   <= 1'b0;
     end else begin
       done <= 1'b0;
       case (state)

@@ -165,7 +165,8 @@ def run_bench(cases, work, sources=RTL):
     require("iverilog")
     require("vvp")
     binary = Path(work) / "bench.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(BENCH)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "scitrim_bench", "-o", str(binary), *map(str, sources),
+                               str(BENCH)],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     ran = subprocess.run(["vvp", "-n", str(binary), f"+cases={cases}/"], capture_output=True,

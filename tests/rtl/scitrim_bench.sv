@@ -35,7 +35,7 @@ module scitrim_bench;
   logic              busy;
 
   scitrim_search engine (
-    .clk, .rst_n, .start, .wake, .keep_awake, .cmp,
+    .clk, .rst_n, .start, .stop(1'b0), .wake, .keep_awake, .cmp,
     .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy
   );
 

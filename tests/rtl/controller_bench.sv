@@ -1,0 +1,427 @@
+`timescale 1ns/1ps
+
+// Controller bench: whole calibrations on a behavioural comparator against the model's samples
+module controller_bench;
+
+  localparam int SAMPLES = 5;
+  localparam int CURRENTS = 29;
+  localparam int CODES = 1024;
+  localparam int MAX_MESSAGES = 40;
+  localparam int WORD_BITS = 19 * 9;
+
+  // Designed timing in ns, with inputs changing 200 ns after a rising clock edge
+  localparam realtime RELEASE_TO_FIRST_COMPARISON = 69300.0;
+  localparam realtime TEST_TO_FIRST_COMPARISON = 69300.0;
+  localparam realtime CALIBRATION = 748000.0;
+  localparam realtime SDO_DELAY = 4000.0;
+
+  string cases;
+  int checks = 0;
+  int failures = 0;
+  int messages = 0;
+  int calibrations = 0;
+  int code_seed = 20261219;
+
+  // clock, posedges at 500 ns past each microsecond
+  logic clk = 1'b0;
+  always #500 clk = ~clk;
+
+  logic        rst_n;
+  logic [9:0]  code;
+  logic        test;
+  logic        sclk;
+  logic        cmp;
+  logic        pd;
+  logic        swap;
+  logic        eq;
+  logic        cmp_clk;
+  logic [15:1] u_o;
+  logic [15:1] u_a;
+  logic [5:0]  l_o;
+  logic [5:2]  l_a;
+  logic [5:0]  l_b;
+  logic        dm_b;
+  logic [6:0]  c_o;
+  logic [6:0]  c_a;
+  logic [6:0]  c_b;
+  logic        sdo;
+  logic        busy;
+
+  scitrim_controller dut (
+    .clk, .rst_n, .code, .test, .sclk, .cmp,
+    .pd, .swap, .eq, .cmp_clk, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .sdo, .busy
+  );
+
+  logic [67:0] lines;
+
+  line_pack pack (.u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .lines);
+
+  // model vectors
+  real         current [0:SAMPLES*CURRENTS-1];
+  real         gain [0:SAMPLES-1];
+  real         offset [0:SAMPLES-1];
+  int          expected_w [0:SAMPLES*19-1];
+  int          expected_d1 [0:SAMPLES*19-1];
+  int          expected_d2 [0:SAMPLES*19-1];
+  int          expected_word [0:SAMPLES*19-1];
+  logic [6:0]  expected_correction [0:SAMPLES*CODES-1];
+  logic [67:0] expected_lines [0:SAMPLES*CODES-1];
+
+  task automatic check(input logic condition, input string message);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      if (messages < MAX_MESSAGES) $display("FAIL at %0.1f us: %s", $realtime / 1000.0, message);
+      messages++;
+    end
+  endtask
+
+  task automatic read_cases();
+    int fd;
+    int count;
+    int r;
+    int value;
+    real number;
+    real second;
+    logic [6:0] correction;
+    logic [67:0] packed_value;
+    fd = $fopen({cases, "rtl_controller.txt"}, "r");
+    if (fd == 0) $fatal(1, "no rtl_controller.txt");
+    r = $fscanf(fd, "%d", count);
+    if (r != 1 || count != SAMPLES) $fatal(1, "rtl_controller.txt holds %0d samples, not %0d", count,
+                                           SAMPLES);
+    for (int s = 0; s < SAMPLES; s++) begin
+      for (int i = 0; i < CURRENTS; i++) begin
+        r = $fscanf(fd, "%f", number);
+        if (r != 1) $fatal(1, "unreadable current %0d of sample %0d", i, s);
+        current[s*CURRENTS + i] = number;
+      end
+      r = $fscanf(fd, "%f %f", number, second);
+      if (r != 2) $fatal(1, "unreadable gain of sample %0d", s);
+      gain[s] = number;
+      offset[s] = second;
+      for (int row = 0; row < 4; row++)
+        for (int i = 0; i < 19; i++) begin
+          r = $fscanf(fd, "%d", value);
+          if (r != 1) $fatal(1, "unreadable word row %0d of sample %0d", row, s);
+          case (row)
+            0: expected_w[s*19 + i] = value;
+            1: expected_d1[s*19 + i] = value;
+            2: expected_d2[s*19 + i] = value;
+            default: expected_word[s*19 + i] = value;
+          endcase
+        end
+      for (int c = 0; c < CODES; c++) begin
+        r = $fscanf(fd, "%h %h", correction, packed_value);
+        if (r != 2) $fatal(1, "unreadable code %0d of sample %0d", c, s);
+        expected_correction[s*CODES + c] = correction;
+        expected_lines[s*CODES + c] = packed_value;
+      end
+    end
+    r = $fscanf(fd, "%d", value);
+    if (r == 1) $fatal(1, "rtl_controller.txt holds more than %0d samples", SAMPLES);
+    $fclose(fd);
+  endtask
+
+  // Behavioural comparator on the cells that the lines put on each bus. Its sums run in the
+  // model's order, so both reach the same decision on the same doubles.
+  int sample = 0;
+
+  function automatic logic decide();
+    real bus_a;
+    real bus_b;
+    real diode;
+    real hz;
+    int  base;
+    base = sample * CURRENTS;
+    bus_a = 0.0;
+    bus_b = 0.0;
+    for (int n = 1; n <= 15; n++) if (u_a[n]) bus_a = bus_a + current[base + n - 1];
+    for (int k = 2; k <= 5; k++) if (l_a[k]) bus_a = bus_a + current[base + 15 + k];
+    for (int k = 0; k <= 5; k++) if (l_b[k]) bus_b = bus_b + current[base + 15 + k];
+    if (dm_b) bus_b = bus_b + current[base + 21];
+    for (int k = 0; k < 7; k++) begin
+      if (c_a[k]) bus_a = bus_a + current[base + 22 + k];
+      if (c_b[k]) bus_b = bus_b + current[base + 22 + k];
+    end
+    diode = swap ? bus_b : bus_a;
+    hz    = swap ? bus_a : bus_b;
+    return gain[sample] * diode - hz + offset[sample] > 0.0;
+  endfunction
+
+  realtime comparison_time [0:4095];
+  int      comparisons = 0;
+
+  always @(posedge cmp_clk) begin
+    logic decision;
+    decision = decide();
+    if (comparisons < 4096) comparison_time[comparisons] = $realtime;
+    comparisons++;
+    check(eq === 1'b0 && pd === 1'b0 && busy === 1'b1, "comparison outside a search");
+
+    // invalid until the latch has decided
+    cmp = 1'bx;
+    cmp <= #100 decision;
+  end
+
+  // each finished search against the model
+  int searches = 0;
+
+  always @(negedge clk) if (rst_n === 1'b1 && dut.done === 1'b1) begin
+    int index;
+    index = sample * 19 + int'(dut.search_cell);
+    check(dut.search_cell == searches % 19,
+          $sformatf("search %0d is of cell %0d", searches, dut.search_cell));
+    check(dut.w == expected_w[index] && dut.d1 == expected_d1[index] && dut.d2 == expected_d2[index],
+          $sformatf("sample %0d cell %0d: w %0d d1 %0d d2 %0d, model %0d %0d %0d", sample,
+                    dut.search_cell, dut.w, dut.d1, dut.d2, expected_w[index], expected_d1[index],
+                    expected_d2[index]));
+    searches++;
+  end
+
+  // outputs known, one line per cell, the code ignored while busy
+  function automatic logic two_lines_high();
+    logic found;
+    found = 1'b0;
+    for (int n = 1; n <= 15; n++) found |= u_o[n] & u_a[n];
+    for (int k = 0; k < 2; k++) found |= l_o[k] & l_b[k];
+    for (int k = 2; k < 6; k++)
+      found |= (l_o[k] & l_a[k]) | (l_o[k] & l_b[k]) | (l_a[k] & l_b[k]);
+    for (int k = 0; k < 7; k++)
+      found |= (c_o[k] & c_a[k]) | (c_o[k] & c_b[k]) | (c_a[k] & c_b[k]);
+    return found;
+  endfunction
+
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    check((^{pd, swap, eq, cmp_clk, lines, sdo, busy}) !== 1'bx, "unknown output");
+    check(two_lines_high() === 1'b0, "two lines of one cell high");
+    if (busy === 1'b1) begin
+      check({u_o, l_o, c_o} === '0, "a normal-mode line high while busy");
+      check(sdo === 1'b0, "sdo high while busy");
+    end else begin
+      check({u_a, l_a, l_b, dm_b, c_a, c_b} === '0, "a calibration line high while idle");
+      check(pd === 1'b1, "sense path awake while idle");
+    end
+  end
+
+  // busy edges
+  realtime busy_rise;
+  realtime busy_fall;
+  always @(posedge busy) busy_rise = $realtime;
+  always @(negedge busy) busy_fall = $realtime;
+
+  // steps, each starting 200 ns after a rising clock edge
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge clk);
+    #200;
+  endtask
+
+  // every wait is bounded by a count of cycles, so a stuck sequencer fails instead of hanging
+  localparam int PATIENCE = 2000;
+
+  task automatic wait_for_cell(input int index, input int extra);
+    int count;
+    count = 0;
+    while (!(busy === 1'b1 && dut.search_cell == index) && count < PATIENCE) begin
+      cycles(1);
+      count++;
+    end
+    check(count < PATIENCE, $sformatf("cell %0d never searched", index));
+    cycles(extra);
+  endtask
+
+  // a random code every few cycles until busy falls; returns the code held at its fall
+  task automatic codes_while_busy(output logic [9:0] held);
+    int count;
+    count = 0;
+    while (busy === 1'b1 && count < PATIENCE) begin
+      if (count % 7 == 0) code = $random(code_seed);
+      held = code;
+      count++;
+      cycles(1);
+    end
+  endtask
+
+  task automatic check_words(input string name);
+    int index;
+    for (int i = 0; i < 19; i++) begin
+      index = sample * 19 + i;
+      check($signed(dut.search_words[9*i +: 9]) == expected_w[index],
+            $sformatf("%s: stored search word %0d is %0d, model %0d", name, i,
+                      $signed(dut.search_words[9*i +: 9]), expected_w[index]));
+      check($signed(dut.words[16*i +: 16]) == expected_word[index],
+            $sformatf("%s: word %0d is %0d, model %0d", name, i, $signed(dut.words[16*i +: 16]),
+                      expected_word[index]));
+    end
+  endtask
+
+  task automatic check_code(input logic [9:0] value, input string name);
+    int index;
+    index = sample * CODES + int'(value);
+    check(c_o === expected_correction[index] && lines === expected_lines[index],
+          $sformatf("%s, code %0d: correction %0d lines %h, model %0d %h", name, value, c_o, lines,
+                    expected_correction[index], expected_lines[index]));
+  endtask
+
+  task automatic sweep_codes(input string name);
+    for (int value = 0; value < CODES; value++) begin
+      code = value[9:0];
+      cycles(1);
+      check_code(code, name);
+    end
+  endtask
+
+  // a finished calibration: searches, length, words and the code it takes at the end
+  task automatic finish_calibration(input string name, input int searches_before,
+                                    input int earlier, input realtime first_expected,
+                                    input realtime started, input logic whole);
+    logic [9:0] held;
+    realtime    first;
+    for (int count = 0; comparisons == earlier && count < PATIENCE; count++) cycles(1);
+    check(comparisons > earlier, $sformatf("%s: no comparison", name));
+    first = comparison_time[earlier];
+    check(first - started == first_expected,
+          $sformatf("%s: first comparison %0.1f us after the start, designed %0.1f", name,
+                    (first - started) / 1000.0, first_expected / 1000.0));
+    codes_while_busy(held);
+    check(searches - searches_before == 19,
+          $sformatf("%s: %0d searches", name, searches - searches_before));
+    if (whole)
+      check(busy_fall - busy_rise == CALIBRATION,
+            $sformatf("%s: busy for %0.1f us, designed %0.1f", name,
+                      (busy_fall - busy_rise) / 1000.0, CALIBRATION / 1000.0));
+    check_code(held, {name, ", code held at the end"});
+    check_words(name);
+    calibrations++;
+  endtask
+
+  // shift every bit out and once round again
+  task automatic read_port(input string name);
+    logic [8:0] word;
+    int         bit_index;
+    int         index;
+    for (int i = 0; i < WORD_BITS + 9; i++) begin
+      index = sample * 19 + (i / 9) % 19;
+      word = expected_w[index][8:0];
+      bit_index = 8 - i % 9;
+      check(sdo === word[bit_index],
+            $sformatf("%s: serial bit %0d is %b, model %b", name, i, sdo, word[bit_index]));
+      sclk = 1'b1;
+      cycles(3);
+      sclk = 1'b0;
+      if (i < WORD_BITS + 8) begin
+        // the next bit from SDO_DELAY after the rise until the next rise
+        cycles(1);
+        index = sample * 19 + ((i + 1) / 9) % 19;
+        word = expected_w[index][8:0];
+        check(sdo === word[8 - (i + 1) % 9], $sformatf("%s: bit %0d late", name, i + 1));
+        cycles(2);
+      end else begin
+        cycles(3);
+      end
+    end
+  endtask
+
+  initial begin
+    logic [9:0] held;
+    realtime    started;
+    int         earlier;
+    int         searches_before;
+
+    if (!$value$plusargs("cases=%s", cases)) cases = "tests/cases/";
+    read_cases();
+
+    // power-up calibration, with the code moving all the time
+    rst_n = 1'b0;
+    test = 1'b0;
+    sclk = 1'b0;
+    code = '0;
+    cmp = 1'bx;
+    sample = 0;
+    cycles(3);
+    rst_n = 1'b1;
+    started = $realtime;
+    searches_before = searches;
+    earlier = comparisons;
+    finish_calibration("power-up", searches_before, earlier,
+                       RELEASE_TO_FIRST_COMPARISON, started, 1'b1);
+    sweep_codes("power-up");
+
+    // rising test, sclk ignored while busy, then the serial port
+    sample = 1;
+    code = 10'd300;
+    test = 1'b1;
+    started = $realtime;
+    searches_before = searches;
+    earlier = comparisons;
+    cycles(200);
+    repeat (5) begin
+      sclk = 1'b1;
+      cycles(3);
+      sclk = 1'b0;
+      cycles(3);
+    end
+    finish_calibration("test", searches_before, earlier,
+                       TEST_TO_FIRST_COMPARISON, started, 1'b1);
+    cycles(2);
+    read_port("test");
+    sweep_codes("test");
+    test = 1'b0;
+    cycles(4);
+    check(sdo === 1'b0, "sdo high with test low");
+
+    // rising test during a calibration: the new currents stand from the new rise, so every word
+    // shows whether its cell was searched again
+    sample = 2;
+    test = 1'b1;
+    cycles(4);
+    test = 1'b0;
+    wait_for_cell(9, 20);
+    check(busy === 1'b1, "no calibration to interrupt");
+    sample = 3;
+    test = 1'b1;
+    started = $realtime;
+    searches = 0;
+    searches_before = 0;
+    cycles(4);
+    check(busy === 1'b1 && dut.search_cell == 0 && l_a[2] === 1'b1 && eq === 1'b1,
+          "a rising test did not park the first cell again");
+    earlier = comparisons;
+    finish_calibration("restarted", searches_before, earlier,
+                       TEST_TO_FIRST_COMPARISON, started, 1'b0);
+    check(busy_fall - started > CALIBRATION - 1000.0 && busy_fall - started < CALIBRATION + 4000.0,
+          $sformatf("restarted calibration ended %0.1f us after the rise",
+                    (busy_fall - started) / 1000.0));
+    sweep_codes("restarted");
+    test = 1'b0;
+    cycles(4);
+
+    // reset during a calibration clears the words, and the calibration runs again
+    sample = 4;
+    test = 1'b1;
+    cycles(4);
+    test = 1'b0;
+    wait_for_cell(5, 11);
+    rst_n = 1'b0;
+    #1;
+    check(busy === 1'b0 && pd === 1'b1 && eq === 1'b1 && swap === 1'b0 && cmp_clk === 1'b0 &&
+          lines === '0 && sdo === 1'b0, "outputs in reset");
+    check(dut.search_words === '0, "words not cleared by reset");
+    cycles(3);
+    rst_n = 1'b1;
+    started = $realtime;
+    searches = 0;
+    searches_before = 0;
+    earlier = comparisons;
+    finish_calibration("after reset", searches_before, earlier,
+                       RELEASE_TO_FIRST_COMPARISON, started, 1'b1);
+    sweep_codes("after reset");
+
+    $display("calibrations = %0d", calibrations);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
