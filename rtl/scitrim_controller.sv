@@ -83,10 +83,8 @@ module scitrim_controller (
 
   scitrim_store store (
     .clk, .rst_n(reset_n), .write, .search_cell, .w_in(w), .enable(test_level & ~busy),
-    .shift(sclk_level & ~sclk_last), .w(search_words), .sdo
+    .shift(sclk_level & ~sclk_last), .w(search_words), .words, .sdo
   );
-
-  scitrim_words arithmetic (.w(search_words), .words);
 
   // select lines
   logic [6:0] correction;

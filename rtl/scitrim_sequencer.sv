@@ -4,8 +4,9 @@
 // word order (L bits 2 to 5, then unary cells 1 to 15) and writes each
 // swap-summed word as the engine finishes it. The first cell of every
 // calibration gets the wake-up, and a restart stops the engine wherever it is
-// and begins again from the first cell. Busy stays high one cycle after the
-// last word, so the correction register holds the new words when it falls.
+// and begins again from the first cell. Busy stays high two cycles after the
+// last word, so the stored words and then the correction register hold the
+// new words when it falls.
 module scitrim_sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -27,6 +28,7 @@ module scitrim_sequencer (
     POWER_UP,
     START,
     RUN,
+    WORDS,
     FINISH
   } state_t;
 
@@ -53,12 +55,14 @@ module scitrim_sequencer (
         RUN:
           if (done) begin
             if (search_cell == LAST_CELL) begin
-              state <= FINISH;
+              state <= WORDS;
             end else begin
               search_cell <= search_cell + 1'b1;
               state       <= START;
             end
           end
+
+        WORDS: state <= FINISH;
 
         FINISH: begin
           state <= IDLE;

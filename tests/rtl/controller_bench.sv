@@ -12,7 +12,7 @@ module controller_bench;
   // Designed timing in ns, with inputs changing 200 ns after a rising clock edge
   localparam realtime RELEASE_TO_FIRST_COMPARISON = 69300.0;
   localparam realtime TEST_TO_FIRST_COMPARISON = 69300.0;
-  localparam realtime CALIBRATION = 748000.0;
+  localparam realtime CALIBRATION = 749000.0;
   localparam realtime SDO_DELAY = 4000.0;
 
   string cases;
