@@ -14,8 +14,8 @@ from calibration import model
 
 BENCH_SOURCES = ["benches/line_pack.sv", "benches/calibrate_bench.sv"]
 RELEASE_US = 1.5
-# wake-up and 19 cells of two searches, about 0.7 ms, with margin
-STOP_US = 900
+# busy lasts 749 cycles after the reset synchroniser lets go
+STOP_US = 800
 WORD = re.compile(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$")
 
 
