@@ -234,3 +234,22 @@ def held_points(path, count, settled=(0,)):
 
 def print_number(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def echoed(log, name):
+    """The one value that a deck echoed as 'name = number'."""
+    found = values(log, name)
+    if len(found) != 1:
+        raise SystemExit(f"the deck printed {name} {len(found)} times")
+    return found[0]
+
+
+def kelvin():
+    """The corner's temperature in kelvin."""
+    try:
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise SystemExit("signoff gave no temperature (SIGNOFF_TEMP)") from None
+    if not -60 <= celsius <= 200:
+        raise SystemExit(f"SIGNOFF_TEMP = {celsius:g} C is no corner of this design")
+    return celsius + 273.15

@@ -1,6 +1,7 @@
 """Scitrim model: swapped search, word arithmetic, correction words and endpoint linearity."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -343,6 +344,241 @@ def linearity(bus, out, gain=1.0, offset=0.0, noise=0.0, rng=None, conductance=N
     raw_inl, raw_dnl = inl_dnl(output_currents(out, None, conductance, output_voltage))
     return {"w": w, "words": words, "inl": inl, "dnl": dnl, "raw_inl": raw_inl,
             "raw_dnl": raw_dnl}
+
+
+# Yield over many samples
+# The functions below run the same search, words and correction as those above on arrays with
+# one row per sample, so a yield run of 10,000 samples takes seconds.
+
+INTEGRATION = 0.5e-6
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class Statistics:
+    """Cell spread and comparator figures of one corner, as the cells bench measures them.
+
+    Relative sigmas are fractions; ratio is the unary cells' systematic excess over 64 unit cells.
+    The comparator's input offset is a voltage with a mean and a spread over instances, its noise an
+    rms voltage at the decision, and hz_cap the capacitance on hz in swap states 0 and 1. temp_k
+    adds the equalise switch's kT/C on hz; zero leaves it out."""
+
+    lsb: float = LSB
+    sigma_unit: float = 0.014
+    sigma_unary: float = 0.014 / 8
+    ratio: float = 0.0
+    cdac_unit: float = CDAC_UNIT
+    sigma_cdac_unit: float = 0.02
+    offset_mean: float = 0.0
+    offset_sigma: float = 0.0
+    noise: float = 0.0
+    hz_cap: tuple = (0.45e-12, 0.45e-12)
+    gain: float = 1.0
+    temp_k: float = 0.0
+
+    def __post_init__(self):
+        for name in ("lsb", "cdac_unit", "gain"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or not value > 0:
+                raise ValueError(f"{name} must be a positive number, got {value!r}")
+        for name in ("sigma_unit", "sigma_unary", "sigma_cdac_unit", "offset_sigma", "noise", "temp_k"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value < 0:
+                raise ValueError(f"{name} must be a number of at least zero, got {value!r}")
+        for name in ("ratio", "offset_mean"):
+            if not np.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} is not a number")
+        caps = np.asarray(self.hz_cap, dtype=float)
+        if caps.shape != (2,) or not np.all(np.isfinite(caps)) or not np.all(caps > 0):
+            raise ValueError(f"hz_cap needs two positive capacitances, got {self.hz_cap!r}")
+        self.hz_cap = (float(caps[0]), float(caps[1]))
+
+    def offset_current(self, voltage, swap):
+        """The current into hz that an input offset voltage stands for in one swap state.
+
+        The comparator reads hz - ref after 0.5 us of integration, so an offset Vos moves the
+        balance by Vos C / T, and cmp rises only once the integrated current exceeds it."""
+        return -np.asarray(voltage) * self.hz_cap[swap] / INTEGRATION
+
+    def noise_current(self, swap):
+        """rms current at one decision: the preamp's noise and, at temp_k above zero, the kT/C
+        that hz keeps when the equalise switch opens, both over C / T."""
+        voltage = math.sqrt(self.noise ** 2 + BOLTZMANN * self.temp_k / self.hz_cap[swap])
+        return voltage * self.hz_cap[swap] / INTEGRATION
+
+
+def random_cells_many(rng, count, stats):
+    """Bus and output currents of count samples: unary (count, 15), L bits (count, 6), dummy (count,)
+    and C-DAC bits (count, 7). Bits of 2^k unit cells have sigma / sqrt(2^k)."""
+    units = 2.0 ** np.arange(L_BITS)
+    cdac_units = 2.0 ** np.arange(CDAC_BITS)
+    unary = 64 * stats.lsb * (1 + stats.ratio + stats.sigma_unary * rng.standard_normal((count, UNARY_CELLS)))
+    lbits = units * stats.lsb * (1 + stats.sigma_unit / np.sqrt(units) * rng.standard_normal((count, L_BITS)))
+    dummy = stats.lsb * (1 + stats.sigma_unit * rng.standard_normal(count))
+    cdac = cdac_units * stats.cdac_unit * (1 + stats.sigma_cdac_unit / np.sqrt(cdac_units)
+                                           * rng.standard_normal((count, CDAC_BITS)))
+    return unary, lbits, dummy, cdac
+
+
+def search_many(i_a, i_b, cdac, swap, gain, offset, noise=0.0, rng=None):
+    """search() on arrays: one search per row, returning d in half units, +-(2 code + 1).
+
+    The C-DAC bits are added to each bus from bit 0 up and the comparison is written as in
+    compare(), so every decision without noise matches the scalar search bit for bit."""
+    if noise and rng is None:
+        raise ValueError("comparator noise needs a random generator")
+    i_a = np.asarray(i_a, dtype=float)
+    i_b = np.asarray(i_b, dtype=float)
+    count = i_a.shape[0]
+    offset = np.broadcast_to(np.asarray(offset, dtype=float), (count,))
+
+    def decide(trial_a, trial_b):
+        bus_a = i_a.copy()
+        bus_b = i_b.copy()
+        for bit in range(CDAC_BITS):
+            bus_a = bus_a + np.where(trial_a >> bit & 1 == 1, cdac[:, bit], 0.0)
+            bus_b = bus_b + np.where(trial_b >> bit & 1 == 1, cdac[:, bit], 0.0)
+        diode, hz = (bus_b, bus_a) if swap else (bus_a, bus_b)
+        total_offset = offset + noise * rng.standard_normal(count) if noise else offset
+        return (float(gain) * diode - hz + total_offset > 0.0).astype(np.int64)
+
+    none = np.zeros(count, dtype=np.int64)
+    first = decide(none, none)
+    helped_a = first == swap
+    code = np.zeros(count, dtype=np.int64)
+    for bit in range(CDAC_BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        result = decide(np.where(helped_a, trial, 0), np.where(helped_a, 0, trial))
+        code = np.where(result == first, trial, code)
+    half_units = 2 * code + 1
+    return np.where(helped_a, half_units, -half_units)
+
+
+def search_pairs_many(unary, lbits, dummy):
+    """(busa, busb) of each of the 19 searches in word order, as arrays of shape (count, 19)."""
+    below = np.cumsum(lbits, axis=1) - lbits + dummy[:, None]
+    reference = np.sum(lbits, axis=1) + dummy
+    i_a = np.concatenate([lbits[:, 2:], unary], axis=1)
+    i_b = np.concatenate([below[:, 2:], np.repeat(reference[:, None], UNARY_CELLS, axis=1)], axis=1)
+    return i_a, i_b
+
+
+def stored_words_many(w):
+    """stored_words() on an array of search words (count, 19), in the same integer steps."""
+    w = np.asarray(w)
+    if w.ndim != 2 or w.shape[1] != WORD_COUNT or not np.issubdtype(w.dtype, np.integer):
+        raise ValueError(f"need integer search words of shape (count, {WORD_COUNT})")
+    limit = 1 << (SEARCH_WORD_BITS - 1)
+    if np.any(w < -limit) or np.any(w >= limit):
+        raise ValueError(f"search words must fit {SEARCH_WORD_BITS} bits signed")
+    halves = 4 * w.astype(np.int64)
+    c = np.zeros((w.shape[0], 4), dtype=np.int64)
+    for k in range(4):
+        c[:, k] = halves[:, k] + np.sum(c[:, :k], axis=1)
+    u = halves[:, 4:] + np.sum(c, axis=1)[:, None]
+    total = np.sum(u, axis=1)
+    mean = round_shift(total, 4)
+    l_words = np.stack([c[:, k - 2] - round_shift(total, 10 - k) for k in range(2, L_BITS)], axis=1)
+    return np.concatenate([l_words, u - mean[:, None]], axis=1)
+
+
+def correction_totals_many(words):
+    """Unrounded correction of every code in eighths, 512 plus the active words, shape (count, 1024)."""
+    codes = np.arange(CODES)
+    unary_sums = np.concatenate([np.zeros((words.shape[0], 1), dtype=np.int64),
+                                 np.cumsum(words[:, 4:], axis=1)], axis=1)
+    totals = CDAC_MID * EIGHTHS + unary_sums[:, codes >> 6]
+    for k in range(2, L_BITS):
+        totals = totals + np.where(codes >> k & 1 == 1, words[:, k - 2][:, None], 0)
+    return totals
+
+
+def correction_words_many(totals):
+    return np.clip(round_shift(totals, 3), 0, CDAC_MAX)
+
+
+def output_currents_many(unary, lbits, cdac, corrections):
+    """Output current of every code and sample, shape (count, 1024)."""
+    codes = np.arange(CODES)
+    unary_sums = np.concatenate([np.zeros((unary.shape[0], 1)), np.cumsum(unary, axis=1)], axis=1)
+    currents = unary_sums[:, codes >> 6]
+    for k in range(L_BITS):
+        currents = currents + np.where(codes >> k & 1 == 1, lbits[:, k][:, None], 0.0)
+    for k in range(CDAC_BITS):
+        currents = currents + np.where(corrections >> k & 1 == 1, cdac[:, k][:, None], 0.0)
+    return currents
+
+
+def inl_dnl_many(currents):
+    """Worst INL and DNL of each sample by endpoint fit, in LSB."""
+    values = np.asarray(currents, dtype=float)
+    if values.ndim != 2 or values.shape[1] != CODES or not np.all(np.isfinite(values)):
+        raise ValueError(f"currents must be finite with {CODES} codes a row")
+    lsb = (values[:, -1] - values[:, 0]) / (CODES - 1)
+    if not np.all(lsb > 0):
+        raise ValueError("currents do not rise from code 0 to code 1023")
+    inl = (values - values[:, :1] - lsb[:, None] * np.arange(CODES)) / lsb[:, None]
+    dnl = np.diff(values, axis=1) / lsb[:, None] - 1
+    return np.max(np.abs(inl), axis=1), np.max(np.abs(dnl), axis=1)
+
+
+def calibrate_many(rng, unary, lbits, dummy, cdac, stats):
+    """Swap-summed search words (count, 19) with each sample's comparator offset and each
+    decision's noise, the offset and noise scaled by each swap state's hz capacitance."""
+    count = unary.shape[0]
+    offset = stats.offset_mean + stats.offset_sigma * rng.standard_normal(count)
+    i_a, i_b = search_pairs_many(unary, lbits, dummy)
+    w = np.zeros((count, WORD_COUNT), dtype=np.int64)
+    for index in range(WORD_COUNT):
+        halves = [search_many(i_a[:, index], i_b[:, index], cdac, swap, stats.gain,
+                              stats.offset_current(offset, swap), stats.noise_current(swap), rng)
+                  for swap in (0, 1)]
+        w[:, index] = (halves[0] + halves[1]) // 2
+    return w
+
+
+def yield_run(stats, samples=10000, seed=1, inl_limit=0.75, dnl_limit=0.5, chunk=1000):
+    """Calibrated INL and DNL over fixed-seed samples, and the C-DAC range that the corrections use.
+
+    Returns the yield in percent, the 99.9th percentiles of INL and DNL, and the range needed at
+    4 sigma above and below mid-code in C-DAC units, from the mean and sigma of every code's
+    unrounded correction over the samples, so the systematic ratio counts in full."""
+    if samples < 1 or chunk < 1:
+        raise ValueError("need at least one sample")
+    rng = np.random.default_rng(seed)
+    inl_all, dnl_all = [], []
+    total = np.zeros(CODES)
+    square = np.zeros(CODES)
+    done = 0
+    while done < samples:
+        count = min(chunk, samples - done)
+        unary, lbits, dummy, cdac = random_cells_many(rng, count, stats)
+        words = stored_words_many(calibrate_many(rng, unary, lbits, dummy, cdac, stats))
+        totals = correction_totals_many(words)
+        inl, dnl = inl_dnl_many(output_currents_many(unary, lbits, cdac, correction_words_many(totals)))
+        inl_all.append(inl)
+        dnl_all.append(dnl)
+        units = totals / EIGHTHS - CDAC_MID
+        total += units.sum(axis=0)
+        square += (units ** 2).sum(axis=0)
+        done += count
+    inl = np.concatenate(inl_all)
+    dnl = np.concatenate(dnl_all)
+    mean = total / samples
+    sigma = np.sqrt(np.maximum(square / samples - mean ** 2, 0.0))
+    return {
+        "samples": samples,
+        "yield_pct": 100.0 * float(np.mean((inl <= inl_limit) & (dnl <= dnl_limit))),
+        "inl_p999": float(np.percentile(inl, 99.9)),
+        "dnl_p999": float(np.percentile(dnl, 99.9)),
+        "cdac_need_up": float(np.max(mean + 4 * sigma)),
+        "cdac_need_down": float(np.max(4 * sigma - mean)),
+    }
+
+
+def cdac_margin(result):
+    """Units left at 4 sigma: mid-code has 63 units above it and 64 below."""
+    return min(CDAC_MAX - CDAC_MID - result["cdac_need_up"], CDAC_MID - result["cdac_need_down"])
 
 
 # Files

@@ -334,3 +334,123 @@ def test_command_line(tmp_path, capsys):
     assert model.main(["words", *w, "--hex", str(tmp_path / "words.hex")]) == 0
     assert "-3.750" in capsys.readouterr().out
     assert (tmp_path / "words.hex").read_text().split()[4] == "ffe2"
+
+
+# Yield over many samples
+
+NO_MISMATCH = dict(sigma_unit=0.0, sigma_unary=0.0, sigma_cdac_unit=0.0)
+
+
+def test_many_samples_match_the_scalar_model():
+    stats = model.Statistics(ratio=0.01, offset_mean=2e-3, offset_sigma=4e-3, hz_cap=(0.48e-12, 0.40e-12))
+    unary, lbits, dummy, cdac = model.random_cells_many(np.random.default_rng(3), 40, stats)
+    w = model.calibrate_many(np.random.default_rng(5), unary, lbits, dummy, cdac, stats)
+    offsets = stats.offset_mean + stats.offset_sigma * np.random.default_rng(5).standard_normal(40)
+    words = model.stored_words_many(w)
+    totals = model.correction_totals_many(words)
+    corrections = model.correction_words_many(totals)
+    currents = model.output_currents_many(unary, lbits, cdac, corrections)
+    inl, dnl = model.inl_dnl_many(currents)
+    for sample in range(40):
+        cells = model.Cells(unary[sample], lbits[sample], dummy[sample], cdac[sample])
+        expected = []
+        for i_a, i_b in model.search_pairs(cells):
+            d1 = model.search(i_a, i_b, cells.cdac, 0, 1.0, float(stats.offset_current(offsets[sample], 0)))
+            d2 = model.search(i_a, i_b, cells.cdac, 1, 1.0, float(stats.offset_current(offsets[sample], 1)))
+            expected.append(int(d1 + d2))
+        assert list(w[sample]) == expected
+        assert list(words[sample]) == list(model.stored_words(np.array(expected)))
+        assert list(corrections[sample]) == list(model.correction_words(words[sample]))
+        scalar = model.output_currents(cells, words[sample])
+        assert currents[sample] == pytest.approx(scalar, rel=1e-12)
+        assert (inl[sample], dnl[sample]) == pytest.approx(model.inl_dnl(scalar), rel=1e-9)
+
+
+def test_search_many_known_words():
+    # offset 51 mV reads as 61.2 nA into hz in swap 0 and 40.8 nA in swap 1
+    stats = model.Statistics(**NO_MISMATCH, offset_mean=0.051, hz_cap=(0.6e-12, 0.4e-12))
+    cells = [array[None] for array in (model.ideal_cells().unary, model.ideal_cells().lbits)]
+    dummy, cdac = np.array([model.LSB]), model.ideal_cells().cdac[None]
+    w = model.calibrate_many(np.random.default_rng(1), *cells, dummy, cdac, stats)
+    assert list(w[0]) == [2] * 19
+    stats = model.Statistics(**NO_MISMATCH, offset_mean=0.051, hz_cap=(0.5e-12, 0.5e-12))
+    w = model.calibrate_many(np.random.default_rng(1), *cells, dummy, cdac, stats)
+    assert list(w[0]) == [0] * 19
+    halves = model.search_many(np.array([TOP]), np.array([TOP + 6.8 * UNIT]), cdac, 0, 1.0, 0.0)
+    assert list(halves) == [13]
+    halves = model.search_many(np.array([TOP + 6.8 * UNIT]), np.array([TOP]), cdac, 1, 1.0, 0.0)
+    assert list(halves) == [-13]
+
+
+def test_yield_without_mismatch_is_whole():
+    result = model.yield_run(model.Statistics(**NO_MISMATCH), samples=200)
+    assert result["yield_pct"] == 100.0
+    assert result["inl_p999"] < 0.2 and result["dnl_p999"] < 0.3
+    assert model.cdac_margin(result) > 60
+
+
+def test_yield_falls_with_large_sigma():
+    stats = model.Statistics(sigma_unit=0.10, sigma_unary=0.10 / 8, sigma_cdac_unit=0.10)
+    result = model.yield_run(stats, samples=500)
+    assert 10 < result["yield_pct"] < 80
+    assert result["inl_p999"] > 0.75
+    assert model.yield_run(stats, samples=500) == result
+
+
+def test_yield_falls_with_noise():
+    # 0.05 V at 0.45 pF is 45 nA a decision, several C-DAC units
+    result = model.yield_run(model.Statistics(**NO_MISMATCH, noise=0.05), samples=200)
+    assert result["yield_pct"] < 5
+
+
+def test_offset_cancels_only_with_equal_capacitances():
+    equal = model.yield_run(model.Statistics(**NO_MISMATCH, offset_mean=0.051, hz_cap=(0.5e-12, 0.5e-12)),
+                            samples=100)
+    unequal = model.yield_run(model.Statistics(**NO_MISMATCH, offset_mean=0.051, hz_cap=(0.6e-12, 0.4e-12)),
+                              samples=100)
+    assert equal["cdac_need_up"] < 1
+    assert unequal["cdac_need_up"] > 5
+
+
+def test_systematic_ratio_needs_range():
+    # a 5% ratio leaves each unary word 12.8 units short; the mean moves 15/16 of it into the
+    # L words, 60/64 of which sit at code 60
+    result = model.yield_run(model.Statistics(**NO_MISMATCH, ratio=0.05), samples=50)
+    assert result["cdac_need_up"] == pytest.approx(12.8 * 15 / 16 * 60 / 64, abs=1.0)
+    assert result["yield_pct"] == 100.0
+
+
+def test_noise_current():
+    stats = model.Statistics(noise=1e-4, hz_cap=(0.5e-12, 0.25e-12))
+    assert stats.noise_current(0) == pytest.approx(1e-10)
+    assert stats.noise_current(1) == pytest.approx(0.5e-10)
+    warm = model.Statistics(noise=0.0, hz_cap=(0.5e-12, 0.5e-12), temp_k=300)
+    assert warm.noise_current(0) == pytest.approx(np.sqrt(model.BOLTZMANN * 300 * 0.5e-12) / 0.5e-6)
+    assert stats.offset_current(4e-3, 0) == pytest.approx(-4e-9)
+
+
+@pytest.mark.parametrize("up, down, margin", [(10.0, 20.0, 44.0), (20.0, 10.0, 43.0), (70.0, 0.0, -7.0)])
+def test_cdac_margin(up, down, margin):
+    assert model.cdac_margin({"cdac_need_up": up, "cdac_need_down": down}) == margin
+
+
+@pytest.mark.parametrize("changes", [
+    {"sigma_unit": -0.01}, {"sigma_unary": np.nan}, {"lsb": 0.0}, {"cdac_unit": -1e-8},
+    {"hz_cap": (0.5e-12,)}, {"hz_cap": (0.5e-12, 0.0)}, {"noise": np.inf}, {"ratio": np.nan},
+])
+def test_statistics_reject_garbled_input(changes):
+    with pytest.raises(ValueError):
+        model.Statistics(**changes)
+
+
+def test_many_sample_arrays_reject_garbled_input():
+    with pytest.raises(ValueError):
+        model.stored_words_many(np.zeros((3, 18), dtype=np.int64))
+    with pytest.raises(ValueError):
+        model.stored_words_many(np.full((3, 19), 256))
+    with pytest.raises(ValueError):
+        model.inl_dnl_many(np.zeros((2, 1024)))
+    with pytest.raises(ValueError):
+        model.inl_dnl_many(np.arange(1023.0)[None])
+    with pytest.raises(ValueError):
+        model.yield_run(model.Statistics(), samples=0)
