@@ -160,3 +160,15 @@ units of W=2 L=8 at half the density (0.64% sigma in the same 12-seed run), whic
 old level at ss_cold and starts within 23.5 us at the three corners. In the clean-clone CI run that
 followed, the unit current still missed 2% in four of fifteen samples (2.42% at worst, at ff_hot), so
 the row stays in ``signoff/pending`` with its attempts under ``runs/attempts/``.
+
+Spread deck stalled on subcircuit expansion
+-------------------------------------------
+
+The first deck of the cells bench held 100 unary cells, 200 unit cells and 200 C-DAC units of the
+array's schematic, each with its switch drivers, about 12,000 kit devices. It ran for more than five
+minutes without reaching its operating point, and a timed copy showed why: ngspice's subcircuit and
+parameter expansion grows with the square of the kit devices in a deck (7 s for 20 unary cells,
+18 s for 10 cells of each kind, 64 s for 20 of each), while the operating point itself took about
+1 s. The deck now holds 64 unary cells, 128 unit cells and 128 C-DAC units cut to the source, cascode
+and out switch of the schematic, about 1,000 devices, and runs in about 35 s. The comparator deck
+holds 16 instances for the same reason.
