@@ -32,7 +32,7 @@ def measure(corner):
     levels = cells.bus_levels(corner)
     _, led_voltage = cells.led_curve(corner, np.linspace(0.5e-6, 45e-6, 10))
     low, high = float(led_voltage[-1]), float(led_voltage[0])
-    out, bus, leakage = cells.cell_currents(corner, levels["u15"], [low, high])
+    out, bus, leakage, iref = cells.cell_currents(corner, levels["u15"], [low, high])
     out_cells, conductance = output_side(out, low, high)
     return {
         "levels": levels,
@@ -43,6 +43,7 @@ def measure(corner):
         "out_voltages": (low, high),
         "mirror": cells.mirror_transfer(corner, bus),
         "leakage": leakage,
+        "iref": iref,
     }
 
 
@@ -57,7 +58,7 @@ def measure_at(corner, measured, temp):
     other.folder = corner.folder / f"at_{temp:g}c"
     other.folder.mkdir(exist_ok=True)
     low, high = measured["out_voltages"]
-    out, _, _ = cells.cell_currents(other, measured["levels"]["u15"], [low, high], temp=temp)
+    out, _, _, _ = cells.cell_currents(other, measured["levels"]["u15"], [low, high], temp=temp)
     out_cells, conductance = output_side(out, low, high)
     return {"out": out_cells, "conductance": conductance, "out_voltage": low, "temp": temp}
 

@@ -64,7 +64,8 @@ def indexed_sources(steps, vdd):
 
 
 def cell_currents(corner, bus_voltage, out_voltages, temp=None):
-    """Each cell's current into out at each given voltage and into its bus at bus_voltage, less leakage.
+    """Each cell's current into out at each given voltage and into its bus at bus_voltage, less leakage,
+    and the current that the bench's source drives into iref.
 
     The sense path stays powered down, so its park holds the buses; the forcing sources take the park's
     current too, which the all-dump step at index 0 removes.
@@ -79,13 +80,13 @@ def cell_currents(corner, bus_voltage, out_voltages, temp=None):
                 + f"vout out 0 {voltage}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
                 + spicedeck.held_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
                 + spicedeck.HELD_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n"
-                + spicedeck.held_analysis(len(plan)) + f"\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb)\n.endc\n")
+                + spicedeck.held_analysis(len(plan)) + f"\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb) i(vref_meter)\n.endc\n")
         spicedeck.run(corner, f"cells_{number}", spicedeck.deck(corner, "cell currents", body, temp=temp))
     out = {cell: [] for cell in ON_OUT}
     bus = {}
     for number in range(len(out_voltages)):
-        into_out, into_busa, into_busb = spicedeck.held_points(corner.folder / f"cells_{number}.txt", len(plan),
-                                                               settled=(0, 1, 2))
+        into_out, into_busa, into_busb, into_iref = spicedeck.held_points(corner.folder / f"cells_{number}.txt",
+                                                                          len(plan), settled=(0, 1, 2))
         # A source's current flows from its positive node through it, so a sink reads negative.
         for index, step in enumerate(plan):
             if step is None:
@@ -97,7 +98,7 @@ def cell_currents(corner, bus_voltage, out_voltages, temp=None):
                 column = into_busb if BUS_LINE[cell].endswith("_b") else into_busa
                 bus[cell] = column[0] - column[index]
     leakage = {"out": -into_out[0]}
-    return out, bus, leakage
+    return out, bus, leakage, into_iref[0]
 
 
 def mirror_transfer(corner, bus):

@@ -34,6 +34,18 @@ def unit_current(out):
     return unit
 
 
+def unit_at_reference(unit, iref, reference=1e-6):
+    """The unit current scaled to the reference current that the row names, from the pin's own current.
+
+    The bench's source has 100 MOhm from vdd in parallel, so the pin takes about 1% more than 1 uA, and
+    the unit current follows iref/25.
+    """
+    for name, value in (("unit current", unit), ("pin current", iref)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+            raise ValueError(f"the {name} {value!r} is not a positive number")
+    return unit * reference / iref
+
+
 def unit_error_pct(unit, target=UNIT_TARGET):
     """Distance of the unit current from its target, in percent."""
     if isinstance(unit, bool) or not isinstance(unit, (int, float)) or not math.isfinite(unit) or not unit > 0:

@@ -34,6 +34,7 @@ def main():
 
     drift_inl, drift_dnl = drift.drift_inl_dnl(words, drifted, voltages)
     unit = drift.unit_current(measured["out"])
+    unit_at_1ua = drift.unit_at_reference(unit, float(measured["iref"]))
 
     cdac = measured["out"].cdac
     cdac_step = abs(cdac[6] - cdac[:6].sum() - model.CDAC_UNIT) / model.LSB
@@ -49,8 +50,10 @@ def main():
     spicedeck.print_number("drift_temp_c", drifted["temp"])
     spicedeck.print_number("drift_inl_lsb", drift_inl)
     spicedeck.print_number("drift_dnl_lsb", drift_dnl)
+    spicedeck.print_number("iref_ua", measured["iref"] * 1e6)
     spicedeck.print_number("unit_na", unit * 1e9)
-    spicedeck.print_number("unit_error_pct", drift.unit_error_pct(unit))
+    spicedeck.print_number("unit_at_1ua_na", unit_at_1ua * 1e9)
+    spicedeck.print_number("unit_error_pct", drift.unit_error_pct(unit_at_1ua))
     for name, value in zip(model.WORD_NAMES, w):
         print(f"search word {name} = {value}")
 

@@ -207,3 +207,23 @@ def test_deck_at_another_temperature_keeps_the_draws(tmp_path, monkeypatch):
     assert spread > 0.003
     assert np.max(np.abs(moved / moved.mean() - cold / cold.mean())) < 0.1 * spread
     assert np.max(np.abs(other / other.mean() - cold / cold.mean())) > 0.5 * spread
+
+
+# unit current at the row's reference
+
+def test_unit_scaled_to_one_microamp():
+    assert drift.unit_at_reference(40.4e-9, 1.01e-6) == pytest.approx(40e-9, rel=1e-12)
+    assert drift.unit_at_reference(39.6e-9, 0.99e-6) == pytest.approx(40e-9, rel=1e-12)
+
+
+def test_unit_scaled_the_right_way_round():
+    # a pin current above 1 uA must pull the unit down, not up
+    assert drift.unit_at_reference(40.4e-9, 1.01e-6) < 40.4e-9
+    assert drift.unit_at_reference(40.4e-9, 2e-6) == pytest.approx(20.2e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("unit, iref", [(40e-9, -1.01e-6), (40e-9, 0.0), (40e-9, float("nan")), (None, 1e-6),
+                                        (40e-9, None), (-40e-9, 1e-6)])
+def test_unit_scaling_refuses_a_missing_or_reversed_current(unit, iref):
+    with pytest.raises(ValueError):
+        drift.unit_at_reference(unit, iref)
