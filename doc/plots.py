@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots from a sign-off run folder: calibrated INL and the full-scale step.
+"""Draws the datasheet's plots from a sign-off run folder: calibrated INL and DNL, the step and compliance.
 
     python3 doc/plots.py build/signoff/scitrim/spec
 
@@ -21,17 +21,21 @@ from model import scitrim_model as model  # noqa: E402
 import spicedeck  # noqa: E402
 
 
-def inl_plot(run, target):
-    currents, _ = spicedeck.held_points(run / "calibrated.txt", 1024)
+def inl_plot(spec, corners, target):
+    """Calibrated INL and DNL of sample 1 at each corner, from the linearity bench's held sweep."""
     codes = np.arange(1024)
-    inl, dnl = model.endpoint_fit(np.array(currents))
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    axes[0].plot(codes, inl, linewidth=0.8)
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in corners:
+        run = spec / "linearity" / f"{corner}_sample_1"
+        currents, _ = spicedeck.held_points(run / "calibrated.txt", 1024)
+        inl, dnl = model.endpoint_fit(np.array(currents))
+        axes[0].plot(codes, inl, linewidth=0.7, label=corner)
+        axes[1].plot(codes[1:], dnl, linewidth=0.7, label=corner)
     axes[0].set_ylabel("INL (LSB)")
-    axes[1].plot(codes[1:], dnl, linewidth=0.8)
     axes[1].set_ylabel("DNL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"Calibrated linearity, extracted array, {run.parent.name}/{run.name}", fontsize=9)
+    axes[0].legend(fontsize=7, ncol=len(corners))
+    axes[0].set_title(f"Calibrated linearity, extracted array, mismatch sample 1, {spec.parent.name}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
@@ -51,10 +55,23 @@ def step_plot(run, target):
     figure.savefig(target, dpi=90)
 
 
+def compliance_plot(run, target):
+    columns = np.loadtxt(run / "compliance.txt")
+    volts, current = columns[:, 0], columns[:, 1]
+    figure, axes = plt.subplots(figsize=(6, 3))
+    axes.plot(volts, (current - current[0]) / model.LSB, marker="o", markersize=3, linewidth=0.8)
+    axes.set_xlabel("out (V)")
+    axes.set_ylabel("full-scale shift from 0.6 V (LSB)")
+    axes.set_title(f"Full scale against output voltage, extracted array, {run.parent.parent.parent.name}/{run.name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main(folder):
     spec = Path(folder)
-    inl_plot(spec / "linearity" / "tt_sample_1", ROOT / "doc" / "inl_tt.png")
+    inl_plot(spec, ["tt", "ss_cold", "ff_hot"], ROOT / "doc" / "inl.png")
     step_plot(spec / "convert" / "tt", ROOT / "doc" / "step_tt.png")
+    compliance_plot(spec / "compliance" / "ss_cold", ROOT / "doc" / "compliance.png")
 
 
 if __name__ == "__main__":
