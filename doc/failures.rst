@@ -164,7 +164,7 @@ the row stayed in ``signoff/pending`` with its attempts under ``runs/attempts/``
 Those samples also sat about 1.3% above the nominal unit current of the compliance bench, which we
 could not explain at first. The cause was the bench, not the bias. Every command bench drives
 ``iref`` from a 1 uA source with 100 MOhm from ``vdd`` in parallel, so the pin takes 1.0104 to
-1.0148 uA over the corners, while the compliance deck's 100 MOhm goes to ground and takes about 0.6%
+1.0148 uA over the corners, while the compliance deck's 100 MOhm goes to ground and takes about 0.5%
 away. The cell-current deck now writes the pin current, and the unit_current row scales the unit
 current to the 1 uA that it names. The worst samples of that run then come to 0.92% at ff_hot
 (``signoff sim signoff/scitrim.toml linearity --corner ff_hot --samples 4 -j 2``), and the row left
