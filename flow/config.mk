@@ -1,0 +1,29 @@
+# Scitrim controller on sky130hd through OpenROAD-flow-scripts
+# Run as make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run folder> from the run folder.
+SCITRIM_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+SCITRIM_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = scitrim_controller
+export DESIGN_NICKNAME = scitrim_controller
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(SCITRIM_ROOT)/rtl/*.sv))
+# Each module goes through ABC alone: flattened, the word and line adders kept ABC busy for over ten minutes
+export SYNTH_HIERARCHICAL = 1
+
+export SDC_FILE = $(SCITRIM_ROOT)/flow/constraint.sdc
+
+# slow and fast repair, judged later one corner at a time
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SCITRIM_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SCITRIM_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export TNS_END_PERCENT = 100
+
+export NUM_CORES = 2
+export OR_SEED = 1
