@@ -1,56 +1,57 @@
-"""The controller's supply current: Yosys to the kit's standard cells, then OpenSTA power at tt."""
+"""The controller's supply current: OpenSTA power at tt on the controller routed by the flow bench's script."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-VOLTS = 1.8
-PERIOD_NS = 1000.0
+import flow
 
+LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+VOLTS = 1.8
+
+# the clock comes from the flow's SDC at 1 MHz; inputs held still
 STA = """read_liberty {liberty}
 read_verilog {netlist}
 link_design {top}
-create_clock -name clk -period {period} [get_ports clk]
+read_spef {spef}
+source {sdc}
+set_propagated_clock [all_clocks]
 set_power_activity -input -activity 0
 report_power -digits 6
 """
 
 
-def synthesise(top, folder):
-    netlist = folder / f"{top}.netlist.v"
-    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
-    script = (f"read_slang {sources} --top {top}; synth -flatten -top {top}; "
-              f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY}; opt_clean; "
-              f"setundef -zero; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; "
-              f"write_verilog -noattr {netlist}")
-    done = subprocess.run(["yosys", "-q", "-p", script], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, TMPDIR="/tmp"))
-    (folder / f"{top}.yosys.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not netlist.exists():
-        raise SystemExit(f"yosys failed on {top}; see {folder / (top + '.yosys.log')}")
-    return netlist
-
-
-def power_watts(top, folder):
-    netlist = synthesise(top, folder)
-    script = folder / f"{top}.power.tcl"
-    script.write_text(STA.format(liberty=LIBERTY, netlist=netlist, top=top, period=PERIOD_NS) + "exit\n")
-    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{top}.power.log").write_text(log)
+def total_watts(log):
+    """Total power in W from report_power's Total row (internal, switching, leakage, total)."""
+    if re.search(r"(?m)^Error", log):
+        raise SystemExit("OpenSTA reported an error")
     match = re.search(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log)
-    if done.returncode != 0 or not match or re.search(r"(?m)^Error", log):
-        raise SystemExit(f"OpenSTA gave no total power for {top}; see {folder / (top + '.power.log')}")
-    return float(match[4])
+    if not match:
+        raise SystemExit("OpenSTA gave no total power")
+    try:
+        watts = float(match[4])
+    except ValueError:
+        raise SystemExit(f"OpenSTA's total power {match[4]!r} is not a number") from None
+    if not watts > 0:
+        raise SystemExit(f"OpenSTA's total power is {match[4]}")
+    return watts
 
 
-def controller_microamps(tops, folder):
-    return sum(power_watts(top, Path(folder)) for top in tops) / VOLTS * 1e6
+def routed_watts(results, folder):
+    pdk = flow.environment("PDK_ROOT")
+    script = folder / "power.tcl"
+    script.write_text(STA.format(liberty=pdk / flow.LIBRARY / LIBERTY, netlist=results / "6_final.v", top=flow.TOP,
+                                 spef=results / "6_final.spef", sdc=flow.SDC) + "exit\n")
+    return total_watts(flow.run_logged(["sta", "-no_init", "-exit", str(script)], folder, "power.log"))
+
+
+def controller_microamps(folder):
+    """Runs the flow in its own folder under folder and returns the routed controller's supply current."""
+    folder = Path(folder).resolve() / "controller"
+    results = flow.run_flow(folder / "orfs")
+    return routed_watts(results, folder) / VOLTS * 1e6
 
 
 if __name__ == "__main__":
-    print(f"controller_ua = {controller_microamps(sys.argv[1:], Path.cwd()):.6g}")
+    print(f"controller_ua = {controller_microamps(Path(os.environ.get('SIGNOFF_DIR') or Path.cwd())):.6g}")
