@@ -95,7 +95,8 @@ def worst_slacks(log):
     """Setup and hold slack in ns from an OpenSTA log of the STA script."""
     if re.search(r"(?m)^Error", log):
         raise FlowError("OpenSTA reported an error")
-    return {check: section_number(log, check, r"(?m)^worst slack (\S+)\s*$") for check in ("setup", "hold")}
+    return {check: section_number(log, check, rf"(?m)^worst slack {kind} (\S+)\s*$")
+            for check, kind in (("setup", "max"), ("hold", "min"))}
 
 
 def worst_slack(slacks):

@@ -10,7 +10,7 @@ import flow  # noqa: E402
 
 
 def sta_log(setup, hold):
-    return (f"Startpoint: a\nslack (MET)\n== setup\nworst slack {setup}\n== hold\nworst slack {hold}\n")
+    return (f"Startpoint: a\nslack (MET)\n== setup\nworst slack max {setup}\n== hold\nworst slack min {hold}\n")
 
 
 def test_setup_and_hold_read_apart():
@@ -36,9 +36,10 @@ def test_worst_of_setup_and_hold(pair):
 
 @pytest.mark.parametrize("log", [
     "",
-    "== setup\nworst slack 1.0\n",
-    "== setup\nworst slack 1.0\n== hold\nworst slack abc\n",
-    "== setup\nworst slack INF\n== hold\nworst slack 0.5\n",
+    "== setup\nworst slack max 1.0\n",
+    "== setup\nworst slack max 1.0\n== hold\nworst slack max 1.0\n",
+    "== setup\nworst slack max 1.0\n== hold\nworst slack min abc\n",
+    "== setup\nworst slack max INF\n== hold\nworst slack min 0.5\n",
     "Error: spef.spef line 3, syntax error\n" + sta_log("1.0", "1.0"),
 ])
 def test_missing_or_garbled_timing_fails(log):
