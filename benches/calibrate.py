@@ -26,8 +26,9 @@ def transistor_words(log):
         index = int(index)
         if index in found:
             raise ValueError(f"word {index} was stored twice")
-        if int(word) != int(first) + int(second):
-            raise ValueError(f"word {index} = {word} is not d1 + d2 = {first} + {second}")
+        # d1 and d2 come in half units, the word in units
+        if 2 * int(word) != int(first) + int(second):
+            raise ValueError(f"word {index} = {word} is not (d1 + d2) / 2 = ({first} + {second}) / 2")
         found[index] = int(word)
     missing = [model.WORD_NAMES[index] for index in range(model.WORD_COUNT) if index not in found]
     if missing or len(found) != model.WORD_COUNT:

@@ -14,14 +14,21 @@ from calibration import model  # noqa: E402
 def log_of(words, done=True, order=None):
     lines = ["some ngspice chatter"]
     for index in order or range(len(words)):
-        first = words[index] // 2
-        lines.append(f"word {index} = {words[index]} d1 = {first} d2 = {words[index] - first}")
+        # half units, as the engine prints them
+        first = 2 * (words[index] // 2) + 1
+        lines.append(f"word {index} = {words[index]} d1 = {first} d2 = {2 * words[index] - first}")
     if done:
         lines.append("calibration done")
     return "\n".join(lines) + "\n"
 
 
 WORDS = [3 * index - 20 for index in range(model.WORD_COUNT)]
+
+
+def test_word_from_half_unit_searches():
+    # the engine's own line from a tt run: d1 = -0.5 and d2 = +1.5 units
+    text = log_of([0] * model.WORD_COUNT).replace("word 0 = 0 d1 = 1 d2 = -1", "word 0 = 1 d1 = -1 d2 = 3")
+    assert calibrate.transistor_words(text)[0] == 1
 
 
 def test_words_in_engine_order_whatever_the_log_order():
@@ -42,8 +49,9 @@ def test_repeated_word_fails():
 
 
 def test_word_not_the_sum_of_its_searches_fails():
-    text = log_of(WORDS).replace("word 0 = -20 d1 = -10 d2 = -10", "word 0 = -20 d1 = -10 d2 = 10")
-    with pytest.raises(ValueError, match="not d1"):
+    text = log_of(WORDS).replace("word 0 = -20 d1 = -19 d2 = -21", "word 0 = -20 d1 = -19 d2 = 21")
+    assert text != log_of(WORDS)
+    with pytest.raises(ValueError, match="not"):
         calibrate.transistor_words(text)
 
 
