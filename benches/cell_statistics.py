@@ -272,6 +272,8 @@ def main():
         hz_cap=(working[0]["cap"], working[1]["cap"]), temp_k=spicedeck.kelvin(),
     )
     result = model.yield_run(stats, YIELD_SAMPLES, YIELD_SEED)
+    np.savetxt(corner.folder / "yield.txt", np.column_stack([result["inl"], result["dnl"]]), fmt="%.5f",
+               header="calibrated INL and DNL in LSB of each of the model's samples")
 
     spicedeck.print_number("ref_v", level)
     spicedeck.print_number("iref_ua", iref * 1e6)

@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots from a sign-off run folder: calibrated INL and DNL, the step and compliance.
+"""Draws the datasheet's plots from a sign-off run folder: linearity, the step, compliance, the model's spread.
 
     python3 doc/plots.py build/signoff/scitrim/spec
 
@@ -67,11 +67,30 @@ def compliance_plot(run, target):
     figure.savefig(target, dpi=90)
 
 
+def yield_plot(spec, corners, target):
+    """The model's calibrated INL and DNL over its 10,000 samples, sample 1 of each corner's cells run."""
+    figure, axes = plt.subplots(1, 2, figsize=(6.5, 2.8))
+    for corner in corners:
+        columns = np.loadtxt(spec / "cells" / f"{corner}_sample_1" / "yield.txt")
+        for axis, values in zip(axes, columns.T):
+            axis.hist(values, bins=60, histtype="step", label=corner)
+    for axis, name, limit in zip(axes, ("INL", "DNL"), (0.75, 0.5)):
+        axis.axvline(limit, color="grey", linewidth=0.8, linestyle="--")
+        axis.set_xlabel(f"calibrated {name} (LSB)")
+        axis.set_yscale("log")
+    axes[0].set_ylabel("samples")
+    axes[1].legend(fontsize=7)
+    figure.suptitle(f"Model over 10,000 samples on each corner's cell spread, {spec.parent.name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main(folder):
     spec = Path(folder)
     inl_plot(spec, ["tt", "ss_cold", "ff_hot"], ROOT / "doc" / "inl.png")
     step_plot(spec / "convert" / "tt", ROOT / "doc" / "step_tt.png")
     compliance_plot(spec / "compliance" / "ss_cold", ROOT / "doc" / "compliance.png")
+    yield_plot(spec, ["tt", "ss_cold", "ff_hot"], ROOT / "doc" / "yield.png")
 
 
 if __name__ == "__main__":

@@ -540,7 +540,8 @@ def calibrate_many(rng, unary, lbits, dummy, cdac, stats):
 def yield_run(stats, samples=10000, seed=1, inl_limit=0.75, dnl_limit=0.5, chunk=1000):
     """Calibrated INL and DNL over fixed-seed samples, and the C-DAC range that the corrections use.
 
-    Returns the yield in percent, the 99.9th percentiles of INL and DNL, and the range needed at
+    Returns the yield in percent, the 99.9th percentiles of INL and DNL, each sample's INL and DNL,
+    and the range needed at
     4 sigma above and below mid-code in C-DAC units, from the mean and sigma of every code's
     unrounded correction over the samples, so the systematic ratio counts in full."""
     if samples < 1 or chunk < 1:
@@ -573,6 +574,8 @@ def yield_run(stats, samples=10000, seed=1, inl_limit=0.75, dnl_limit=0.5, chunk
         "dnl_p999": float(np.percentile(dnl, 99.9)),
         "cdac_need_up": float(np.max(mean + 4 * sigma)),
         "cdac_need_down": float(np.max(4 * sigma - mean)),
+        "inl": inl,
+        "dnl": dnl,
     }
 
 

@@ -394,7 +394,10 @@ def test_yield_falls_with_large_sigma():
     result = model.yield_run(stats, samples=500)
     assert 10 < result["yield_pct"] < 80
     assert result["inl_p999"] > 0.75
-    assert model.yield_run(stats, samples=500) == result
+    again = model.yield_run(stats, samples=500)
+    assert all(np.array_equal(again[key], value) for key, value in result.items())
+    assert result["inl"].size == 500 and result["dnl"].size == 500
+    assert np.mean((result["inl"] <= 0.75) & (result["dnl"] <= 0.5)) * 100 == result["yield_pct"]
 
 
 def test_yield_falls_with_noise():
