@@ -1,6 +1,6 @@
 # Scitrim: typical-corner benches, tests and sign-off
 CONFIG := signoff/scitrim.toml
-BENCHES := convert linearity search compliance startup
+BENCHES := convert linearity search compliance startup cells rtl flow
 PYTHON ?= python3
 TOOLS := ngspice iverilog vvp verilator yosys sta signoff
 
