@@ -181,3 +181,14 @@ parameter expansion grows with the square of the kit devices in a deck (7 s for 
 1 s. The deck now holds 64 unary cells, 128 unit cells and 128 C-DAC units cut to the source, cascode
 and out switch of the schematic, about 1,000 devices, and runs in about 35 s. The comparator deck
 holds 16 instances for the same reason.
+
+Word arithmetic too large for one flattened synthesis
+-----------------------------------------------------
+
+With the whole controller in place, the word arithmetic fed the correction path directly, so the
+chained L-bit sums, the unary mean and the adder that sums up to 21 stored words for each code formed
+one combinational block. Flattened, Yosys's ABC ran for more than ten minutes on it without
+finishing, both in the synthesis that the supply row's power needs and in the flow. The stored words
+are now registered after the word arithmetic (304 flip-flops more, and ``busy`` stays high two cycles
+longer so that the registers hold the new words before the lines return to ``code``), and the flow
+synthesises each module on its own (``SYNTH_HIERARCHICAL``). Synthesis then takes under a minute.

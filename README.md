@@ -6,10 +6,9 @@ steps. Its current cells are small, so their raw matching is far from 10 bits; a
 tester raises `test`, it weighs each cell against the others with a 7-bit calibration DAC (C-DAC) and a
 current comparator, and from then on adds a correction current to every code.
 
-Every analog block is in transistors, and the current-cell array with its C-DAC is drawn in Magic and
-simulated from its extraction in every bench. The search engine and correction path are in
-SystemVerilog. The sequencer over all cells, test mode, the serial port and the model's yield run come
-later (see `signoff/pending`).
+Every analog block is in transistors, the current-cell array with its C-DAC is drawn in Magic and
+simulated from its extraction in every bench, and the controller is SystemVerilog taken through the
+kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
  iref -> bias --vbn,vcn--------------> array (15 unary, 6 binary, dummy, 7 C-DAC) --out--> LED driver
@@ -19,8 +18,9 @@ later (see `signoff/pending`).
                                               |hz  |ref
                                               v    v
                                          comparator (preamp + StrongARM) --cmp-->.
- clk rst_n code[9:0] --> controller (rtl/) <------------------------------------'
-                           '-> one line per switch, swap, eq, cmp_clk, pd
+ clk rst_n code[9:0] test sclk --> controller (rtl/) <--------------------------'
+                                     |-> 68 select lines, pd, swap, eq, cmp_clk
+                                     '-> sdo, busy
 ```
 
 ## Results
@@ -91,8 +91,12 @@ error, the comparator's offset and the equalise switch's charge to first order. 
 centre of its final bracket, so the word is not biased toward zero. The word arithmetic is described in
 the model, `model/scitrim_model.py`, and matches the RTL bit for bit.
 
-Every search starts with a 64-cycle wake-up with the cells parked on the buses and the equalise
-closed. While `pd` is high the buses are held at a replica of `ref`.
+The controller runs a calibration after the release of `rst_n` and after each rising edge of `test`:
+L bits 2 to 5, then unary cells 1 to 15, 749 cycles in all (749 us at 1 MHz). Every calibration
+starts with a 64-cycle wake-up with the first cells parked on the buses and the equalise closed, and
+while `pd` is high the buses are held at a replica of `ref`. `busy` is high while it runs, and a code
+change waits until it ends. While `test` is high the tester reads the 19 words out of `sdo` with
+`sclk`, L bits first.
 
 Every current source is the one unit device, an nfet_01v8 of W=2 L=12 at 40 nA. A unary cell is 64
 units, an L bit 2^k units, and a C-DAC bit 2^k units at a quarter of the density on `vbq`. The kit's
@@ -132,13 +136,18 @@ netlist.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | in | 1.00 uA reference current into the pin |
 | out | out | DAC current sink, compliance 0.6 to 1.2 V |
-| pd | in | powers the sense path and comparator down while high |
-| swap, eq, cmp_clk | in | crossbar, equalise switch, comparator clock |
-| cmp | out | comparator decision, high when `hz` is above `ref` |
-| u*_o, u*_a, l*_o, l*_a, l*_b, dm_b, c*_o, c*_a, c*_b | in | select lines of each cell, from the controller |
+| clk | in | 1 MHz controller clock |
+| rst_n | in | active-low reset; its release starts the power-up calibration |
+| code[9:0] | in | DAC code, straight binary |
+| test | in | a rising edge starts a calibration; while high, `sclk` shifts the words out of `sdo` |
+| sclk | in | tester shift clock, at most clk/6 |
+| sdo, busy | out | serial search words; high while a calibration runs |
 
-The analog top is `spice/scitrim.sp`. Its leaf blocks are `spice/scitrim_bias.sp`,
-`spice/scitrim_array.sp`, `spice/scitrim_sense.sp` and `spice/scitrim_cmp.sp`.
+The analog top, `spice/scitrim.sp`, takes the controller's 68 select lines and `pd`, `swap`, `eq` and
+`cmp_clk`, and returns `cmp`. Its leaf blocks are `spice/scitrim_bias.sp`, `spice/scitrim_array.sp`,
+`spice/scitrim_sense.sp` and `spice/scitrim_cmp.sp`. `doc/controller.rst` describes the controller,
+its registers, the serial timing and what happens on a code change, a `test` edge or a reset during a
+calibration.
 
 ## Files
 
@@ -146,13 +155,14 @@ The analog top is `spice/scitrim.sp`. Its leaf blocks are `spice/scitrim_bias.sp
 |---|---|
 | `spice/` | the analog blocks and the analog top |
 | `layout/` | the array's Magic script, the merge of its parallel units, the picture script |
-| `rtl/` | search engine (`scitrim_search`), word arithmetic (`scitrim_words`), correction path and select lines (`scitrim_lines`) |
-| `model/` | the Python model: swapped search, words, correction, INL and DNL by endpoint fit |
+| `rtl/` | the controller: top (`scitrim_controller`), sequencer, search engine, word store with the serial port, word arithmetic, correction path and select lines, synchroniser |
+| `model/` | the Python model: swapped search with comparator offset and noise, words, correction, INL and DNL by endpoint fit, and the yield over many samples |
 | `benches/` | the sign-off benches (decks and commands), their measurements, and the bench wrappers for d_cosim |
-| `tests/` | tests of the model, the RTL against the model, and the benches' measurements |
+| `flow/` | the controller's configuration and constraints for the kit's stock OpenROAD flow |
+| `tests/` | tests of the model, the RTL against the model, and the benches' measurements; the planted faults |
 | `signoff/` | the sign-off configurations, the locked rows and the pending list |
-| `runs/` | the crossed-corner configuration, run outside CI |
-| `doc/` | the design review, the crossed corners, the layout and the design failures met so far |
+| `runs/` | the crossed corners and the full calibration on transistors, run outside CI, and the attempts at rows once missed |
+| `doc/` | the datasheet, the controller, the design review, the crossed corners, the layout and the design failures |
 
 ## Running it
 
@@ -170,6 +180,7 @@ failed is on the pending list.
 | `make layout` | draws the array into `build/layout` |
 | `make extracted` | extracts the array and merges its parallel units |
 | `make picture` | redraws `doc/layout.png` |
+| `make -j3 calibrate` | the full power-up calibration on transistors at the three corners, outside CI (`runs/calibrate/`) |
 
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
