@@ -22,6 +22,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
 export CORE_UTILIZATION = 40
+# Pins stay on the top and bottom edges (met2). Pins on met3 at the side edges met the VDD grid's met3
+# shapes there and left 14 spacing faults that the router could not clear.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export PLACE_DENSITY = 0.6
 export TNS_END_PERCENT = 100
 
