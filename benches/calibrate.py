@@ -60,7 +60,9 @@ def main():
             + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
             "xled vled out led_mirror\n"
             ".option method=gear\n"
-            ".control\nset num_threads=1\n"
+            # The words come from the wrapper's own lines, so only cmp is kept. Saving every node
+            # grew each run to about 3 GB over the 0.8 ms.
+            ".control\nset num_threads=1\nsave v(cmp)\n"
             f"tran 50n {STOP_US}u 0 100n\n.endc\n")
     log = spicedeck.run(corner, "calibrate", spicedeck.deck(corner, "calibrate", body))
     found = transistor_words(log)
