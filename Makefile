@@ -47,8 +47,11 @@ CALIBRATE_CORNERS := tt ss_cold ff_hot
 calibrate: $(addprefix calibrate_,$(CALIBRATE_CORNERS))
 
 calibrate_%: setup extracted
-	signoff sim runs/calibrate/calibrate.toml calibrate --corner $* --samples 2 -j 2 --out build/calibrate/$* > runs/calibrate/$*.txt 2>&1 || { tail -20 runs/calibrate/$*.txt; exit 1; }
-	tail -12 runs/calibrate/$*.txt
+	mkdir -p build/calibrate
+	signoff sim runs/calibrate/calibrate.toml calibrate --corner $* --samples 2 -j 2 --out build/calibrate/$* > build/calibrate/$*.log 2>&1; \
+	status=$$?; \
+	{ cat build/calibrate/$*.log; for run in build/calibrate/$*/spec/calibrate/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/calibrate/$*.txt; \
+	tail -n 12 runs/calibrate/$*.txt; exit $$status
 
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/scitrim_array.gds -rd png=doc/layout.png
