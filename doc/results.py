@@ -41,19 +41,29 @@ def limit(row):
     return f"at least {row['min']:g} {unit}"
 
 
-def main(path):
+def worst_values(path):
+    """Each row's worst value at each corner, over its samples ('tt sample 3' counts as tt)."""
+    limits = {row["name"]: row for row in rows()}
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = record["value"]
+            name, corner = record["row"], record["where"].split(" sample ")[0]
+            value = float(record["value"])
+            pick = min if "min" in limits.get(name, {}) else max
+            values[(name, corner)] = pick(values.get((name, corner), value), value)
     if not values:
         raise SystemExit(f"{path} holds no values")
+    return values
+
+
+def main(path):
+    values = worst_values(path)
     print("| Row | Limit | tt | ss_cold | ff_hot | Source |")
     print("|---|---|---|---|---|---|")
     for row in rows():
         name = row["name"]
         label = f"{name} (stretch)" if row.get("stretch") else name
-        cells = [f"{float(values[(name, corner)]):.3g}" if (name, corner) in values else "" for corner in CORNERS]
+        cells = [f"{float(values[(name, corner)]):.4g}" if (name, corner) in values else "" for corner in CORNERS]
         if not any(cells):
             raise SystemExit(f"no value for {name} in {path}")
         print(f"| {label} | {limit(row)} | " + " | ".join(cells) + f" | {SOURCE.get(name, 'extracted array')} |")

@@ -1,0 +1,197 @@
+Scitrim datasheet
+=================
+
+Scitrim is a 10-bit current-steering DAC that sinks the LED current of a wearable pulse oximeter,
+0 to 40.92 uA in 40 nA steps, on SKY130 at 1.62 to 1.98 V and 0 to 70 C. Its current cells are
+small, so their raw matching is far from 10 bits. At power-up, and when a tester raises ``test``,
+the IP weighs each cell against the others with a 7-bit calibration DAC (C-DAC) of 10 nA units and a
+current comparator, stores one word a cell, and from then on adds a correction current to every code.
+A tester can read the words back through a serial port.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    iref -> bias --vbn,vcn--------------> array (15 unary, 6 binary, dummy, 7 C-DAC) --out--> LED driver
+                 --vbq (quarter)-------->   |dump -> vdd      |busa   |busb
+                 --vcp,vbc,pd----.          v                 v       v
+                                  '------> sense: crossbar, cascoded PMOS mirror, equalise, bus park
+                                                 |hz  |ref
+                                                 v    v
+                                            comparator (preamp + StrongARM) --cmp-->.
+    clk rst_n code[9:0] test sclk --> controller (scitrim_controller) <------------'
+                                        |-> 68 select lines, pd, swap, eq, cmp_clk
+                                        '-> sdo, busy
+
+The analog top (``spice/scitrim.sp``) holds the bias, the array with its C-DAC, the sense path and
+the comparator. The controller (``rtl/scitrim_controller.sv``) runs the calibration, keeps the words
+and drives one select line for each switch.
+
+Pins
+----
+
+========== ========= ==============================================================
+Pin        Direction Function
+========== ========= ==============================================================
+vdd, vss   supply    1.62 to 1.98 V
+iref       in        1.00 uA reference current into the pin
+out        out       DAC current sink, 0.6 to 1.2 V
+clk        in        1 MHz controller clock
+rst_n      in        active-low reset; its release starts the power-up calibration
+code[9:0]  in        DAC code, straight binary
+test       in        a rising edge starts a calibration; while high, ``sclk`` shifts the words out
+sclk       in        tester shift clock
+sdo        out       serial search words
+busy       out       high while a calibration runs
+========== ========= ==============================================================
+
+Operating conditions
+--------------------
+
+========================= ============= =============================================
+Parameter                 Range         Note
+========================= ============= =============================================
+Supply                    1.62 to 1.98 V
+Temperature               0 to 70 C     the words serve 20 C from where they were taken
+Reference current         1.00 uA       into ``iref``; full scale follows it
+Output voltage            0.6 to 1.2 V  into the LED driver's PMOS diode mirror
+Clock                     1 MHz
+========================= ============= =============================================
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the clean-clone CI run (``.ci/run``, which runs ``signoff run
+signoff/scitrim.toml``) named in the README, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and
+capacitors high) and ff_hot (1.98 V, 70 C, low). Min and Max are the lowest and highest of the three
+corners' figures and Typ is the tt figure, each the worst over the row's fixed-seed mismatch samples
+(5 for linearity, 2 for the search and cells benches; for the unary-to-binary ratio the most
+negative). In every transistor bench the array is its
+layout's extraction and the bias, sense path and comparator are schematics with junction areas. A
+blank means the row is taken at fewer corners.
+
+==================================== ======= ======= ====== ======== ==== =============================================
+Parameter                            Min     Typ     Max    Limit    Unit Source
+==================================== ======= ======= ====== ======== ==== =============================================
+LSB                                  40.2    40.3    40.4            nA   convert, code 1023 against code 0
+Full-scale output current            41.7    41.8    42              uA   convert, code 1023, C-DAC correction included
+Calibrated INL                       0.383   0.383   0.423  0.75     LSB  linearity, transistor sweep
+Calibrated DNL                       0.347   0.386   0.386  0.5      LSB  linearity, transistor sweep
+Raw INL (model)                      0.707   0.72    0.722           LSB  model on linearity's cell currents
+Calibrated INL 20 C from calibration 0.392   0.392   0.426  0.75     LSB  model on linearity's cell currents
+Calibrated DNL 20 C from calibration 0.345   0.379   0.379  0.5      LSB  model on linearity's cell currents
+Unit current from 40 nA at 1 uA      0.919   0.931   1.1    2        %    linearity
+Model against transistors, INL       0.00286 0.00921 0.0107 0.15     LSB  linearity
+Search word error                    1       1       1      1        code search, transistors against the model
+Search word error, L bit 2           0       1       1      1        code search, transistors against the model
+Full-scale shift, 0.6 to 1.2 V       0.0694          0.0694 1        LSB  compliance
+Settling, zero to full scale         0.497   0.825   0.993  5        us   convert, to 0.5 LSB
+Code error of visited codes          0.0545  0.0545  0.107  0.75     LSB  convert, whole circuit with the RTL
+Supply plus output current           84.3    84.3    84.3   120      uA   convert plus OpenSTA, full scale
+Controller current                   28.2    28.2    28.2            uA   OpenSTA on the routed controller, 1 MHz
+Bias start-up                        21.8    22.1    23.5   32       us   startup, to 0.5%
+Model yield                          99.93   99.97   99.97  99.9 min %    model, 10,000 samples a run
+Model INL, 99.9th percentile         0.605   0.617   0.617           LSB  model, 10,000 samples a run
+Model DNL, 99.9th percentile         0.474   0.474   0.484           LSB  model, 10,000 samples a run
+C-DAC margin at 4 sigma              47.8    48.7    49.6   0 min    unit model on the cells bench's spreads
+Comparator noise at a decision       0.243   0.243   0.255  0.5      nA   estimate from .noise, cells bench
+Comparator offset sigma              9.8     10.1    10.5            mV   cells bench, 16 comparators, schematic
+Unit device sigma                    1.45    1.61    1.72            %    cells bench, schematic cells
+Unary cell sigma                     0.205   0.228   0.244           %    cells bench, schematic cells
+Unary to binary ratio                -0.956  -0.94   -0.915          %    cells bench, schematic cells
+Calibration time                             749                     us   RTL, 749 cycles at 1 MHz
+Controller setup slack, slow corner                  296    0 min    ns   routed controller, OpenSTA, 5% derate
+Controller hold slack, fast corner                   0.138  0 min    ns   routed controller, OpenSTA, 5% derate
+==================================== ======= ======= ====== ======== ==== =============================================
+
+The calibration time and the serial timing come from the RTL (``doc/controller.rst``). The
+comparator's noise is an estimate: ngspice has no periodic noise analysis, so the cells bench takes
+the preamp's input noise from ``.noise`` at its operating point, adds the equalise switch's kT/C, and
+turns it into a current through the ``hz`` capacitance and the 0.5 us integration.
+
+Calibration
+-----------
+
+A calibration runs after the release of ``rst_n`` and after every rising edge of ``test``. It
+weighs L bits 2 to 5, each against the bits below it plus a one-LSB dummy, and then unary cells 1
+to 15, each against the whole L-DAC plus the dummy. The two sides meet at a cascoded PMOS mirror,
+and the comparator reads the sign of their difference after ``hz`` has integrated it for 0.5 us.
+Each cell is searched twice with the mirror's sides swapped, eight comparisons a search, and the sum
+of the two results is the cell's word. From the 19 words the controller forms one stored correction
+a cell and takes their common part out as a gain change. In normal operation the C-DAC adds 64
+units plus the stored words of the active cells, rounded to a unit, so the output carries a constant
+16 LSB that the endpoint fit removes.
+
+============================================ ================ =====================================
+Step                                         Clock cycles     Note
+============================================ ================ =====================================
+reset synchroniser after ``rst_n`` rises     2
+wake-up, first cells parked, equalise closed 64               ``pd`` low, buses at their working level
+one comparison                               2                equalise, then integrate and latch
+one cell                                     about 36         two searches of 8 comparisons
+whole calibration (``busy`` high)            749              749 us at 1 MHz
+============================================ ================ =====================================
+
+The first comparison comes 69.3 us after the release of ``rst_n`` or the rise of ``test``, which
+leaves the bias 37 us beyond the 32 us in which it settles. While ``busy`` is high the DAC output is
+not valid, because the cells are steered to the sense buses, and a change of ``code`` is taken when
+``busy`` falls. A rising ``test`` during a calibration starts it again from the wake-up, and a reset
+clears the words and starts a new calibration after its release. ``doc/controller.rst`` gives the
+controller's registers and every case.
+
+Test mode
+---------
+
+While ``test`` is high and no calibration runs, each rising edge of ``sclk`` moves ``sdo`` to the
+next bit of the 19 search words, L bit 2 first, then L bits 3 to 5 and unary cells 1 to 15. Each word
+is 9 bits of two's complement, MSB first, and one count is half a C-DAC unit (5 nA). After 171 bits
+the port starts again at the first bit. ``sclk`` is sampled by ``clk`` through a synchroniser, so
+the tester's clock must be slow against ``clk``.
+
+======================================= ============ ===========================================
+Parameter                               Clock cycles Note
+======================================= ============ ===========================================
+``sclk`` high time, minimum             3
+``sclk`` low time, minimum              3            fastest ``sclk`` 166 kHz at 1 MHz ``clk``
+``test`` low before a rise, minimum     3
+first bit valid after ``busy`` falls    1
+next bit valid after a rising ``sclk``  4            held until the next rising ``sclk``
+======================================= ============ ===========================================
+
+A tester raises ``test``, waits for ``busy`` to fall (749 us), and reads ``sdo`` just before each
+rising edge of ``sclk``. A whole read at the fastest ``sclk`` takes about 1 ms. With ``test`` low
+or ``busy`` high, ``sdo`` is low.
+
+Curves
+------
+
+Each plot is drawn by ``doc/plots.py`` from the folders of the clean-clone CI run named under
+Electrical characteristics.
+
+.. figure:: inl.png
+
+   Calibrated INL and DNL of mismatch sample 1 at each corner, transistor sweep of all 1024 codes on
+   the extracted array with the model's words from the same run's cell currents.
+
+.. figure:: step_tt.png
+
+   Zero to full-scale step at tt into the LED driver's PMOS diode mirror, extracted array, with the
+   controller's correction path in d_cosim. The spike of a few nanoseconds at the code change is the
+   charge of the switches' gates.
+
+.. figure:: compliance.png
+
+   Full-scale current against the output voltage at ss_cold (1.62 V, 0 C), extracted array.
+
+.. figure:: yield.png
+
+   Calibrated INL and DNL of the model over 10,000 fixed-seed samples at each corner, on the cell
+   spread, comparator offset, noise estimate and hz capacitance of the cells bench's sample 1. The
+   dashed lines are the limits of the specification.
+
+.. figure:: layout.png
+
+   The drawn array, 310 by 513 um: unary cells in the outer columns, L bits, dummy and C-DAC
+   common-centroid in the middle columns, cascodes, switches and drivers above and below, and a ring
+   of dummy units.

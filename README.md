@@ -26,54 +26,77 @@ kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 ## Results
 
 Each figure is the worst over the row's samples at that corner, from the clean-clone CI run recorded
-under "Running it" (`signoff run signoff/scitrim.toml`).
-In every bench the array is its layout's extraction, with each cell's parallel units merged, and the
-bias, sense path and comparator are their schematics with junction areas; signoff's own tables call
-such a run "schematic", because three of the four blocks are. The drift rows and model_agreement are
-figures of the model on that run's transistor cell currents. The linearity rows take 5 fixed-seed
-mismatch samples at each corner and the search rows 2. A blank cell is a corner the row does not
-cover.
+under "Running it" (`signoff run signoff/scitrim.toml`). In every transistor bench the array is its
+layout's extraction, with each cell's parallel units merged, and the bias, sense path and comparator
+are their schematics with junction areas; signoff's own tables call such a run "schematic", because
+three of the four blocks are. The linearity rows take 5 fixed-seed mismatch samples at each corner,
+the search and cells rows 2. A blank cell is a corner the row does not cover. `doc/results.py`
+writes the table from the run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt | at most 0.75 LSB | 0.0545 |  |  | extracted array |
-| function | at most 0.75 LSB | 0.0545 | 0.107 | 0.0669 | extracted array |
-| settling | at most 5 us | 0.825 | 0.993 | 0.497 | extracted array |
-| supply | at most 120 uA | 58.5 |  |  | extracted array plus OpenSTA |
-| inl | at most 0.75 LSB | 0.383 | 0.423 | 0.393 | extracted array |
-| dnl | at most 0.5 LSB | 0.386 | 0.347 | 0.371 | extracted array |
-| inl_stretch (stretch) | at most 0.4 LSB | 0.383 | 0.423 | 0.393 | extracted array |
-| model_agreement | at most 0.15 LSB | 0.00921 |  |  | model against extracted array |
-| drift_inl | at most 0.75 LSB | 0.392 | 0.426 | 0.396 | model on extracted-array currents |
-| drift_dnl | at most 0.5 LSB | 0.379 | 0.345 | 0.377 | model on extracted-array currents |
-| unit_current | at most 2 % | 2.2 | 1.94 | 2.42 | extracted array |
+| inl | at most 0.75 LSB | 0.3827 | 0.4233 | 0.3926 | extracted array |
+| dnl | at most 0.5 LSB | 0.3865 | 0.3467 | 0.3705 | extracted array |
+| inl_stretch (stretch) | at most 0.4 LSB | 0.3827 | 0.4233 | 0.3926 | extracted array |
+| model_agreement | at most 0.15 LSB | 0.009211 |  |  | model against extracted array |
 | search_words | at most 1 code | 1 | 1 | 1 | extracted array |
+| compliance | at most 1 LSB |  | 0.06938 |  | extracted array |
+| settling | at most 5 us | 0.825 | 0.993 | 0.4975 | extracted array |
+| supply | at most 120 uA | 84.34 |  |  | extracted array plus OpenSTA on the routed controller |
+| function_tt | at most 0.75 LSB | 0.05449 |  |  | extracted array |
+| function | at most 0.75 LSB | 0.05449 | 0.1068 | 0.06694 | extracted array |
+| startup | at most 32 us | 22.15 | 23.48 | 21.83 | extracted array |
+| rtl_bench | at most 0 count | 0 |  |  | RTL in Icarus |
+| rtl_reset | at most 0 count | 0 |  |  | RTL in Icarus |
+| flow_slack | at least 0 ns | 0.1382 |  |  | routed controller, OpenSTA |
+| flow_violations | at most 0 count | 0 |  |  | routed controller |
 | search_l2 | at most 1 code | 1 | 0 | 1 | extracted array |
-| compliance | at most 1 LSB |  | 0.0694 |  | extracted array |
-| startup | at most 32 us | 22.1 | 23.5 | 21.8 | extracted array |
+| drift_inl | at most 0.75 LSB | 0.3921 | 0.4257 | 0.3958 | model on extracted-array currents |
+| drift_dnl | at most 0.5 LSB | 0.379 | 0.3449 | 0.3774 | model on extracted-array currents |
+| unit_current | at most 2 % | 0.9312 | 1.097 | 0.9193 | extracted array |
+| model_yield | at least 99.9 % | 99.97 | 99.93 | 99.97 | model on the cells bench's figures |
+| cdac_margin | at least 0 C-DAC unit | 48.67 | 47.8 | 49.57 | model on the cells bench's figures |
+| comparator_noise | at most 0.5 nA | 0.243 | 0.2441 | 0.2548 | estimate from .noise, schematic comparator |
 
-The supply figure is 56.2 uA from ngspice (41.8 uA of it the output) plus 2.4 uA for the existing
-controller RTL from OpenSTA at 1 MHz. The raw INL of the same samples, from the model on
-each run's cell currents, was up to 0.72 LSB at tt, 0.72 LSB at ss_cold and 0.71 LSB at ff_hot. The
-drift rows take the words at the corner's temperature and the cells 20 C toward the middle of the range
-(47 C at tt, 20 C at ss_cold, 50 C at ff_hot). The unit current misses its 2% in 4 of 15 samples
-(2.42% at ff_hot at worst); it is listed in `signoff/pending` with four recorded attempts under
-`runs/attempts/`. The stretch goal of 0.4 LSB is missed in 1 of 15 samples (0.423 LSB at ss_cold); it
-gates nothing. A whole run of `signoff run signoff/scitrim_array.toml` before the CI run found no DRC
-error in the kit's KLayout deck or Magic's full rules, an LVS match of 686 merged devices and 76 ports,
-and 0.070 LSB of compliance at ss_cold on Magic's own netlist. Rows not met and parts not built are
-listed in `signoff/pending`, which CI prints. The rtl and flow rows wait for the whole controller.
+The supply figure is the ngspice current at full scale plus the controller's power from OpenSTA on
+its routed netlist at tt, at 1 MHz with the full-scale code held. At tt it is 56.2 uA from ngspice (41.8 uA of it the output) plus 28.2 uA for the routed controller, 84.3 uA in all. The raw INL of the same samples, from the
+model on each run's cell currents, was up to 0.72 LSB at each corner. The drift rows take the words
+at the corner's temperature and the cells 20 C toward the middle of the range (47 C at tt, 20 C at
+ss_cold, 50 C at ff_hot). The unit current is scaled to the 1 uA that its row names from the current
+that the bench's source drives into `iref` (1.010 to 1.015 uA). The stretch goal of 0.4 LSB is
+missed in 1 of 15 samples (0.423 LSB at ss_cold); it gates nothing.
 
-![Calibrated INL and DNL at tt](doc/inl_tt.png)
+The cells bench measures, in one deck a sample, 64 unary cells, 128 unit cells and 128 C-DAC units
+cut to their source, cascode and out switch, and 16 comparators, each instance with its own
+mismatch draw. The model then calibrates 10,000 fixed-seed samples drawn with that corner's spreads,
+comparator offset and noise estimate, and gives model_yield, the 99.9th percentiles of INL and DNL,
+and the C-DAC range that the corrections need at 4 sigma. The yield is at least 99.93% at every corner, the
+99.9th percentiles are at most 0.62 LSB of INL and 0.48 LSB of DNL, and at least 47.8 C-DAC units are
+left on either side at 4 sigma. The DNL percentile sits close to its 0.5 LSB limit, so the yield has
+little margin. The comparator's offset sigma came out at 9.8 to 10.5 mV over 16 instances, twice the
+review's figure from a single sample; the swapped searches cancel it to first order, and the model
+draws each sample's offset from it.
+
+The controller rows come from the RTL in Icarus and from the kit's stock OpenROAD flow at its slow
+and fast corners with a 5% derate. The routed controller has 7,701 cells, 597 of them
+flip-flops, in 63,620 um2 of cells on a die of 383 by 383 um (0.146 mm2). It has 0.138 ns of hold
+slack at the fast corner and 296 ns of setup slack at the slow one, with no routing or antenna
+violation. Its self-checking bench made no failure and its reset test found no unknown output.
+
+![Calibrated INL and DNL at the three corners](doc/inl.png)
 
 ![Zero to full-scale step at tt](doc/step_tt.png)
 
 The step shows a spike of a few nanoseconds at the code change, the charge of the switches' gates,
-before the output settles. The plots are drawn by `doc/plots.py` from the CI run's folders.
+before the output settles. The plots are drawn by `doc/plots.py` from the CI run's folders, and
+`doc/datasheet.rst` has the rest.
 
 The corners that cross process, supply, temperature and passives, run outside CI, are in
 `doc/corners.rst`: the bias starts within 23.2 us and full scale stays within 0.4% at all ten, and one
-search word at a crossing without mismatch misses by one code at a zero-balance knife edge.
+search word at a crossing without mismatch misses by one code at a zero-balance knife edge. The full
+power-up calibration on transistors, `make -j3 calibrate`, is recorded in `runs/calibrate/`: in the
+four samples that ran to the end, every word was within one code of the model's word from the same
+run's DC currents.
 
 ## How it works
 
@@ -185,14 +208,11 @@ failed is on the pending list.
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, began at the
-commit before the README took its figures and before `unit_current` joined `signoff/pending`. Its spec
-check of `signoff/scitrim.toml` took 3,977 s (66 minutes) of wall time and passed 13 of 18 rows; the
-other five were `unit_current` and the four controller rows already on the pending list. Each of the
-fifteen linearity runs used about 20 minutes of CPU and each of the six search runs about 15, so CPU
-time was well over the 240 core-minutes that CI aims at. Every sweep and search now simulates the
-extracted array and the larger bias, and the held-step sweep gained only 2.7 times at ss_cold, not the
-4 times we aimed at (`doc/failures.rst`, "Code sweep stalled on the parked buses"). The planted faults
-and the whole `signoff/scitrim_array.toml` were still running when this README was written, so the
-run's last line and its printed CI time are not recorded here. The figures in the table are the
-benches' own printed values from that run's folders.
+The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, CIRESULT
+
+CPU time is over the 240 core-minutes that CI aims at, for three reasons. Each of the fifteen
+linearity runs sweeps all 1024 codes on the whole analog top as held transient steps, about 75 Newton
+iterations a code, and uses about 20 minutes of CPU (`doc/failures.rst`, "Code sweep stalled on the
+parked buses"). Each of the six search runs uses about 15. The controller goes through the stock
+OpenROAD flow twice, once in the flow bench and once in the convert bench at tt for the supply row's
+routed power, and each flow takes about 70 minutes of CPU, most of it in the router's pin access.
