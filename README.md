@@ -208,7 +208,12 @@ failed is on the pending list.
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, CIRESULT
+The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran
+at the commit before the README took its figures and ended with SIGNOFF PASS for both
+`signoff/scitrim.toml` (21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`. It
+printed `CI time: 7278 s wall, 36592 s CPU (user plus system), 610 core-minutes`. For its first 50
+minutes the machine also ran six `make calibrate` simulations, so the wall time is longer than the
+run alone would take; the CPU time counts only CI's own processes.
 
 CPU time is over the 240 core-minutes that CI aims at, for three reasons. Each of the fifteen
 linearity runs sweeps all 1024 codes on the whole analog top as held transient steps, about 75 Newton
