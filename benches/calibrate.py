@@ -50,16 +50,8 @@ def main():
     expected, _ = calibration.words(measured)
     library = cosim.build(corner, "calibrate_bench", BENCH_SOURCES)
 
-    outputs = ["pd", "swap", "eq", "cmp_clk", *spicedeck.LINES]
-    body = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\n"
-            "iref vdd iref_source 1u\nriref vdd iref_source 100meg\nvref_meter iref_source iref 0\n"
-            "vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)\nrclk clk_source clk 200\n"
-            f"vreset reset_source 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.002:g}u {{vdd}})\n"
-            "rreset reset_source rst_n 200\n"
-            + cosim.cards(library, ["clk", "rst_n", "cmp"], outputs, corner.vdd) + "\n"
-            + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
-            "xled vled out led_mirror\n"
-            ".option method=gear\n"
+    body = (cosim.engine_circuit(library, corner.vdd, RELEASE_US)
+            + ".option method=gear\n"
             # The words come from the wrapper's own lines, so only cmp is kept. Saving every node
             # grew each run to about 3 GB over the 0.8 ms.
             ".control\nset num_threads=1\nsave v(cmp)\n"

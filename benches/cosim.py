@@ -45,3 +45,17 @@ def cards(library, inputs, outputs, vdd):
              f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n"]
     lines += [f"r_{name} {name}_drive {name} {spicedeck.LINE_RESISTANCE}" for name in outputs]
     return "\n".join(lines)
+
+
+def engine_circuit(library, vdd, release_us=1.5):
+    """Supply, iref, clock and reset through their source impedances, the controller between its bridges,
+    the analog top and the LED stand-in, for the benches whose RTL answers to cmp."""
+    outputs = ["pd", "swap", "eq", "cmp_clk", *spicedeck.LINES]
+    return ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\n"
+            "iref vdd iref_source 1u\nriref vdd iref_source 100meg\nvref_meter iref_source iref 0\n"
+            "vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)\nrclk clk_source clk 200\n"
+            f"vreset reset_source 0 pwl(0 0 {release_us:g}u 0 {release_us + 0.002:g}u {{vdd}})\n"
+            "rreset reset_source rst_n 200\n"
+            + cards(library, ["clk", "rst_n", "cmp"], outputs, vdd) + "\n"
+            + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
+            "xled vled out led_mirror\n")

@@ -20,16 +20,9 @@ def main():
     expected = {name: calibration.search(measured, name) for name in SEARCHED.values()}
     library = cosim.build(corner, "search_bench", BENCH_SOURCES)
 
-    outputs = ["pd", "swap", "eq", "cmp_clk", *spicedeck.LINES]
-    body = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\n"
-            "iref vdd iref_source 1u\nriref vdd iref_source 100meg\nvref_meter iref_source iref 0\n"
-            "vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)\nrclk clk_source clk 200\n"
-            "vreset reset_source 0 pwl(0 0 1.5u 0 1.502u {vdd})\nrreset reset_source rst_n 200\n"
-            + cosim.cards(library, ["clk", "rst_n", "cmp"], outputs, corner.vdd) + "\n"
-            + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
-            "xled vled out led_mirror\n"
+    body = (cosim.engine_circuit(library, corner.vdd)
             # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear.
-            ".option method=gear\n"
+            + ".option method=gear\n"
             ".control\nset num_threads=1\n"
             f"tran 50n {STOP_US}u 0 100n\n.endc\n")
     log = spicedeck.run(corner, "search", spicedeck.deck(corner, "search", body))
