@@ -27,9 +27,17 @@ signoff: setup extracted
 	signoff run $(CONFIG)
 	signoff run signoff/scitrim_array.toml
 
-test: check signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# The tests and the array's sign-off (DRC, LVS, extraction) need few cores, so they run beside the main
+# sign-off and print their logs when it ends.
+test: setup extracted
+	$(PYTHON) -m pytest tests -q > build/tests.log 2>&1 & tests=$$!; \
+	signoff run signoff/scitrim_array.toml > build/signoff_array.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG); main=$$?; \
+	wait $$tests; tests_status=$$?; wait $$array; array_status=$$?; \
+	echo "python3 -m pytest tests -q"; cat build/tests.log; \
+	echo "signoff run signoff/scitrim_array.toml"; cat build/signoff_array.log; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$tests_status -eq 0 && test $$main -eq 0 && test $$array_status -eq 0
 
 # drawn array, written to build/layout
 layout:

@@ -51,7 +51,7 @@ def main():
     library = cosim.build(corner, "calibrate_bench", BENCH_SOURCES)
 
     body = (cosim.engine_circuit(library, corner.vdd, RELEASE_US)
-            + ".option method=gear\n"
+            + spicedeck.TRANSIENT_OPTIONS + "\n"
             # The words come from the wrapper's own lines, so only cmp is kept. Saving every node
             # grew each run to about 3 GB over the 0.8 ms.
             ".control\nset num_threads=1\nsave v(cmp)\n"

@@ -228,7 +228,7 @@ def comparator_offsets(corner, level):
         lines.append(f"xk{index} vdd 0 inp inn clk pd vbc cmp{index} scitrim_cmp\nck{index} cmp{index} 0 5f")
     measures = [f"meas tran rise{index} when v(cmp{index}) = {corner.vdd / 2:g} rise=1 td={2 * CLOCK:g}"
                 for index in range(COMPARATORS)]
-    body = ("\n".join(lines) + "\n.option method=gear\n.control\nset num_threads=1\n"
+    body = ("\n".join(lines) + "\n" + spicedeck.TRANSIENT_OPTIONS + "\n.control\nset num_threads=1\n"
             f"tran 20n {end:g} 0 50n\n" + "\n".join(measures) + "\n.endc\n")
     log = spicedeck.run(corner, "offset", spicedeck.deck(corner, "comparator offsets on a ramp", body, top=False))
     offsets = []

@@ -42,14 +42,22 @@ def search_levels(cell):
 
 
 def bus_levels(corner, cells=("u15", "l2")):
-    """The diode node ref while each given cell's search runs, with the C-DAC off and eq closed."""
-    found = {}
+    """The diode node ref while each given cell's search runs, with the C-DAC off and eq closed.
+
+    One deck takes every cell's operating point in turn, its select lines changed by alter."""
+    control = ""
+    levels = {}
     for cell in cells:
-        body = (SUPPLY + controls(pd=0, eq=1) + spicedeck.line_sources(search_levels(cell), corner.vdd) + "\n"
-                + circuit() + ".control\nset num_threads=1\nop\nprint v(x1.ref)\n.endc\n")
-        log = spicedeck.run(corner, f"ref_{cell}", spicedeck.deck(corner, f"ref during the search of {cell}", body))
-        found[cell] = spicedeck.values(log, "v(x1.ref)")[0]
-    return found
+        wanted = search_levels(cell)
+        for line in LINES:
+            if cell != cells[0] and wanted.get(line, 0) != levels.get(line, 0):
+                control += f"alter v_{line} dc = {corner.vdd if wanted.get(line, 0) else 0:g}\n"
+        levels = wanted
+        control += f"op\nlet ref_{cell} = v(x1.ref)\necho \"ref_{cell} = $&ref_{cell}\"\n"
+    body = (SUPPLY + controls(pd=0, eq=1) + spicedeck.line_sources(search_levels(cells[0]), corner.vdd) + "\n"
+            + circuit() + ".control\nset num_threads=1\n" + control + ".endc\n")
+    log = spicedeck.run(corner, "ref", spicedeck.deck(corner, "ref during the searches", body))
+    return {cell: spicedeck.echoed(log, f"ref_{cell}") for cell in cells}
 
 
 def indexed_sources(steps, vdd):
@@ -68,35 +76,43 @@ def cell_currents(corner, bus_voltage, out_voltages, temp=None):
     and the current that the bench's source drives into iref.
 
     The sense path stays powered down, so its park holds the buses; the forcing sources take the park's
-    current too, which the all-dump step at index 0 removes.
+    current too, which the all-dump step at the start of each voltage removes. The bus currents are
+    taken at the first voltage alone.
     """
-    plan = [None] + [(cell, "out") for cell in ON_OUT] + [(cell, "bus") for cell in CELLS]
+    blocks = []
+    for number in range(len(out_voltages)):
+        block = [None] + [(cell, "out") for cell in ON_OUT]
+        if number == 0:
+            block += [(cell, "bus") for cell in CELLS]
+        blocks.append(block)
+    plan = [step for block in blocks for step in block]
     steps = [set() if step is None else {f"{step[0]}_o" if step[1] == "out" else BUS_LINE[step[0]]} for step in plan]
-    # Each output voltage gets a deck of its own: a second sweep in the same deck, even after a
-    # reset, sometimes fell into a gmin stepping that took minutes. Each step is held in a
-    # transient, as in the code sweep.
-    for number, voltage in enumerate(out_voltages):
-        body = (SUPPLY + controls(pd=1)
-                + f"vout out 0 {voltage}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
-                + spicedeck.held_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
-                + spicedeck.HELD_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n"
-                + spicedeck.held_analysis(len(plan)) + f"\nwrdata cells_{number}.txt i(vout) i(vbusa) i(vbusb) i(vref_meter)\n.endc\n")
-        spicedeck.run(corner, f"cells_{number}", spicedeck.deck(corner, "cell currents", body, temp=temp))
+    out_levels = [voltage for voltage, block in zip(out_voltages, blocks) for _ in block]
+    # One held transient walks both output voltages. A second sweep in the same deck, even after a
+    # reset, sometimes fell into a gmin stepping that took minutes, and a deck for each voltage
+    # costs another 25 s of netlist expansion.
+    body = (SUPPLY + controls(pd=1)
+            + f"vout out 0 {spicedeck.held_value(out_levels)}\nvbusa x1.busa 0 {bus_voltage}\nvbusb x1.busb 0 {bus_voltage}\n"
+            + spicedeck.held_sources(steps, corner.vdd) + "\n" + circuit("spare") + "rspare spare 0 100k\n"
+            + spicedeck.HELD_OPTIONS + "\n.control\nset num_threads=1\nset wr_singlescale\n"
+            + spicedeck.held_analysis(len(plan)) + "\nwrdata cells.txt i(vout) i(vbusa) i(vbusb) i(vref_meter)\n.endc\n")
+    spicedeck.run(corner, "cells", spicedeck.deck(corner, "cell currents", body, temp=temp))
+    into_out, into_busa, into_busb, into_iref = spicedeck.held_points(corner.folder / "cells.txt", len(plan),
+                                                                      settled=(0, 1, 2))
     out = {cell: [] for cell in ON_OUT}
     bus = {}
-    for number in range(len(out_voltages)):
-        into_out, into_busa, into_busb, into_iref = spicedeck.held_points(corner.folder / f"cells_{number}.txt",
-                                                                          len(plan), settled=(0, 1, 2))
+    start = 0
+    for block in blocks:
         # A source's current flows from its positive node through it, so a sink reads negative.
-        for index, step in enumerate(plan):
-            if step is None:
-                continue
+        for offset, step in enumerate(block[1:], start=1):
             cell, where = step
+            index = start + offset
             if where == "out":
-                out[cell].append(into_out[0] - into_out[index])
-            elif number == 0:
+                out[cell].append(into_out[start] - into_out[index])
+            else:
                 column = into_busb if BUS_LINE[cell].endswith("_b") else into_busa
-                bus[cell] = column[0] - column[index]
+                bus[cell] = column[start] - column[index]
+        start += len(block)
     leakage = {"out": -into_out[0]}
     return out, bus, leakage, into_iref[0]
 
@@ -127,14 +143,19 @@ def mirror_transfer(corner, bus):
 
 
 def led_curve(corner, currents):
-    """Voltage at the LED stand-in's input for each current it sources."""
-    points = " ".join(f"{current:.6e}" for current in currents)
+    """Voltage at the LED stand-in's input for each current it sources, evenly spaced currents.
+
+    A DC sweep starts each point from the last, which costs far less than an operating point each."""
+    currents = np.asarray(currents, dtype=float)
+    steps = np.diff(currents)
+    if len(currents) < 2 or not np.all(steps > 0) or np.ptp(steps) > 1e-6 * steps[0]:
+        raise SystemExit("the LED curve needs evenly spaced, rising currents")
     body = (SUPPLY + controls(pd=1) + spicedeck.line_sources({}, corner.vdd) + "\n"
-            + circuit("led_in") + "iload led_in 0 0\nvout out 0 1\n"
-            ".control\nset num_threads=1\n"
-            f"foreach current {points}\nalter iload dc = $current\nop\nprint v(led_in)\nend\n.endc\n")
-    log = spicedeck.run(corner, "led", spicedeck.deck(corner, "LED stand-in curve", body))
-    voltages = spicedeck.values(log, "v(led_in)")
-    if len(voltages) != len(currents):
-        raise SystemExit("the LED curve lost points")
-    return np.array(currents), np.array(voltages)
+            + circuit("led_in") + "iload led_in 0 0\nvout out 0 1\n" + spicedeck.SWEEP_OPTIONS + "\n"
+            ".control\nset num_threads=1\nset wr_singlescale\n"
+            f"dc iload {currents[0]:.9e} {currents[-1] + steps[0] / 2:.9e} {steps[0]:.9e}\nwrdata led.txt v(led_in)\n.endc\n")
+    spicedeck.run(corner, "led", spicedeck.deck(corner, "LED stand-in curve", body))
+    swept, voltages = spicedeck.read_columns(corner.folder / "led.txt", 1)
+    if len(swept) != len(currents) or np.max(np.abs(np.array(swept) - currents)) > 1e-3 * steps[0]:
+        raise SystemExit("the LED curve's sweep missed the asked currents")
+    return currents, np.array(voltages)

@@ -47,10 +47,9 @@ def routed_watts(results, folder):
 
 
 def controller_microamps(folder):
-    """Runs the flow in its own folder under folder and returns the routed controller's supply current."""
-    folder = Path(folder).resolve() / "controller"
-    results = flow.run_flow(folder / "orfs")
-    return routed_watts(results, folder) / VOLTS * 1e6
+    """The routed controller's supply current, from the flow that this sign-off run shares."""
+    folder = Path(folder).resolve()
+    return routed_watts(flow.shared_flow(folder), folder) / VOLTS * 1e6
 
 
 if __name__ == "__main__":

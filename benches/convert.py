@@ -1,6 +1,7 @@
 """Convert bench: the whole analog top in normal operation, driven by the correction RTL in d_cosim."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,6 +22,11 @@ STEP_BITS = [f"step{bit}" for bit in range(3, -1, -1)]
 
 def main():
     corner = spicedeck.Corner()
+    # The supply row is judged at tt alone, and its controller share needs the routed controller. The
+    # flow starts first and runs beside the transistor decks, because it is the longest part of a run.
+    controller = None
+    if corner.name == SUPPLY_CORNER:
+        controller = ThreadPoolExecutor(1).submit(controller_power.controller_microamps, corner.folder)
     measured = calibration.measure(corner)
     w, words = calibration.words(measured)
     model.write_words_hex(corner.folder / "words.hex", words)
@@ -37,7 +43,7 @@ def main():
             + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
             "vout_meter led_side out 0\nxled vled led_side led_mirror\n"
             # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear.
-            ".option method=gear\n"
+            + spicedeck.TRANSIENT_OPTIONS + "\n"
             ".control\nset num_threads=1\nset wr_singlescale\n"
             f"tran 50n {stop}u 0 200n\n"
             "wrdata convert.txt i(vout_meter) i(vdd_meter) i(vref_meter) v(u15_o) "
@@ -75,9 +81,8 @@ def main():
     analog_ua = (full_scale[0] + full_scale[1] + full_scale[2]) * 1e6
     spicedeck.print_number("out_ua", full_scale[0] * 1e6)
     spicedeck.print_number("analog_ua", analog_ua)
-    # the supply row is judged at tt alone, and its controller share takes a whole flow run
-    if corner.name == SUPPLY_CORNER:
-        controller_ua = controller_power.controller_microamps(corner.folder)
+    if controller is not None:
+        controller_ua = controller.result()
         spicedeck.print_number("controller_ua", controller_ua)
         spicedeck.print_number("total_ua", analog_ua + controller_ua)
     spicedeck.print_number("lsb_na", lsb * 1e9)

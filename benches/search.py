@@ -11,7 +11,8 @@ import spicedeck
 # word index in the engine's order, and the cell's name
 SEARCHED = {18: "u15", 3: "l5", 0: "l2"}
 BENCH_SOURCES = ["benches/line_pack.sv", "benches/bench_lines.sv", "benches/search_bench.sv"]
-STOP_US = 400
+# The last word comes out at 177.5 us, after the wake-up and three cells of about 36 cycles at 1 MHz.
+STOP_US = 200
 
 
 def main():
@@ -22,7 +23,7 @@ def main():
 
     body = (cosim.engine_circuit(library, corner.vdd)
             # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear.
-            + ".option method=gear\n"
+            + spicedeck.TRANSIENT_OPTIONS + "\n"
             ".control\nset num_threads=1\n"
             f"tran 50n {STOP_US}u 0 100n\n.endc\n")
     log = spicedeck.run(corner, "search", spicedeck.deck(corner, "search", body))

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
-// Search bench around the engine: normal operation with pd high, then each listed
-// cell in turn with its own 64-cycle wake-up and both swapped searches.
+// Search bench around the engine: normal operation with pd high, then the 64-cycle
+// wake-up and each listed cell's two swapped searches back to back, as the sequencer
+// runs a calibration.
 module search_bench #(
-  parameter int IDLE = 20
+  parameter int IDLE = 2
 ) (
   input  logic [2:0]  clock_reset_compare,
   output logic [23:0] first_part,
@@ -54,7 +55,7 @@ module search_bench #(
   end
 
   scitrim_search engine (
-    .clk, .rst_n, .start, .stop(1'b0), .wake(1'b1), .keep_awake(1'b0), .cmp,
+    .clk, .rst_n, .start, .stop(1'b0), .wake(index == 0), .keep_awake(index < CELLS - 1), .cmp,
     .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy
   );
 

@@ -58,17 +58,23 @@ def top_instance(name="x1", nodes=None):
 # A DC point that flips a cell's drivers can take a few hundred Newton iterations. Past the default
 # limit of 100 ngspice falls back to gmin stepping, which costs far more. A limit of 1000 was worse
 # still, because each gmin step may then spend it all on a point that will not converge.
-SWEEP_OPTIONS = ".options itl2=300"
+SWEEP_OPTIONS = ".options itl2=300 klu"
+
+# KLU gives the same currents and search words as ngspice's default sparse solver and takes about a
+# fifth less time on the analog top. Transient decks with the comparator take it alone.
+TRANSIENT_OPTIONS = ".options method=gear klu"
 
 # Held steps
 # A DC point that flips a driver throws Newton's first iterates off the rails, and the parked buses
 # and the LED node take hundreds of iterations to return. A transient step ramps the same lines
 # over RISE, where the node capacitances keep every iterate close, and holds them for HOLD, 20 times
 # the ringing of the bias loop after a unary step at ss_cold. Gear, because trapezoidal steps ring
-# in the held currents; trtol=100, because only the end of each hold is read.
+# in the held currents; trtol=100, because only the end of each hold is read. We tried bypass, which
+# skips a device whose terminals have not moved: it saved a further quarter, but a held current then
+# moved by up to 30 pA over a step's last time step, and a search word moved by one code.
 HOLD = 200e-6
 RISE = 200e-9
-HELD_OPTIONS = ".options method=gear trtol=100"
+HELD_OPTIONS = ".options method=gear trtol=100 klu"
 # Largest change of a held current over its last time step. The worst code seen moved by 7 pA, and
 # every code agreed with a DC point within 0.015 nA. We allow 30 pA so that a slower sample does not
 # stop the bench, still well under the 0.1 nA to which the sweep must hold its currents.
@@ -186,17 +192,20 @@ def held_sources(steps, vdd):
         raise SystemExit("a held sweep needs at least one step")
     cards = []
     for line in LINES:
-        levels = [vdd if line in raised else 0.0 for raised in steps]
-        corners = [(0.0, levels[0])]
-        for index in range(1, len(steps)):
-            if levels[index] != levels[index - 1]:
-                corners += [(index * HOLD, levels[index - 1]), (index * HOLD + RISE, levels[index])]
-        if len(corners) == 1:
-            cards.append(f"v_{line} {line}_drive 0 {levels[0]:g}")
-        else:
-            cards.append(f"v_{line} {line}_drive 0 pwl(" + " ".join(f"{time:.10g} {level:g}" for time, level in corners) + ")")
+        cards.append(f"v_{line} {line}_drive 0 " + held_value([vdd if line in raised else 0.0 for raised in steps]))
         cards.append(f"r_{line} {line}_drive {line} {LINE_RESISTANCE}")
     return "\n".join(cards)
+
+
+def held_value(levels):
+    """A source's value that takes levels[i] during held step i, ramping over RISE where it changes."""
+    corners = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            corners += [(index * HOLD, levels[index - 1]), (index * HOLD + RISE, levels[index])]
+    if len(corners) == 1:
+        return f"{levels[0]:g}"
+    return "pwl(" + " ".join(f"{time:.10g} {level:g}" for time, level in corners) + ")"
 
 
 def held_analysis(count):

@@ -124,5 +124,13 @@ the DC currents gave -1. Both agree that the cell is balanced within half a unit
 an LSB), but the row counts the step from -1 to +1 as 2 codes. The same knife edge gave 2 codes for
 L bit 5 at ss_high_supply_cold and for L bit 2 at sf_high_supply_hot in earlier runs on the schematic
 with estimated wire loads, and 1 code on the extracted array. Both crossings were searched again with
-the two mismatch samples of the locked rows, and every word was within 1 code. The miss stays listed
-in ``signoff/pending`` with its figure.
+the two mismatch samples of the locked rows, and every word was within 1 code.
+
+We searched ss_low_supply_hot three more times (``runs/attempts/crossed_search_zero_balance_*``): on
+the present bias, with the benches' present numerics (KLU, one deck for the cell currents), and with
+the DC currents solved at tolerances a thousand times tighter. Each gave 2 codes again. In the DC
+currents L bit 2's reference exceeds the bit by 3.8 pA at both tolerances, a ten-thousandth of an
+LSB, so the model's side is settled and the transistors' transient search reads a few pA of some
+other effect in both swap states. No circuit change can set the sign of a difference that small, and
+any mismatch moves the balance nA away from zero. The row stays in ``signoff/pending`` as out of reach,
+with its best figure of 2 codes.

@@ -51,10 +51,10 @@ that covers it. No limit of the specification was eased.
      - A calibration started by the tester had no wake-up, so the first comparison of L bit 2 came
        2 us after pd fell, with the buses slewing from a fixed park level.
      - A misread first trial puts c_5 off by up to 32 LSB, and every later word with it.
-     - Every search starts with the same 64-cycle wake-up with the cells parked and the equalise
+     - Every calibration starts with the same 64-cycle wake-up with the cells parked and the equalise
        closed. While pd is high the buses are held at a replica of ref.
      - The startup bench measures a pd release. The search bench starts in normal operation with pd
-       high and gives each searched cell its own wake-up.
+       high, then runs the wake-up and its three cells back to back, as a calibration does.
    * - 6
      - A model without output conductance, the LED mirror and leakage spends about 0.1 of the 0.15 LSB
        agreement before any real error.

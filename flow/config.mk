@@ -28,5 +28,6 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export PLACE_DENSITY = 0.6
 export TNS_END_PERCENT = 100
 
-export NUM_CORES = 2
+# The flow is the last bench that CI starts, and for its last minutes it runs alone on the machine
+export NUM_CORES = 8
 export OR_SEED = 1

@@ -86,3 +86,28 @@ def test_last_route_iteration_counts():
 def test_route_log_without_count_fails():
     with pytest.raises(SystemExit):
         flow.final_route_violations("[INFO DRT-0195] Start 1st optimization iteration.\n")
+
+
+def test_shared_flow_runs_once_for_both_benches(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_flow(folder):
+        runs.append(folder)
+        return folder / "results"
+
+    monkeypatch.setattr(flow, "run_flow", fake_flow)
+    first = flow.shared_flow(tmp_path / "spec" / "flow" / "tt")
+    second = flow.shared_flow(tmp_path / "spec" / "convert" / "tt")
+    assert runs == [tmp_path / "spec" / "controller_flow" / "orfs"]
+    assert first == second == runs[0] / "results"
+
+
+def test_shared_flow_runs_again_after_a_failure(tmp_path, monkeypatch):
+    def failing_flow(folder):
+        raise flow.FlowError("make failed")
+
+    monkeypatch.setattr(flow, "run_flow", failing_flow)
+    with pytest.raises(SystemExit):
+        flow.shared_flow(tmp_path / "spec" / "flow" / "tt")
+    monkeypatch.setattr(flow, "run_flow", lambda folder: folder / "results")
+    assert flow.shared_flow(tmp_path / "spec" / "convert" / "tt") == tmp_path / "spec" / "controller_flow" / "orfs" / "results"

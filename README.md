@@ -198,7 +198,7 @@ failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, runs every bench at the typical corner and prints the results table |
-| `make test` | runs CI: the tests, the layout and its extraction, then `signoff run` on `signoff/scitrim.toml` and `signoff/scitrim_array.toml`, then prints the pending list |
+| `make test` | runs CI: the layout and its extraction, then the tests and `signoff run` on `signoff/scitrim.toml` and `signoff/scitrim_array.toml` side by side, then prints their logs and the pending list |
 | `make check` | the tests alone |
 | `make layout` | draws the array into `build/layout` |
 | `make extracted` | extracts the array and merges its parallel units |
