@@ -82,7 +82,7 @@ Raw INL (model)                      0.707   0.72    0.722           LSB  model 
 Calibrated INL 20 C from calibration 0.392   0.392   0.426  0.75     LSB  model on linearity's cell currents
 Calibrated DNL 20 C from calibration 0.345   0.379   0.379  0.5      LSB  model on linearity's cell currents
 Unit current from 40 nA at 1 uA      0.919   0.931   1.1    2        %    linearity
-Model against transistors, INL       0.00286 0.00921 0.0107 0.15     LSB  linearity
+Model against transistors, INL       0.00285 0.00919 0.0107 0.15     LSB  linearity
 Search word error                    1       1       1      1        code search, transistors against the model
 Search word error, L bit 2           0       1       1      1        code search, transistors against the model
 Full-scale shift, 0.6 to 1.2 V       0.0694          0.0694 1        LSB  compliance

@@ -38,7 +38,7 @@ writes the table from the run's values.
 | inl | at most 0.75 LSB | 0.3827 | 0.4233 | 0.3926 | extracted array |
 | dnl | at most 0.5 LSB | 0.3865 | 0.3467 | 0.3705 | extracted array |
 | inl_stretch (stretch) | at most 0.4 LSB | 0.3827 | 0.4233 | 0.3926 | extracted array |
-| model_agreement | at most 0.15 LSB | 0.009211 |  |  | model against extracted array |
+| model_agreement | at most 0.15 LSB | 0.009189 |  |  | model against extracted array |
 | search_words | at most 1 code | 1 | 1 | 1 | extracted array |
 | compliance | at most 1 LSB |  | 0.06938 |  | extracted array |
 | settling | at most 5 us | 0.825 | 0.993 | 0.4975 | extracted array |
@@ -51,7 +51,7 @@ writes the table from the run's values.
 | flow_slack | at least 0 ns | 0.1382 |  |  | routed controller, OpenSTA |
 | flow_violations | at most 0 count | 0 |  |  | routed controller |
 | search_l2 | at most 1 code | 1 | 0 | 1 | extracted array |
-| drift_inl | at most 0.75 LSB | 0.3921 | 0.4257 | 0.3958 | model on extracted-array currents |
+| drift_inl | at most 0.75 LSB | 0.3922 | 0.4257 | 0.3958 | model on extracted-array currents |
 | drift_dnl | at most 0.5 LSB | 0.379 | 0.3449 | 0.3774 | model on extracted-array currents |
 | unit_current | at most 2 % | 0.9312 | 1.097 | 0.9193 | extracted array |
 | model_yield | at least 99.9 % | 99.97 | 99.93 | 99.97 | model on the cells bench's figures |
@@ -208,16 +208,25 @@ failed is on the pending list.
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran
-at the commit before the README took its figures and ended with SIGNOFF PASS for both
-`signoff/scitrim.toml` (21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`. It
-printed `CI time: 7278 s wall, 36592 s CPU (user plus system), 610 core-minutes`. For its first 50
-minutes the machine also ran six `make calibrate` simulations, so the wall time is longer than the
-run alone would take; the CPU time counts only CI's own processes.
+The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at the
+commit before the README took its figures. It ended with SIGNOFF PASS for both `signoff/scitrim.toml`
+(21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`, and 289 tests passed. It
+printed `CI time: 3748 s wall, 24202 s CPU (user plus system), 403 core-minutes`. Nothing else ran
+on the machine during its main sign-off; during the planted faults four short ngspice trials ran
+beside it for about five minutes. The run before it took 7278 s and 610 core-minutes.
 
-CPU time is over the 240 core-minutes that CI aims at, for three reasons. Each of the fifteen
-linearity runs sweeps all 1024 codes on the whole analog top as held transient steps, about 75 Newton
-iterations a code, and uses about 20 minutes of CPU (`doc/failures.rst`, "Code sweep stalled on the
-parked buses"). Each of the six search runs uses about 15. The controller goes through the stock
-OpenROAD flow twice, once in the flow bench and once in the convert bench at tt for the supply row's
-routed power, and each flow takes about 70 minutes of CPU, most of it in the router's pin access.
+CI is still over the 30 minutes that it aims at. The main sign-off took 50 minutes and its planted
+faults 11 more, while the tests and the array's sign-off ran beside it. About half of the CPU goes to
+the fifteen linearity runs that the specification's rows ask for, five samples at each corner. Each
+sweeps all 1024 codes on the whole analog top as held transient steps, about 75 Newton iterations a
+code (`doc/failures.rst`, "Code sweep stalled on the parked buses"), which took 8 to 10 minutes a
+run on the loaded machine, after about 5 minutes of operating-point decks. Those runs alone fill the
+8 cores for about 25 minutes. The six search runs took about 16 minutes each and the controller's
+flow about 45 core-minutes, most of it in the router's pin access. signoff runs the planted cells
+fault at one corner after another, two runs at a time.
+
+Since the run before, every transistor deck solves with KLU (a fifth less time, the same currents and
+words), the cell currents at both output voltages come from one deck and the LED curve from a DC
+sweep, the search bench runs one wake-up before its three cells as a calibration does (200 us of
+transient instead of 400 us, the same words at every corner), and the flow runs once for both the
+flow bench and the convert bench at tt, which starts it first, on 8 threads.
