@@ -61,7 +61,7 @@ def top_instance(name="x1", nodes=None):
 SWEEP_OPTIONS = ".options itl2=300 klu"
 
 # KLU gives the same currents and search words as ngspice's default sparse solver and takes about a
-# fifth less time on the analog top. Transient decks with the comparator take it alone.
+# fifth less time on the analog top
 TRANSIENT_OPTIONS = ".options method=gear klu"
 
 # Held steps

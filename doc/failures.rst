@@ -99,6 +99,14 @@ counts are the firmer figures. Each code takes about 19 time steps of two to fou
 in the ramp, and the rest while the step grows from 10 ns back to 100 us, which ngspice allows only
 by a factor of two a step.
 
+Later trials on the first 50 to 128 codes of the tt deck of a CI run, each run beside its reference
+with ``rusage all``, moved little. KLU took about a fifth less time for the same currents, and every
+deck now uses it. Bypass saved a further quarter but let a held current move by up to 30 pA over a
+step's last time step, so it stays off. A 2 us ramp took 21% more iterations and a 20 us ramp 62%
+more; select lines driven by behavioural sources, with no breakpoint at the ramp, took 73% more.
+Codes in Gray order flipped 170 select lines instead of 296 over 128 codes but saved only 7% of the
+iterations, and reltol=3e-3 saved 6%. The time steps that regrow after each ramp set the cost.
+
 Sense path lost a small comparison after a large one
 ----------------------------------------------------
 
