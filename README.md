@@ -209,11 +209,12 @@ The controller runs inside ngspice through d_cosim, built by Verilator. We use V
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at the
-commit before the README took its figures. It ended with SIGNOFF PASS for both `signoff/scitrim.toml`
+commit that made the benches faster (2a8d6db); the commits since change only documents, run records
+and one code comment. It ended with SIGNOFF PASS for both `signoff/scitrim.toml`
 (21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`, and 289 tests passed. It
 printed `CI time: 3748 s wall, 24202 s CPU (user plus system), 403 core-minutes`. Nothing else ran
-on the machine during its main sign-off; during the planted faults four short ngspice trials ran
-beside it for about five minutes. The run before it took 7278 s and 610 core-minutes.
+on the machine during its main sign-off; during the planted faults five short ngspice trials ran
+beside it for about four minutes. The run before it took 7278 s and 610 core-minutes.
 
 CI is still over the 30 minutes that it aims at. The main sign-off took 50 minutes and its planted
 faults 11 more, while the tests and the array's sign-off ran beside it. About half of the CPU goes to
