@@ -93,10 +93,10 @@ before the output settles. The plots are drawn by `doc/plots.py` from the CI run
 
 The corners that cross process, supply, temperature and passives, run outside CI, are in
 `doc/corners.rst`: the bias starts within 23.2 us and full scale stays within 0.4% at all ten, and one
-search word at a crossing without mismatch misses by one code at a zero-balance knife edge. The full
-power-up calibration on transistors, `make -j3 calibrate`, is recorded in `runs/calibrate/`: in the
-four samples that ran to the end, every word was within one code of the model's word from the same
-run's DC currents.
+search word at a crossing without mismatch misses by one code at a zero-balance knife edge, which
+three recorded attempts show to be out of reach. The full power-up calibration on transistors,
+`make -j3 calibrate`, is recorded in `runs/calibrate/`: in all six samples, two at each corner,
+every word was within one code of the model's word from the same run's DC currents.
 
 ## How it works
 
