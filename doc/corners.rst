@@ -130,7 +130,7 @@ We searched ss_low_supply_hot three more times (``runs/attempts/crossed_search_z
 the present bias, with the benches' present numerics (KLU, one deck for the cell currents), and with
 the DC currents solved at tolerances a thousand times tighter. Each gave 2 codes again. In the DC
 currents L bit 2's reference exceeds the bit by 3.8 pA at both tolerances, a ten-thousandth of an
-LSB, so the model's side is settled and the transistors' transient search reads a few pA of some
-other effect in both swap states. No circuit change can set the sign of a difference that small, and
+LSB, so the model's side is settled, and some other small effect in the transistors' transient
+search outweighs it in both swap states. No circuit change can set the sign of a difference that small, and
 any mismatch moves the balance nA away from zero. The row stays in ``signoff/pending`` as out of reach,
 with its best figure of 2 codes.

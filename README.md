@@ -209,24 +209,25 @@ The controller runs inside ngspice through d_cosim, built by Verilator. We use V
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at the
-commit that made the benches faster (2a8d6db); the commits since change only documents, run records
-and one code comment. It ended with SIGNOFF PASS for both `signoff/scitrim.toml`
-(21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`, and 289 tests passed. It
-printed `CI time: 3748 s wall, 24202 s CPU (user plus system), 403 core-minutes`. Nothing else ran
-on the machine during its main sign-off; during the planted faults five short ngspice trials ran
-beside it for about four minutes. The run before it took 7278 s and 610 core-minutes.
+commit before the README took its figures, with nothing else on the machine. It ended with SIGNOFF
+PASS for both `signoff/scitrim.toml` (21 of 21 rows, 3 of 3 planted faults) and
+`signoff/scitrim_array.toml`, and 289 tests passed. It printed `CI time: 3285 s wall, 20798 s CPU
+(user plus system), 347 core-minutes`. A run of the same benches just before it printed 3748 s and
+403 core-minutes, with the same figures to the last digit, so CI time varies by about 15% from run
+to run on this machine. The run before the benches were made faster took 7278 s and 610
+core-minutes.
 
-CI is still over the 30 minutes that it aims at. The main sign-off took 50 minutes and its planted
-faults 11 more, while the tests and the array's sign-off ran beside it. About half of the CPU goes to
+CI is still over the 30 minutes that it aims at. The main sign-off took 42 minutes and its planted
+faults 12 more, while the tests and the array's sign-off ran beside it. About half of the CPU goes to
 the fifteen linearity runs that the specification's rows ask for, five samples at each corner. Each
 sweeps all 1024 codes on the whole analog top as held transient steps, about 75 Newton iterations a
-code (`doc/failures.rst`, "Code sweep stalled on the parked buses"), which took 8 to 10 minutes a
-run on the loaded machine, after about 5 minutes of operating-point decks. Those runs alone fill the
-8 cores for about 25 minutes. The six search runs took about 16 minutes each and the controller's
-flow about 45 core-minutes, most of it in the router's pin access. signoff runs the planted cells
-fault at one corner after another, two runs at a time.
+code (`doc/failures.rst`, "Code sweep stalled on the parked buses"), which took about 8 minutes a
+run on the loaded machine, after about 3 minutes of operating-point decks. Those runs alone fill
+the 8 cores for about 22 minutes. The six search runs took 10 to 15 minutes each and the
+controller's flow 43 core-minutes, most of it in the router's pin access. signoff runs the
+planted cells fault at one corner after another, two runs at a time.
 
-Since the run before, every transistor deck solves with KLU (a fifth less time, the same currents and
+Since the 7278 s run, every transistor deck solves with KLU (a fifth less time, the same currents and
 words), the cell currents at both output voltages come from one deck and the LED curve from a DC
 sweep, the search bench runs one wake-up before its three cells as a calibration does (200 us of
 transient instead of 400 us, the same words at every corner), and the flow runs once for both the
