@@ -34,7 +34,7 @@ test: setup extracted
 	signoff run signoff/scitrim_array.toml > build/signoff_array.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG); main=$$?; \
 	wait $$tests; tests_status=$$?; wait $$array; array_status=$$?; \
-	echo "python3 -m pytest tests -q"; cat build/tests.log; \
+	echo "$(PYTHON) -m pytest tests -q"; cat build/tests.log; \
 	echo "signoff run signoff/scitrim_array.toml"; cat build/signoff_array.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	test $$tests_status -eq 0 && test $$main -eq 0 && test $$array_status -eq 0
