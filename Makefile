@@ -28,14 +28,17 @@ signoff: setup extracted
 	signoff run signoff/scitrim_array.toml
 
 # The tests and the array's sign-off (DRC, LVS, extraction) need few cores, so they run beside the main
-# sign-off and print their logs when it ends.
+# sign-off and print their logs when it ends. Each part writes the CPU time of its processes (the second
+# line of the shell's times), which CI's cost table reads.
 test: setup extracted
-	$(PYTHON) -m pytest tests -q > build/tests.log 2>&1 & tests=$$!; \
-	signoff run signoff/scitrim_array.toml > build/signoff_array.log 2>&1 & array=$$!; \
-	signoff run $(CONFIG); main=$$?; \
+	( $(PYTHON) -m pytest tests -q; status=$$?; times > build/tests.cpu; exit $$status ) > build/tests.log 2>&1 & tests=$$!; \
+	( signoff run signoff/scitrim_array.toml; status=$$?; times > build/signoff_array.cpu; exit $$status ) > build/signoff_array.log 2>&1 & array=$$!; \
+	( signoff run $(CONFIG); status=$$?; times > build/signoff_main.cpu; exit $$status ); main=$$?; \
 	wait $$tests; tests_status=$$?; wait $$array; array_status=$$?; \
 	echo "$(PYTHON) -m pytest tests -q"; cat build/tests.log; \
 	echo "signoff run signoff/scitrim_array.toml"; cat build/signoff_array.log; \
+	echo "CPU time of each part, user then system:"; \
+	for part in tests signoff_array signoff_main; do echo "$$part $$(sed -n 2p build/$$part.cpu)"; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	test $$tests_status -eq 0 && test $$main -eq 0 && test $$array_status -eq 0
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -126,8 +127,10 @@ def run(corner, name, text):
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(start_up_folder(corner)))
+    before = children_cpu()
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True,
                           env=environment)
+    print(f"cost of deck {name}: {children_cpu() - before:.1f} s CPU", flush=True)
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
     found = [line for line in ERRORS.findall(log) if "warning" not in line.lower()]
@@ -135,6 +138,12 @@ def run(corner, name, text):
         reason = found[0] if found else f"exit {done.returncode}"
         raise SystemExit(f"ngspice failed on {name}: {reason.strip()} (see {corner.folder / (name + '.log')})")
     return log
+
+
+def children_cpu():
+    """User plus system CPU seconds of the finished child processes."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def values(log, name):
