@@ -4,14 +4,24 @@ BENCHES := convert linearity search compliance startup cells rtl flow
 PYTHON ?= python3
 TOOLS := ngspice iverilog vvp verilator yosys sta signoff
 
-.PHONY: all tools setup check test signoff clean layout extracted picture calibrate $(BENCHES)
+CORES := $(shell nproc)
 
-all: $(BENCHES)
-	@echo "Results at the typical corner (schematic):"
-	@head -2 build/signoff/scitrim.sim.convert/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/scitrim.sim.$$bench/spec/table.md; done
+.PHONY: all benches tools setup check test signoff clean layout extracted picture plots calibrate $(BENCHES)
 
-$(BENCHES): setup extracted
+# The benches run side by side, one process each, on the machine's cores
+all: setup extracted
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j$(CORES) benches; status=$$?; \
+	echo "Results at the typical corner (schematic):"; \
+	head -2 build/signoff/scitrim.sim.convert/spec/table.md; \
+	for bench in $(BENCHES); do tail -n +3 build/signoff/scitrim.sim.$$bench/spec/table.md; done; \
+	echo "Typical-corner benches: $$(( ($$(date +%s) - start) / 60 )) minutes on $(CORES) cores"; \
+	exit $$status
+
+benches: $(BENCHES)
+
+# Each bench alone also needs the extracted array first (make extracted, or make all).
+$(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
 
 tools:
@@ -63,6 +73,11 @@ calibrate_%: setup extracted
 	status=$$?; \
 	{ cat build/calibrate/$*.log; for run in build/calibrate/$*/spec/calibrate/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/calibrate/$*.txt; \
 	tail -n 12 runs/calibrate/$*.txt; exit $$status
+
+# The datasheet's curves, from the last whole sign-off run (make test or make signoff)
+plots: setup
+	@test -f build/signoff/scitrim/spec/values.csv || { echo "no sign-off run in build/signoff/scitrim; run make signoff first"; exit 1; }
+	$(PYTHON) doc/plots.py build/signoff/scitrim/spec
 
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/scitrim_array.gds -rd png=doc/layout.png
