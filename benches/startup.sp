@@ -101,8 +101,9 @@ Rc6_o high c6_o 2k
 Rc6_a low c6_a 2k
 Rc6_b low c6_b 2k
 
-* Trapezoidal integration leaves slow phantom currents in the cells, so we use gear.
-.option method=gear
+* Trapezoidal integration leaves slow phantom currents in the cells, so we use gear. KLU gave the same
+* settling times at tt to 0.1 ns for less CPU.
+.option method=gear klu
 
 .control
 set num_threads=1
