@@ -1,6 +1,5 @@
 """Flow bench: the controller through the kit's stock OpenROAD flow, then OpenSTA one corner at a time."""
 
-import fcntl
 import math
 import os
 import re
@@ -73,25 +72,6 @@ def run_flow(folder):
         if not (results / name).is_file():
             raise FlowError(f"the flow wrote no {name} in {results}")
     return results
-
-
-def shared_flow(bench_folder):
-    """The routed controller of this sign-off run, run once for every bench that reads it.
-
-    The flow bench and the convert bench at tt (for the supply row) both need the routed netlist. The
-    first to ask runs the flow in a folder beside the benches' own; the other waits on the lock and
-    reads the same results. signoff empties its run folder first, so no earlier run is ever reused.
-    """
-    folder = Path(bench_folder).resolve().parents[1] / "controller_flow"
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        finished = folder / "finished"
-        if finished.is_file():
-            return Path(finished.read_text().strip())
-        results = run_flow(folder / "orfs")
-        finished.write_text(f"{results}\n")
-        return results
 
 
 def section_number(log, heading, pattern):
@@ -173,7 +153,7 @@ def violations(results, folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or Path.cwd()).resolve()
-    results = shared_flow(folder)
+    results = run_flow(folder / "orfs")
     slacks = corner_slacks(results, folder)
     for corner, pair in slacks.items():
         print(f"{corner} setup slack {pair['setup']:.4f} ns, hold slack {pair['hold']:.4f} ns")

@@ -8,9 +8,10 @@ export DESIGN_NICKNAME = scitrim_controller
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(sort $(wildcard $(SCITRIM_ROOT)/rtl/*.sv))
-# Each module goes through ABC alone: flattened, the word and line adders kept ABC busy for over ten minutes
-export SYNTH_HIERARCHICAL = 1
+# the clock gate's simulation model stays out; synthesis takes the kit's cell from the Liberty
+export VERILOG_FILES = $(sort $(filter-out %/clock_gate_model.sv,$(wildcard $(SCITRIM_ROOT)/rtl/*.sv)))
+# at 1 MHz only area counts
+export ABC_AREA = 1
 
 export SDC_FILE = $(SCITRIM_ROOT)/flow/constraint.sdc
 
@@ -28,6 +29,6 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export PLACE_DENSITY = 0.6
 export TNS_END_PERCENT = 100
 
-# The flow is the last bench that CI starts, and for its last minutes it runs alone on the machine
-export NUM_CORES = 8
+# every core the machine gives, unless the caller sets fewer
+export NUM_CORES ?= $(shell nproc)
 export OR_SEED = 1

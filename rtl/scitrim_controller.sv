@@ -1,12 +1,14 @@
 `timescale 1ns/1ps
 
 // Scitrim controller. After reset and on each rising test it calibrates, with
-// the sequencer stepping the search engine over the 19 cells and the store
-// keeping each swap-summed word. Otherwise the select lines follow code with
-// the correction word from the stored words, and while test is high the port
-// shifts the words out of sdo on each rising sclk. The reset is released, and
-// test and sclk are taken in, through two-flop synchronisers, so every flop
-// runs on clk.
+// the sequencer stepping the search engine over the 19 cells, the store
+// keeping each swap-summed word, and the sums unit then making the L-bit words
+// and the prefix sums of the unary words. Otherwise the select lines follow
+// code with the correction word from those sums, and while test is high the
+// port shifts the search words out of sdo on each rising sclk. The reset is
+// released, and test and sclk are taken in, through two-flop synchronisers.
+// Every flop runs on clk, most of them behind a clock gate that a calibration
+// or the port opens.
 module scitrim_controller (
   input  logic        clk,
   input  logic        rst_n,
@@ -52,13 +54,15 @@ module scitrim_controller (
     end
   end
 
-  // sequencer and search engine
+  // sequencer, search engine and sums unit
   logic              start;
   logic              stop;
   logic              wake;
   logic              keep_awake;
   logic [4:0]        search_cell;
   logic              write;
+  logic              sums_start;
+  logic              sums_done;
   logic [6:0]        cdac_a;
   logic [6:0]        cdac_b;
   logic signed [8:0] d1;
@@ -66,31 +70,46 @@ module scitrim_controller (
   logic signed [8:0] w;
   logic              done;
   logic              searching;
+  logic              restart;
+  logic              engine_clk;
+
+  assign restart = test_level & ~test_last;
 
   scitrim_sequencer sequencer (
-    .clk, .rst_n(reset_n), .restart(test_level & ~test_last), .done,
-    .start, .stop, .wake, .keep_awake, .search_cell, .write, .busy
+    .clk, .rst_n(reset_n), .restart, .done, .sums_done,
+    .start, .stop, .wake, .keep_awake, .search_cell, .write, .sums_start, .busy
   );
 
+  // the engine's clock runs only while a calibration does
+  scitrim_clock_gate engine_gate (.clk, .enable(busy | restart), .gated(engine_clk));
+
   scitrim_search engine (
-    .clk, .rst_n(reset_n), .start, .stop, .wake, .keep_awake, .cmp,
+    .clk(engine_clk), .rst_n(reset_n), .start, .stop, .wake, .keep_awake, .cmp,
     .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy(searching)
   );
 
-  // words and serial port
+  // search words, serial port and sums
   logic [19*9-1:0]  search_words;
-  logic [19*16-1:0] words;
+  logic [8:0]       selected;
+  logic [4:0]       sums_index;
+  logic [4*16-1:0]  l_words;
+  logic [15*16-1:0] prefix;
 
   scitrim_store store (
-    .clk, .rst_n(reset_n), .write, .search_cell, .w_in(w), .enable(test_level & ~busy),
-    .shift(sclk_level & ~sclk_last), .w(search_words), .words, .sdo
+    .clk, .rst_n(reset_n), .write, .search_cell, .w_in(w), .calibrating(busy), .sums_index,
+    .enable(test_level & ~busy), .shift(sclk_level & ~sclk_last), .w(search_words), .selected, .sdo
+  );
+
+  scitrim_sums sums (
+    .clk, .rst_n(reset_n), .start(sums_start), .stop, .word(selected), .word_index(sums_index),
+    .l_words, .prefix, .done(sums_done)
   );
 
   // select lines
   logic [6:0] correction;
 
   scitrim_lines lines (
-    .clk, .rst_n(reset_n), .code, .words, .cal(busy), .search_cell, .cdac_a, .cdac_b,
+    .clk, .rst_n(reset_n), .code, .prefix, .l_words, .cal(busy), .search_cell, .cdac_a, .cdac_b,
     .correction, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b
   );
 

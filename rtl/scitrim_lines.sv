@@ -3,13 +3,17 @@
 // Select lines of the array. In normal operation the unary cells follow the
 // thermometer of code[9:6], the L bits follow code[5:0] and the C-DAC takes the
 // correction word, all from one output register so the lines switch together.
-// With cal set the lines come straight from the calibration controls, so a
-// C-DAC trial reaches the array in the same cycle as the engine sets it.
+// The correction is 64 plus the prefix sum of the code's unary cells and the
+// words of its set L bits 2 to 5, rounded once. With cal set the lines come
+// straight from the calibration controls, so a C-DAC trial reaches the array in
+// the same cycle as the engine sets it; a search_cell past the last cell puts
+// every cell on the dump.
 module scitrim_lines (
   input  logic              clk,
   input  logic              rst_n,
   input  logic [9:0]        code,
-  input  logic [19*16-1:0]  words,
+  input  logic [15*16-1:0]  prefix,
+  input  logic [4*16-1:0]   l_words,
   input  logic              cal,
   input  logic [4:0]        search_cell,
   input  logic [6:0]        cdac_a,
@@ -26,11 +30,8 @@ module scitrim_lines (
   output logic [6:0]        c_b
 );
 
-  localparam int WIDE = 22;
-
-  function automatic logic signed [WIDE-1:0] stored(input int index);
-    return {{(WIDE-16){words[16*index+15]}}, words[16*index +: 16]};
-  endfunction
+  // holds 64 plus any five 16-bit operands
+  localparam int WIDE = 19;
 
   // correction word
   logic signed [WIDE-1:0] total;
@@ -45,10 +46,10 @@ module scitrim_lines (
 
   always_comb begin
     total = WIDE'(64 * 8);
-    for (int n = 1; n <= 15; n++)
-      if (n <= int'(height)) total = total + stored(n + 3);
+    if (height != 4'd0)
+      total = total + WIDE'($signed(prefix[16*(height - 4'd1) +: 16]));
     for (int k = 2; k <= 5; k++)
-      if (code[k]) total = total + stored(k - 2);
+      if (code[k]) total = total + WIDE'($signed(l_words[16*(k-2) +: 16]));
 
     rounded = (total + WIDE'(4)) >>> 3;
     if (rounded < 0)

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
-// Store of the 19 swap-summed search words, the stored words made from them and
-// the serial port that reads the search words. The stored words are registered
-// one cycle after the search words, which splits the word arithmetic from the
-// correction path. While enable is high each shift moves sdo to the next bit,
+// Store of the 19 swap-summed search words and the serial port that reads
+// them. Each word has its own clock gate, on only in the cycle that writes it.
+// One word multiplexer serves the sums unit while a calibration runs and the
+// port otherwise. While enable is high each shift moves sdo to the next bit,
 // word 0 first and each word MSB first, and after the last bit of word 18 it
 // comes back to the first. With enable low the port waits at the first bit.
 module scitrim_store (
@@ -12,37 +12,52 @@ module scitrim_store (
   input  logic              write,
   input  logic [4:0]        search_cell,
   input  logic [8:0]        w_in,
+  input  logic              calibrating,
+  input  logic [4:0]        sums_index,
   input  logic              enable,
   input  logic              shift,
   output logic [19*9-1:0]   w,
-  output logic [19*16-1:0]  words,
+  output logic [8:0]        selected,
   output logic              sdo
 );
 
   localparam logic [4:0] LAST_WORD = 5'd18;
 
-  logic [19*9-1:0] word;
-  logic [4:0]       index;
-  logic [3:0]       position;
+  logic [4:0] index;
+  logic [3:0] position;
+  logic [4:0] read_index;
 
-  logic [19*16-1:0] next_words;
+  // search words
+  for (genvar i = 0; i < 19; i++) begin : words
+    logic gated;
+    scitrim_clock_gate gate (.clk, .enable(write & (search_cell == 5'(i))), .gated);
+    always_ff @(posedge gated or negedge rst_n)
+      if (!rst_n) w[9*i +: 9] <= '0;
+      else        w[9*i +: 9] <= w_in;
+  end
 
-  assign w = word;
+  assign read_index = calibrating ? sums_index : index;
 
-  scitrim_words arithmetic (.w(word), .words(next_words));
+  always_comb begin
+    selected = '0;
+    for (int i = 0; i < 19; i++)
+      if (read_index == 5'(i)) selected = w[9*i +: 9];
+  end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // serial port, clocked while test is high and until it is back at the first bit
+  logic port_clk;
+  logic port_moving;
+
+  assign port_moving = enable | (index != '0) | (position != 4'd8) | sdo;
+
+  scitrim_clock_gate port_gate (.clk, .enable(port_moving), .gated(port_clk));
+
+  always_ff @(posedge port_clk or negedge rst_n) begin
     if (!rst_n) begin
-      word     <= '0;
-      words    <= '0;
       index    <= '0;
       position <= 4'd8;
       sdo      <= 1'b0;
     end else begin
-      if (write && search_cell <= LAST_WORD) word[9*search_cell +: 9] <= w_in;
-      words <= next_words;
-
-      // serial port
       if (!enable) begin
         index    <= '0;
         position <= 4'd8;
@@ -54,7 +69,7 @@ module scitrim_store (
           position <= position - 1'b1;
         end
       end
-      sdo <= enable & word[9*index + position];
+      sdo <= enable & selected[position];
     end
   end
 

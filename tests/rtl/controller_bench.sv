@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
-// Controller bench: whole calibrations on a behavioural comparator against the model's samples
+// Controller bench: whole calibrations on a behavioural comparator against the model's samples,
+// with rising test and reset in a search and in the sums
 module controller_bench;
 
   localparam int SAMPLES = 5;
@@ -12,7 +13,7 @@ module controller_bench;
   // Designed timing in ns, with inputs changing 200 ns after a rising clock edge
   localparam realtime RELEASE_TO_FIRST_COMPARISON = 69300.0;
   localparam realtime TEST_TO_FIRST_COMPARISON = 69300.0;
-  localparam realtime CALIBRATION = 749000.0;
+  localparam realtime CALIBRATION = 808000.0;
   localparam realtime SDO_DELAY = 4000.0;
 
   string cases;
@@ -198,6 +199,8 @@ module controller_bench;
     if (busy === 1'b1) begin
       check({u_o, l_o, c_o} === '0, "a normal-mode line high while busy");
       check(sdo === 1'b0, "sdo high while busy");
+      if (dut.search_cell == 19)
+        check({u_a, l_a, l_b, dm_b, c_a, c_b} === '0 && pd === 1'b1, "a cell off the dump in the sums");
     end else begin
       check({u_a, l_a, l_b, dm_b, c_a, c_b} === '0, "a calibration line high while idle");
       check(pd === 1'b1, "sense path awake while idle");
@@ -231,29 +234,47 @@ module controller_bench;
     cycles(extra);
   endtask
 
-  // a random code every few cycles until busy falls; returns the code held at its fall
+  // a new random code every cycle until busy falls; returns the code taken as it fell
   task automatic codes_while_busy(output logic [9:0] held);
     int count;
     count = 0;
     while (busy === 1'b1 && count < PATIENCE) begin
-      if (count % 7 == 0) code = $random(code_seed);
+      code = $random(code_seed);
+      // in the sums, codes that take the last prefix sum written
+      if (dut.search_cell == 19) code[9:6] = 4'd15;
       held = code;
       count++;
       cycles(1);
     end
   endtask
 
+  // search words, L-bit words, and the prefix sums of the model's unary words
   task automatic check_words(input string name);
     int index;
+    int running_sum;
+    running_sum = 0;
     for (int i = 0; i < 19; i++) begin
       index = sample * 19 + i;
       check($signed(dut.search_words[9*i +: 9]) == expected_w[index],
             $sformatf("%s: stored search word %0d is %0d, model %0d", name, i,
                       $signed(dut.search_words[9*i +: 9]), expected_w[index]));
-      check($signed(dut.words[16*i +: 16]) == expected_word[index],
-            $sformatf("%s: word %0d is %0d, model %0d", name, i, $signed(dut.words[16*i +: 16]),
-                      expected_word[index]));
+      if (i < 4) begin
+        check($signed(dut.l_words[16*i +: 16]) == expected_word[index],
+              $sformatf("%s: word %0d is %0d, model %0d", name, i,
+                        $signed(dut.l_words[16*i +: 16]), expected_word[index]));
+      end else begin
+        running_sum += expected_word[index];
+        check($signed(dut.prefix[16*(i-4) +: 16]) == running_sum,
+              $sformatf("%s: prefix sum of %0d unary words is %0d, model %0d", name, i - 3,
+                        $signed(dut.prefix[16*(i-4) +: 16]), running_sum));
+      end
     end
+  endtask
+
+  // a few cycles into the sums of the running calibration
+  task automatic wait_for_sums(input int extra);
+    wait_for_cell(19, extra);
+    check(busy === 1'b1 && dut.sums.running === 1'b1, "not in the sums");
   endtask
 
   task automatic check_code(input logic [9:0] value, input string name);
@@ -407,7 +428,8 @@ module controller_bench;
     #1;
     check(busy === 1'b0 && pd === 1'b1 && eq === 1'b1 && swap === 1'b0 && cmp_clk === 1'b0 &&
           lines === '0 && sdo === 1'b0, "outputs in reset");
-    check(dut.search_words === '0, "words not cleared by reset");
+    check(dut.search_words === '0 && dut.l_words === '0 && dut.prefix === '0,
+          "words not cleared by reset");
     cycles(3);
     rst_n = 1'b1;
     started = $realtime;
@@ -417,6 +439,51 @@ module controller_bench;
     finish_calibration("after reset", searches_before, earlier,
                        RELEASE_TO_FIRST_COMPARISON, started, 1'b1);
     sweep_codes("after reset");
+
+    // rising test in the sums: the sums stop and the calibration runs again on new currents
+    sample = 0;
+    test = 1'b1;
+    cycles(4);
+    test = 1'b0;
+    wait_for_sums(20);
+    sample = 2;
+    test = 1'b1;
+    started = $realtime;
+    searches = 0;
+    searches_before = 0;
+    cycles(4);
+    check(busy === 1'b1 && dut.search_cell == 0 && dut.sums.running === 1'b0 && eq === 1'b1,
+          "a rising test in the sums did not start again");
+    earlier = comparisons;
+    finish_calibration("restarted in the sums", searches_before, earlier,
+                       TEST_TO_FIRST_COMPARISON, started, 1'b0);
+    check(busy_fall - started > CALIBRATION - 1000.0 && busy_fall - started < CALIBRATION + 4000.0,
+          $sformatf("calibration restarted in the sums ended %0.1f us after the rise",
+                    (busy_fall - started) / 1000.0));
+    sweep_codes("restarted in the sums");
+    test = 1'b0;
+    cycles(4);
+
+    // reset in the sums clears the words, and the calibration runs again
+    sample = 1;
+    test = 1'b1;
+    cycles(4);
+    test = 1'b0;
+    wait_for_sums(37);
+    rst_n = 1'b0;
+    #1;
+    check(busy === 1'b0 && pd === 1'b1 && lines === '0 && sdo === 1'b0, "outputs in reset in the sums");
+    check(dut.search_words === '0 && dut.l_words === '0 && dut.prefix === '0,
+          "words not cleared by a reset in the sums");
+    cycles(3);
+    rst_n = 1'b1;
+    started = $realtime;
+    searches = 0;
+    searches_before = 0;
+    earlier = comparisons;
+    finish_calibration("after reset in the sums", searches_before, earlier,
+                       RELEASE_TO_FIRST_COMPARISON, started, 1'b1);
+    sweep_codes("after reset in the sums");
 
     $display("calibrations = %0d", calibrations);
     $display("checks = %0d", checks);
