@@ -3,11 +3,17 @@ Controller
 
 The controller (``scitrim_controller``) is one clock domain on the 1 MHz ``clk``. A sequencer
 runs the search engine over the 19 cells, L bits 2 to 5 and then unary cells 1 to 15, and the
-store keeps each swap-summed search word. The stored words are made from the search words by the
-word arithmetic and registered, and in normal operation the select lines follow ``code`` with the
-correction word from them. The reset is released through a two-flop synchroniser, and ``test``
-and ``sclk`` come in through two-flop synchronisers with an edge detect, so the tester's clock
-never clocks a flop.
+store keeps each swap-summed search word. After the last search a sums unit makes, one addition a
+cycle, the stored words of L bits 2 to 5 and the prefix sums of the centred unary words. In normal
+operation the select lines follow ``code``, and the correction word is 64 plus the prefix sum of the
+code's unary cells and the words of its set L bits 2 to 5, rounded once. The reset is released
+through a two-flop synchroniser, and ``test`` and ``sclk`` come in through two-flop synchronisers
+with an edge detect, so the tester's clock never clocks a flop.
+
+Every register that only a calibration or the serial port writes is clocked through the kit's
+clock gate, ``sky130_fd_sc_hd__dlclkp_1``, opened only in the cycles that write it. With the code
+held, only the line and correction registers, the synchronisers and the comparator clock's flop see
+the clock, besides the gates themselves.
 
 ================== =============================================================
 Module             Job
@@ -15,11 +21,16 @@ Module             Job
 scitrim_controller top, synchronisers and edge detects
 scitrim_sequencer  order of the searches, restart, busy
 scitrim_search     one cell's wake-up and both swapped searches
-scitrim_store      search words, registered stored words, serial port
-scitrim_words      word arithmetic from search words to stored words
+scitrim_store      search words, their multiplexer, serial port
+scitrim_sums       L-bit words and prefix sums, one addition a cycle
 scitrim_lines      correction word and select lines
 scitrim_sync       two-flop synchroniser
+scitrim_clock_gate the kit's clock gate for one register group
 ================== =============================================================
+
+``rtl/clock_gate_model.sv`` is a simulation model of the kit's gate for Icarus and Verilator: the
+gate's enable passes a latch while ``clk`` is low and ANDs the clock while it is high. The flow and
+the synthesis for the supply row leave that file out and take the cell from the Liberty.
 
 Ports
 -----
@@ -46,24 +57,60 @@ Registers
 Register           Bits      Reset Content
 ================== ========= ===== ==============================================================
 search words       19 x 9    0     swap-summed word w of each cell in word order, two's complement,
-                                   one count is half a C-DAC unit
-stored words       19 x 16   0     correction of each cell in eighths of a C-DAC unit
+                                   one count is half a C-DAC unit; gated, one gate a word
+L-bit words        4 x 16    0     stored word of L bits 2 to 5 in eighths of a C-DAC unit; gated
+prefix sums        15 x 16   0     P_h, the sum of the stored words of unary cells 1 to h, in
+                                   eighths; gated, one gate a sum
+sums unit          19 + 16   0     accumulator and a second operand (L, then L - m); gated
+                   + 8             step, running, done; gated
 correction         7         0     C-DAC word of the present code
 line registers     15 + 6    0     unary thermometer and L bits of the present code
-sequencer          3 + 5 + 1       state, cell under search, busy
-serial port        5 + 4 + 1       word and bit of the next shift, sdo
+sequencer          3 + 5 + 1       state, cell under search (19 in the sums), busy; gated
+search engine      58              state, trials, results; gated while no calibration runs
+serial port        5 + 4 + 1       word and bit of the next shift, sdo; gated while at rest
 synchronisers      9               reset, test and sclk, with the last level of test and sclk
 ================== ========= ===== ==============================================================
+
+The stored words are those of ``model/scitrim_model.py``, and the correction word is the model's for
+every code. For any set of 9-bit search words the running sum S of the unary corrections needs 19
+bits, each prefix sum lies within +-16,885 eighths and each L-bit word within +-1,470, so 16 bits
+hold every stored quantity. The correction path adds in 19 bits, enough for any contents of the
+registers.
+
+Sums
+----
+
+The sums unit has one 19-bit adder, ``a + (b XOR invert) + carry``, and writes its result to the
+register that the step names. Search word i enters as 4 w_i, its half in eighths.
+
+========== ======================================= ============================================
+Steps      Operation                               Result
+========== ======================================= ============================================
+0 to 7     c_k = s + half_k, then s = 2 s + half_k L-bit corrections c_2 to c_5; s ends at L
+8, 9       keep L, then acc = 16 L - L             15 L
+10 to 24   acc = acc + half of unary cell n        S = u_1 + ... + u_15
+25 to 28   word_k = c_k - round(S 2^k / 1024)      stored words of L bits 2 to 5
+29         L - round(S / 16)                       L - m
+30 to 59   acc = acc + half_n, then + (L - m)      P_1 to P_15, each written as it is made
+========== ======================================= ============================================
+
+A rounding to the nearest, halves up, of S / 2^j is the arithmetic shift plus bit j - 1 of S, so each
+subtraction with its rounding is one step, with the inverted shift and the carry from that bit. The
+unit reads the search words through the store's multiplexer, which serves the serial port
+otherwise. Its 60 steps start in the cycle after the last search word is written, and ``busy`` falls
+one cycle after the last prefix sum is written, so the correction register already holds the full
+correction of the code present when ``busy`` falls. During the sums ``pd`` is high and every cell and
+C-DAC bit is on the dump.
 
 Calibration
 -----------
 
-A calibration takes 749 cycles (749 us at 1 MHz). The first cell gets the 64-cycle wake-up with
-its cells parked on the buses, ``pd`` low and the equalise closed, and the first comparison comes
-69.3 us after the release of ``rst_n`` or after the rising edge of ``test`` (both 200 ns after a
-clock edge in the bench). ``pd`` stays low between the searches and rises as the last search
-ends. ``busy`` falls two cycles after the last word is written, so the stored words and then the
-correction register hold the new words when the lines go back to ``code``.
+A calibration takes 808 cycles (808 us at 1 MHz): 747 for the searches and 61 for the sums. The
+first cell gets the 64-cycle wake-up with its cells parked on the buses, ``pd`` low and the equalise
+closed, and the first comparison comes 69.3 us after the release of ``rst_n`` or after the rising
+edge of ``test`` (both 200 ns after a clock edge in the bench). ``pd`` stays low between the
+searches and rises as the last search ends. The sums then run, and ``busy`` falls one cycle after
+the last prefix sum is written.
 
 Serial port
 -----------
@@ -93,10 +140,11 @@ Events during a calibration
 =================== ================================================= ==========================================================
 Event               While idle                                        During a calibration
 =================== ================================================= ==========================================================
-code changes        lines follow on the next clock edge               ignored; the lines take the code present when ``busy`` falls
-``test`` rises      a calibration starts with the wake-up             the search stops and the calibration starts again from the
-                                                                      first cell with the wake-up; ``busy`` stays high
-``rst_n`` low       words, correction and lines cleared, ``pd`` high  the same; the calibration is lost
+code changes        lines follow on the next clock edge               ignored, in a search or in the sums; the lines take the code
+                                                                      present when ``busy`` falls, with its full correction
+``test`` rises      a calibration starts with the wake-up             the search or the sums stop and the calibration starts again
+                                                                      from the first cell with the wake-up; ``busy`` stays high
+``rst_n`` low       words, correction and lines cleared, ``pd`` high  the same, in a search or in the sums; the calibration is lost
 ``rst_n`` released  a calibration starts with the wake-up             a calibration starts with the wake-up
 ``sclk`` rises      shifts while ``test`` is high                     ignored; the port stays at the first bit
 =================== ================================================= ==========================================================

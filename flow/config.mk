@@ -10,8 +10,6 @@ export PLATFORM = sky130hd
 export SYNTH_HDL_FRONTEND = slang
 # the clock gate's simulation model stays out; synthesis takes the kit's cell from the Liberty
 export VERILOG_FILES = $(sort $(filter-out %/clock_gate_model.sv,$(wildcard $(SCITRIM_ROOT)/rtl/*.sv)))
-# at 1 MHz only area counts
-export ABC_AREA = 1
 
 export SDC_FILE = $(SCITRIM_ROOT)/flow/constraint.sdc
 
@@ -22,11 +20,14 @@ export FAST_LIB_FILES = $(SCITRIM_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
-export CORE_UTILIZATION = 40
+# A small die needs fewer well taps, which are a fifth of the routed cells.
+export CORE_UTILIZATION = 65
 # Pins stay on the top and bottom edges (met2). Pins on met3 at the side edges met the VDD grid's met3
 # shapes there and left 14 spacing faults that the router could not clear.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.75
+# the controller's ports drive the array's lines inside the IP, not pads
+export DONT_BUFFER_PORTS = 1
 export TNS_END_PERCENT = 100
 
 # every core the machine gives, unless the caller sets fewer

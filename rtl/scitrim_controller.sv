@@ -80,8 +80,9 @@ module scitrim_controller (
     .start, .stop, .wake, .keep_awake, .search_cell, .write, .sums_start, .busy
   );
 
-  // the engine's clock runs only while a calibration does
-  scitrim_clock_gate engine_gate (.clk, .enable(busy | restart), .gated(engine_clk));
+  // The engine's clock runs only while a calibration does, and in reset, so that
+  // a simulator without an initial reset edge still clears its registers.
+  scitrim_clock_gate engine_gate (.clk, .enable(busy | restart | ~reset_n), .gated(engine_clk));
 
   scitrim_search engine (
     .clk(engine_clk), .rst_n(reset_n), .start, .stop, .wake, .keep_awake, .cmp,

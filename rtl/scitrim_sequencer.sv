@@ -37,8 +37,8 @@ module scitrim_sequencer (
   state_t state;
   logic   state_clk;
 
-  // the sequencer's clock stops while it idles
-  scitrim_clock_gate gate (.clk, .enable((state != IDLE) | restart), .gated(state_clk));
+  // the sequencer's clock stops while it idles out of reset
+  scitrim_clock_gate gate (.clk, .enable((state != IDLE) | restart | ~rst_n), .gated(state_clk));
 
   always_ff @(posedge state_clk or negedge rst_n) begin
     if (!rst_n) begin

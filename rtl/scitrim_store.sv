@@ -29,11 +29,13 @@ module scitrim_store (
 
   // search words
   for (genvar i = 0; i < 19; i++) begin : words
-    logic gated;
+    logic       gated;
+    logic [8:0] value;
     scitrim_clock_gate gate (.clk, .enable(write & (search_cell == 5'(i))), .gated);
     always_ff @(posedge gated or negedge rst_n)
-      if (!rst_n) w[9*i +: 9] <= '0;
-      else        w[9*i +: 9] <= w_in;
+      if (!rst_n) value <= '0;
+      else        value <= w_in;
+    assign w[9*i +: 9] = value;
   end
 
   assign read_index = calibrating ? sums_index : index;
@@ -44,11 +46,11 @@ module scitrim_store (
       if (read_index == 5'(i)) selected = w[9*i +: 9];
   end
 
-  // serial port, clocked while test is high and until it is back at the first bit
+  // serial port, clocked in reset, while test is high and until it is back at the first bit
   logic port_clk;
   logic port_moving;
 
-  assign port_moving = enable | (index != '0) | (position != 4'd8) | sdo;
+  assign port_moving = enable | (index != '0) | (position != 4'd8) | sdo | ~rst_n;
 
   scitrim_clock_gate port_gate (.clk, .enable(port_moving), .gated(port_clk));
 

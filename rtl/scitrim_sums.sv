@@ -130,7 +130,7 @@ module scitrim_sums (
       b_select         = B_SHIFTED;
       shift            = 4'd8 - 4'(l_index);
       invert           = 1'b1;
-      carry            = ~acc[shift - 4'd1];
+      carry            = ~acc[5'(shift) - 5'd1];
       write_l[l_index] = 1'b1;
     end else if (step == 6'd29) begin
       a_select  = A_AUX;
@@ -187,20 +187,24 @@ module scitrim_sums (
     else        aux <= BITS'(sum);
 
   for (genvar k = 0; k < 4; k++) begin : l_registers
-    logic gated;
+    logic                   gated;
+    logic signed [BITS-1:0] value;
     scitrim_clock_gate gate (.clk, .enable(running & write_l[k]), .gated);
     always_ff @(posedge gated or negedge rst_n)
-      if (!rst_n) l_word[k] <= '0;
-      else        l_word[k] <= BITS'(sum);
-    assign l_words[BITS*k +: BITS] = l_word[k];
+      if (!rst_n) value <= '0;
+      else        value <= BITS'(sum);
+    assign l_word[k]               = value;
+    assign l_words[BITS*k +: BITS] = value;
   end
 
   for (genvar n = 0; n < 15; n++) begin : prefix_registers
-    logic gated;
+    logic            gated;
+    logic [BITS-1:0] value;
     scitrim_clock_gate gate (.clk, .enable(running & write_prefix[n]), .gated);
     always_ff @(posedge gated or negedge rst_n)
-      if (!rst_n) prefix[BITS*n +: BITS] <= '0;
-      else        prefix[BITS*n +: BITS] <= BITS'(sum);
+      if (!rst_n) value <= '0;
+      else        value <= BITS'(sum);
+    assign prefix[BITS*n +: BITS] = value;
   end
 
 endmodule

@@ -18,6 +18,7 @@ from model import scitrim_model as model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CASE_FILE = "rtl_controller.txt"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # In the bench's order: power-up calibration, test-started calibration, the calibration that a
 # rising test interrupts, the one that replaces it, and the one after a reset
@@ -156,18 +157,24 @@ def test_bench_catches_a_wrong_word(tmp_path):
 
 
 def test_synthesised_controller_passes_the_reset_test(tmp_path):
-    """Yosys reads the controller through slang, and its netlist leaves no output unknown."""
+    """Yosys reads the controller through slang, with the kit's clock gate from the Liberty, and its
+    netlist leaves no output unknown."""
     assert shutil.which("yosys"), "yosys is missing"
     command = load_command()
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk and (Path(pdk) / LIBERTY).is_file(), "PDK_ROOT does not hold the kit's Liberty"
+    model = ROOT / "rtl" / "clock_gate_model.sv"
+    sources = [path for path in command.RTL if path != model]
     netlist = tmp_path / "scitrim_controller.v"
-    script = (f"read_slang {' '.join(map(str, command.RTL))} --top scitrim_controller; "
-              f"synth -flatten -top scitrim_controller; check -assert; write_verilog -noattr {netlist}")
+    script = (f"read_liberty -lib {Path(pdk) / LIBERTY}; read_slang {' '.join(map(str, sources))} "
+              f"--top scitrim_controller; synth -flatten -top scitrim_controller; check -assert; "
+              f"write_verilog -noattr {netlist}")
     ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path,
                          env=dict(os.environ, TMPDIR="/tmp"))
     assert ran.returncode == 0, ran.stdout[-3000:] + ran.stderr[-3000:]
     binary = tmp_path / "reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "controller_reset_bench", "-o", str(binary),
-                               str(netlist), str(command.BENCHES["controller_reset_bench"])],
+                               str(netlist), str(model), str(command.BENCHES["controller_reset_bench"])],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     output = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True).stdout

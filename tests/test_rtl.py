@@ -2,6 +2,7 @@
 
 Running this file as a script rewrites the vectors in tests/cases."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -18,6 +19,8 @@ from model import scitrim_model as model  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "tests" / "rtl" / "scitrim_bench.sv"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CLOCK_GATE_MODEL = ROOT / "rtl" / "clock_gate_model.sv"
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CASE_FILES = ["rtl_search.txt", "rtl_words.txt", "rtl_lines.txt", "rtl_stored_words.hex"]
 SEED = 20261219
 KNOWN = [("u1", 1.0), ("u1", -1.0), ("l3", 1.0), ("l3", -1.0)]
@@ -107,11 +110,14 @@ def word_cases(rng, word_sets):
 
 
 def line_cases(rng, word_sets):
-    # full-range words clip the correction both ways
+    # Full-range words clip the correction both ways. The unary words stay within
+    # +-2184, so that every prefix sum fits the controller's 16 bits.
+    unary_limit = ((1 << 15) - 1) // model.UNARY_CELLS
     for index in range(4):
-        word_sets.append(rng.integers(-(1 << 15), 1 << 15, 19))
-    word_sets.append(np.full(19, -(1 << 15)))
-    word_sets.append(np.full(19, (1 << 15) - 1))
+        word_sets.append(np.concatenate([rng.integers(-(1 << 15), 1 << 15, 4),
+                                         rng.integers(-unary_limit, unary_limit + 1, 15)]))
+    word_sets.append(np.array([-(1 << 15)] * 4 + [-unary_limit] * 15))
+    word_sets.append(np.array([(1 << 15) - 1] * 4 + [unary_limit] * 15))
 
     lines = []
 
@@ -221,19 +227,28 @@ def test_bench_catches_a_wrong_vector(tmp_path):
     assert figures["failures"] == 2, output[-3000:]
 
 
+def kit_liberty():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not (Path(pdk) / LIBERTY).is_file():
+        pytest.fail("PDK_ROOT does not hold the kit's Liberty, which gives synthesis its clock gate")
+    return Path(pdk) / LIBERTY
+
+
 def test_synthesised_netlist_matches_model(tmp_path):
-    """Yosys reads the RTL through slang, and its netlist passes the same bench."""
+    """Yosys reads the RTL through slang, with the kit's clock gate from the Liberty, and its
+    netlist passes the same bench with the gate's simulation model."""
     require("yosys")
+    sources = [path for path in RTL if path != CLOCK_GATE_MODEL]
     netlists = []
-    for top in ("scitrim_search", "scitrim_words", "scitrim_lines"):
+    for top in ("scitrim_search", "scitrim_sums", "scitrim_lines"):
         netlist = tmp_path / f"{top}.v"
-        script = (f"read_slang {' '.join(map(str, RTL))} --top {top}; synth -top {top}; "
-                  f"check -assert; write_verilog -noattr {netlist}")
+        script = (f"read_liberty -lib {kit_liberty()}; read_slang {' '.join(map(str, sources))} --top {top}; "
+                  f"synth -top {top}; check -assert; write_verilog -noattr {netlist}")
         ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
                              cwd=tmp_path, timeout=600)
         assert ran.returncode == 0, ran.stdout[-3000:] + ran.stderr[-3000:]
         netlists.append(netlist)
-    figures, output = run_bench(CASES, tmp_path, netlists)
+    figures, output = run_bench(CASES, tmp_path, [*netlists, CLOCK_GATE_MODEL])
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0, output[-5000:]
 
 

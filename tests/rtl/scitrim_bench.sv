@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Controller bench: search engine, word arithmetic and select lines against the model's vectors
+// Controller bench: search engine, sums unit and select lines against the model's vectors
 module scitrim_bench;
 
   localparam int MAX_SETS = 256;
@@ -39,15 +39,23 @@ module scitrim_bench;
     .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy
   );
 
-  // word arithmetic
-  logic [19*9-1:0]  w_in;
-  logic [19*16-1:0] words_out;
+  // sums unit, reading the search words in w_in
+  logic [19*9-1:0]   w_in;
+  logic              sums_start;
+  logic [4:0]        word_index;
+  logic [4*16-1:0]   l_words_out;
+  logic [15*16-1:0]  prefix_out;
+  logic              sums_done;
 
-  scitrim_words arithmetic (.w(w_in), .words(words_out));
+  scitrim_sums sums (
+    .clk, .rst_n, .start(sums_start), .stop(1'b0), .word(w_in[9*word_index +: 9]), .word_index,
+    .l_words(l_words_out), .prefix(prefix_out), .done(sums_done)
+  );
 
   // select lines, C-DAC from the engine while a search runs
   logic [9:0]       code;
-  logic [19*16-1:0] words_in;
+  logic [4*16-1:0]  l_words_in;
+  logic [15*16-1:0] prefix_in;
   logic             cal;
   logic [4:0]       search_cell;
   logic             use_engine;
@@ -65,7 +73,7 @@ module scitrim_bench;
   logic [6:0]       c_b;
 
   scitrim_lines lines (
-    .clk, .rst_n, .code, .words(words_in), .cal, .search_cell,
+    .clk, .rst_n, .code, .prefix(prefix_in), .l_words(l_words_in), .cal, .search_cell,
     .cdac_a(use_engine ? cdac_a : set_a), .cdac_b(use_engine ? cdac_b : set_b),
     .correction, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b
   );
@@ -119,11 +127,53 @@ module scitrim_bench;
     count = 0;
     if ((^{pd, swap, eq, cmp_clk, cdac_a, cdac_b, d1, d2, w, done, busy}) === 1'bx) count++;
     if ((^{correction, u_o, u_a, l_o, l_a, l_b, dm_b, c_o, c_a, c_b}) === 1'bx) count++;
+    if ((^{l_words_out, prefix_out, sums_done}) === 1'bx) count++;
     return count;
   endfunction
 
+  // L-bit words and the prefix sums of the unary words from one set of stored words
   task automatic load_set(input int set_index);
-    for (int i = 0; i < 19; i++) words_in[16*i +: 16] = stored[19*set_index + i];
+    logic [15:0] running;
+    running = '0;
+    for (int i = 0; i < 4; i++) l_words_in[16*i +: 16] = stored[19*set_index + i];
+    for (int n = 0; n < 15; n++) begin
+      running = running + stored[19*set_index + 4 + n];
+      prefix_in[16*n +: 16] = running;
+    end
+  endtask
+
+  // runs the sums unit on w_in and compares its words with the model's stored words
+  logic [15:0] expected [0:18];
+
+  task automatic check_sums(input string name);
+    int cycles;
+    int running;
+    @(posedge clk);
+    #1;
+    sums_start = 1'b1;
+    @(posedge clk);
+    #1;
+    sums_start = 1'b0;
+    cycles = 0;
+    while (sums_done !== 1'b1 && cycles < 100) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+    check(sums_done === 1'b1 && cycles == 60, $sformatf("%s: sums done after %0d cycles", name, cycles));
+    running = 0;
+    for (int i = 0; i < 19; i++) begin
+      if (i < 4) begin
+        check(l_words_out[16*i +: 16] === expected[i],
+              $sformatf("%s, word %0d is %0d, model %0d", name, i,
+                        $signed(l_words_out[16*i +: 16]), $signed(expected[i])));
+      end else begin
+        running += $signed(expected[i]);
+        check($signed(prefix_out[16*(i-4) +: 16]) == running,
+              $sformatf("%s, prefix sum of %0d unary words is %0d, model %0d", name, i - 3,
+                        $signed(prefix_out[16*(i-4) +: 16]), running));
+      end
+    end
   endtask
 
   // Behavioural comparator on the bus currents. Its sums run in the model's
@@ -226,7 +276,9 @@ module scitrim_bench;
     keep_awake = 1'b0;
     cmp = 1'bx;
     code = 'x;
-    words_in = 'x;
+    l_words_in = 'x;
+    prefix_in = 'x;
+    sums_start = 1'b0;
     cal = 1'b0;
     search_cell = 'x;
     use_engine = 1'b0;
@@ -240,7 +292,8 @@ module scitrim_bench;
     // comparator still unknown, as it is while powered down
     rst_n = 1'b1;
     code = '0;
-    words_in = '0;
+    l_words_in = '0;
+    prefix_in = '0;
     repeat (4) begin
       @(posedge clk);
       #1;
@@ -250,10 +303,10 @@ module scitrim_bench;
   endtask
 
   task automatic word_cases();
-    int fd;
-    int count;
-    int value;
-    int r;
+    int          fd;
+    int          count;
+    int          value;
+    int          r;
     fd = $fopen({cases, "rtl_words.txt"}, "r");
     if (fd == 0) $fatal(1, "no rtl_words.txt");
     r = $fscanf(fd, "%d", count);
@@ -262,13 +315,12 @@ module scitrim_bench;
         r = $fscanf(fd, "%d", value);
         w_in[9*i +: 9] = value[8:0];
       end
-      #1;
       for (int i = 0; i < 19; i++) begin
         r = $fscanf(fd, "%d", value);
-        check(r == 1 && $signed(words_out[16*i +: 16]) == value,
-              $sformatf("word case %0d, word %0d is %0d, model %0d", c, i,
-                        $signed(words_out[16*i +: 16]), value));
+        check(r == 1, $sformatf("unreadable word case %0d", c));
+        expected[i] = value[15:0];
       end
+      check_sums($sformatf("word case %0d", c));
     end
     $fclose(fd);
     $display("word cases: %0d", count);
@@ -384,16 +436,15 @@ module scitrim_bench;
       check(busy === 1'b0 && swap === 1'b0 && eq === 1'b1, "state after a search");
       check(pd === !keep_value[0], "pd after a search");
 
-      // a whole calibration goes on through the word arithmetic
+      // a whole calibration goes on through the sums unit
       if (set_index >= 0) begin
         chain[slot] = w;
         if (slot == 18) begin
-          for (int i = 0; i < 19; i++) w_in[9*i +: 9] = chain[i];
-          #1;
-          for (int i = 0; i < 19; i++)
-            check(words_out[16*i +: 16] === stored[19*set_index + i],
-                  $sformatf("calibration %0d, word %0d is %h, model %h", set_index, i,
-                            words_out[16*i +: 16], stored[19*set_index + i]));
+          for (int i = 0; i < 19; i++) begin
+            w_in[9*i +: 9] = chain[i];
+            expected[i] = stored[19*set_index + i];
+          end
+          check_sums($sformatf("calibration %0d", set_index));
         end
       end
     end
