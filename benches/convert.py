@@ -1,7 +1,6 @@
 """Convert bench: the whole analog top in normal operation, driven by the correction RTL in d_cosim."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -22,11 +21,6 @@ STEP_BITS = [f"step{bit}" for bit in range(3, -1, -1)]
 
 def main():
     corner = spicedeck.Corner()
-    # The supply row is judged at tt alone, and its controller share needs the routed controller. The
-    # flow starts first and runs beside the transistor decks, because it is the longest part of a run.
-    controller = None
-    if corner.name == SUPPLY_CORNER:
-        controller = ThreadPoolExecutor(1).submit(controller_power.controller_microamps, corner.folder)
     measured = calibration.measure(corner)
     w, words = calibration.words(measured)
     model.write_words_hex(corner.folder / "words.hex", words)
@@ -81,9 +75,11 @@ def main():
     analog_ua = (full_scale[0] + full_scale[1] + full_scale[2]) * 1e6
     spicedeck.print_number("out_ua", full_scale[0] * 1e6)
     spicedeck.print_number("analog_ua", analog_ua)
-    if controller is not None:
-        controller_ua = controller.result()
-        spicedeck.print_number("controller_ua", controller_ua)
+    # The supply row is judged at tt alone. The controller's share comes from its own Yosys synthesis to
+    # the kit's cells, without clock tree, and OpenSTA power at tt, 1 MHz with the full-scale code held.
+    if corner.name == SUPPLY_CORNER:
+        controller_ua = controller_power.controller_microamps(corner.folder)
+        spicedeck.print_number("controller_synthesised_ua", controller_ua)
         spicedeck.print_number("total_ua", analog_ua + controller_ua)
     spicedeck.print_number("lsb_na", lsb * 1e9)
 

@@ -33,6 +33,24 @@ report_worst_slack -min -digits 4
 CHECKS = """read_db {odb}
 puts "== antenna"
 puts "antenna nets = [check_antennas -report_file {report}]"
+puts "== cells"
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+set cells 0
+set taps 0
+set area 0.0
+foreach inst [$block getInsts] {{
+  set master [$inst getMaster]
+  if {{[string match "*__fill_*" [$master getName]]}} continue
+  incr cells
+  if {{[string match "*__tapvpwrvgnd_*" [$master getName]]}} {{ incr taps }}
+  set area [expr {{$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}}]
+}}
+set die [$block getDieArea]
+puts "cells = $cells"
+puts "taps = $taps"
+puts "cell area = $area"
+puts "die area = [expr {{double([$die dx]) * [$die dy] / $dbu / $dbu}}]"
 """
 
 
@@ -107,6 +125,16 @@ def antenna_nets(log):
     return int(section_number(log, "antenna", r"(?m)^antenna nets = (\d+)\s*$"))
 
 
+def cell_figures(log):
+    """Routed cells (well taps included, fill left out), taps, cell area and die area in um2."""
+    figures = {name: section_number(log, "cells", rf"(?m)^{label} = (\S+)\s*$")
+               for name, label in (("cells", "cells"), ("taps", "taps"), ("cell_area_um2", "cell area"),
+                                   ("die_area_um2", "die area"))}
+    if not 0 < figures["taps"] < figures["cells"] or not 0 < figures["cell_area_um2"] < figures["die_area_um2"]:
+        raise FlowError(f"implausible cell figures {figures}")
+    return figures
+
+
 def drc_markers(report):
     """Violations in detailed_route's DRC report: one 'violation type' line each, an empty file for none."""
     count = 0
@@ -151,6 +179,15 @@ def violations(results, folder):
     return drc, antenna_nets(log)
 
 
+def routed_figures(results, folder):
+    """Cells and area from the checks' log, and the routed controller's current at tt with the code held."""
+    import controller_power
+
+    figures = cell_figures((folder / "checks.log").read_text())
+    figures["routed_controller_ua"] = controller_power.routed_watts(results, folder) / controller_power.VOLTS * 1e6
+    return figures
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or Path.cwd()).resolve()
     results = run_flow(folder / "orfs")
@@ -159,6 +196,8 @@ def main():
         print(f"{corner} setup slack {pair['setup']:.4f} ns, hold slack {pair['hold']:.4f} ns")
     drc, antenna = violations(results, folder)
     print(f"routing DRC violations {drc}, antenna nets {antenna}")
+    for name, value in routed_figures(results, folder).items():
+        print(f"{name} = {value:.6g}")
     print(f"slack_ns = {worst_slack(slacks):.6g}")
     print(f"violations = {drc + antenna}")
 

@@ -200,3 +200,23 @@ finishing, both in the synthesis that the supply row's power needs and in the fl
 are now registered after the word arithmetic (304 flip-flops more, and ``busy`` stays high two cycles
 longer so that the registers hold the new words before the lines return to ``code``), and the flow
 synthesises each module on its own (``SYNTH_HIERARCHICAL``). Synthesis then takes under a minute.
+
+Gated registers kept no reset in Verilator
+------------------------------------------
+
+With the clock gates in place, the controller bench passed in Icarus but failed from the first cycle
+when built with Verilator (``verilator --binary --timing``): ``pd`` was low while idle and the
+power-up calibration never started. Verilator starts every variable at zero and sees no falling edge
+on a reset that is low from time zero, so the reset branch of a register runs only on a clock edge,
+and the gates of the sequencer and the engine were closed in reset. Those registers reset to ones
+(``pd``, ``eq``, the sequencer's first state), so zero was wrong. The gates of the sequencer, the
+engine and the serial port now open while the synchronised reset is low, which costs nothing in
+normal operation; the data registers reset to zero and need no such path. The same build then made
+67,515 checks with no failure.
+
+The flow's area script made more cells
+---------------------------------------
+
+For the smaller controller we first set ``ABC_AREA = 1``, expecting fewer cells at 1 MHz. The stock
+synthesis then gave 3,106 cells against 2,600 with the default script (``make synth`` on the same
+RTL), because its area script maps to many two-input gates and buffers. The default stays.

@@ -1,11 +1,15 @@
 """Known answers for the flow bench's report parsing."""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+sys.path.insert(0, str(ROOT / "benches"))
 import flow  # noqa: E402
 
 
@@ -88,26 +92,67 @@ def test_route_log_without_count_fails():
         flow.final_route_violations("[INFO DRT-0195] Start 1st optimization iteration.\n")
 
 
-def test_shared_flow_runs_once_for_both_benches(tmp_path, monkeypatch):
+CELLS_LOG = """== antenna
+antenna nets = 0
+== cells
+cells = 2480
+taps = 600
+cell area = 31040.5
+die area = 47961.6
+"""
+
+
+def test_cell_figures_read():
+    assert flow.cell_figures(CELLS_LOG) == {"cells": 2480, "taps": 600, "cell_area_um2": 31040.5,
+                                            "die_area_um2": 47961.6}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    CELLS_LOG.replace("taps = 600\n", ""),
+    CELLS_LOG.replace("cells = 2480", "cells = 500"),
+    CELLS_LOG.replace("die area = 47961.6", "die area = 3000"),
+    CELLS_LOG.replace("cell area = 31040.5", "cell area = nan"),
+])
+def test_missing_or_implausible_cell_figures_fail(log):
+    with pytest.raises(SystemExit):
+        flow.cell_figures(log)
+
+
+def make_variables(names, env=None):
+    """Values of variables in flow/config.mk, as make reads it with the flow's DESIGN_CONFIG."""
+    rules = "show:\n" + "".join(f"\t@echo '{name}=$({name})'\n" for name in names)
+    done = subprocess.run(["make", "-s", "-f", str(CONFIG), "-f", "-", "show", f"DESIGN_CONFIG={CONFIG}"],
+                          input=rules, capture_output=True, text=True, env=env)
+    assert done.returncode == 0, done.stderr
+    return dict(line.split("=", 1) for line in done.stdout.splitlines())
+
+
+def test_flow_cores_follow_the_machine():
+    env = {key: value for key, value in os.environ.items() if key != "NUM_CORES"}
+    assert make_variables(["NUM_CORES"], env)["NUM_CORES"] == str(len(os.sched_getaffinity(0)))
+    assert make_variables(["NUM_CORES"], dict(env, NUM_CORES="2"))["NUM_CORES"] == "2"
+
+
+def test_flow_takes_the_rtl_without_the_clock_gate_model():
+    files = make_variables(["VERILOG_FILES"])["VERILOG_FILES"].split()
+    names = [Path(name).name for name in files]
+    assert "clock_gate_model.sv" not in names
+    assert {"scitrim_controller.sv", "scitrim_clock_gate.sv", "scitrim_sums.sv"} <= set(names)
+    assert len(names) == len(list((ROOT / "rtl").glob("*.sv"))) - 1
+
+
+def test_flow_bench_runs_its_own_flow(tmp_path, monkeypatch):
     runs = []
 
     def fake_flow(folder):
         runs.append(folder)
         return folder / "results"
 
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "flow" / "tt"))
     monkeypatch.setattr(flow, "run_flow", fake_flow)
-    first = flow.shared_flow(tmp_path / "spec" / "flow" / "tt")
-    second = flow.shared_flow(tmp_path / "spec" / "convert" / "tt")
-    assert runs == [tmp_path / "spec" / "controller_flow" / "orfs"]
-    assert first == second == runs[0] / "results"
-
-
-def test_shared_flow_runs_again_after_a_failure(tmp_path, monkeypatch):
-    def failing_flow(folder):
-        raise flow.FlowError("make failed")
-
-    monkeypatch.setattr(flow, "run_flow", failing_flow)
-    with pytest.raises(SystemExit):
-        flow.shared_flow(tmp_path / "spec" / "flow" / "tt")
-    monkeypatch.setattr(flow, "run_flow", lambda folder: folder / "results")
-    assert flow.shared_flow(tmp_path / "spec" / "convert" / "tt") == tmp_path / "spec" / "controller_flow" / "orfs" / "results"
+    monkeypatch.setattr(flow, "corner_slacks", lambda results, folder: {"slow": {"setup": 900.0, "hold": 0.2}})
+    monkeypatch.setattr(flow, "violations", lambda results, folder: (0, 0))
+    monkeypatch.setattr(flow, "routed_figures", lambda results, folder: {"routed_cells": 10})
+    flow.main()
+    assert runs == [tmp_path / "flow" / "tt" / "orfs"]
