@@ -159,14 +159,24 @@ Verification
 ``unknown_outputs``. The self-checking bench (``tests/rtl/controller_bench.sv``) answers ``cmp``
 from the cell currents of five fixed-seed model samples, summed from the lines that the controller
 drives, with the mirror's gain and the comparator's offset. It checks every search word and both
-halves, every stored word, the correction word and lines of all 1024 codes, the serial output
-with one pass round again, ``busy``, the timing of the wake-up, and each case of the table above.
-Its vectors come from the model (``python3 tests/test_controller.py`` writes them). The reset test
-(``tests/rtl/controller_reset_bench.sv``) holds every input unknown in reset and counts unknown
-output bits at 149 points, among them resets in the wake-up, in a search and while the port
-shifts; ``tests/test_controller.py`` runs it on the Yosys netlist too.
+halves, the L-bit words and prefix sums against the model's stored words, the correction word and
+lines of all 1024 codes, the serial output with one pass round again, ``busy``, the timing of the
+wake-up, and each case of the table above, a rising ``test`` and a reset in the sums among them.
+While ``busy`` is high it changes the code every cycle, to codes of height 15 during the sums, and
+checks the correction of the code taken in the cycle after ``busy`` falls, after a reset and after
+a ``test`` edge. Its vectors come from the model (``python3 tests/test_controller.py`` writes them).
+The reset test (``tests/rtl/controller_reset_bench.sv``) holds every input unknown in reset and
+counts unknown output bits at 166 points, among them resets in the wake-up, in a search, in the sums
+and while the port shifts; ``tests/test_controller.py`` runs it on the Yosys netlist too, with the
+gate's model. The module bench (``tests/rtl/scitrim_bench.sv``, ``tests/test_rtl.py``) runs the
+sums unit on 157 sets of search words, all at -256 and all at 255 among them, and the correction
+path on word sets whose prefix sums reach the ends of 16 bits.
 
-In the run ``signoff sim signoff/scitrim.toml rtl --corner tt``, RTL in Icarus, the bench made
-41,712 checks with 0 failures and the reset test found 0 unknown outputs. Yosys maps the
-controller to 5,289 cells of the kit's high-density library, 506 of them flip-flops, in
-48,950 um2 (synthesis alone, before placement).
+========================================================== ============================
+Run                                                        Result
+========================================================== ============================
+``signoff sim signoff/scitrim.toml rtl --corner tt``        67,515 checks, 0 failures;
+                                                           166 samples, 0 unknown outputs
+module bench, ``python3 -m pytest tests/test_rtl.py``      160,653 checks, 0 failures
+controller bench built by Verilator 5.046 (``--binary``)   67,515 checks, 0 failures
+========================================================== ============================

@@ -106,7 +106,7 @@ module controller_reset_bench;
     cycles(2);
     sample("in normal operation");
 
-    // resets in the middle of a calibration, at the wake-up and in a search
+    // resets in the middle of a calibration, at the wake-up, in a search and in the sums
     reset_and_release("early in the calibration");
     cycles(3);
     reset_and_release("in the wake-up");
@@ -114,6 +114,10 @@ module controller_reset_bench;
     reset_and_release("in a search");
     cycles(400);
     reset_and_release("late in a calibration");
+    // the sums run from 747 to 808 cycles after a release
+    cycles(770);
+    sample("in the sums");
+    reset_and_release("in the sums");
 
     // reset in test mode while the port shifts
     for (int count = 0; busy === 1'b1 && count < 1000; count++) cycles(1);
