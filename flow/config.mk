@@ -30,6 +30,10 @@ export PLACE_DENSITY = 0.75
 export DONT_BUFFER_PORTS = 1
 export TNS_END_PERCENT = 100
 
+# Each gated register group gets its own small clock tree. At 1 MHz its skew needs no dummy loads,
+# and hold is repaired after the tree.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
 # every core the machine gives, unless the caller sets fewer
 export NUM_CORES ?= $(shell nproc)
 export OR_SEED = 1
