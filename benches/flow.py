@@ -196,10 +196,11 @@ def main():
         print(f"{corner} setup slack {pair['setup']:.4f} ns, hold slack {pair['hold']:.4f} ns")
     drc, antenna = violations(results, folder)
     print(f"routing DRC violations {drc}, antenna nets {antenna}")
-    for name, value in routed_figures(results, folder).items():
-        print(f"{name} = {value:.6g}")
     print(f"slack_ns = {worst_slack(slacks):.6g}")
     print(f"violations = {drc + antenna}")
+    # beside the rows: the routed controller's cells, area and current with the code held
+    for name, value in routed_figures(results, folder).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
