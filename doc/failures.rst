@@ -220,3 +220,17 @@ The flow's area script made more cells
 For the smaller controller we first set ``ABC_AREA = 1``, expecting fewer cells at 1 MHz. The stock
 synthesis then gave 3,106 cells against 2,600 with the default script (``make synth`` on the same
 RTL), because its area script maps to many two-input gates and buffers. The default stays.
+
+Router cost of the smaller controller
+-------------------------------------
+
+The smaller controller did not make the flow proportionally cheaper. With 3,079 placed instances
+(600 of them well taps) at 65% utilisation and a placement density of 0.75, one flow run on one
+thread (``NUM_CORES=1 /usr/bin/time -v signoff sim signoff/scitrim.toml flow --corner tt``) spent
+2.5 CPU-minutes up to clock tree synthesis, 7.9 in the pin access before global routing, 8.1 in the
+pin access that detailed routing repeats, and then 9.5 and 8.1 CPU-minutes in the first two detailed
+routing iterations, which left 2,589 and then 1,380 violations, most of them met1 shorts. We stopped
+it there. A run at 40% and 0.6 on two threads had left 1,854 violations after its first iteration.
+On this machine, loaded by other runs, the pin access of the same design took between 4.2 and 7.9
+CPU-minutes, and mapping to a short list of 40 cells (68 distinct placement patterns instead of 182)
+made it no faster (5.8 CPU-minutes), so that list was dropped.
