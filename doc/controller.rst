@@ -180,3 +180,36 @@ Run                                                        Result
 module bench, ``python3 -m pytest tests/test_rtl.py``      160,653 checks, 0 failures
 controller bench built by Verilator 5.046 (``--binary``)   67,515 checks, 0 failures
 ========================================================== ============================
+
+Flow
+----
+
+``flow/config.mk`` takes the RTL without the gate's model through the kit's stock OpenROAD flow on
+``nproc`` threads (``NUM_CORES`` may be set lower), at 40% utilisation with a placement density of
+0.5, without port buffers, and without dummy loads in the clock trees; each gated group gets its
+own small tree. The flow bench prints its two rows and, beside them, the routed cells, the well taps
+among them, the cell and die area, and the routed controller's current from OpenSTA at tt with the
+full-scale code held. OpenSTA gives a held input a level only when told, and it opens a clock gate
+in proportion to the probability of its enable, which it cannot derive from the registers, so its
+current is an upper bound.
+
+The run ``NUM_CORES=1 /usr/bin/time -v signoff sim signoff/scitrim.toml flow --corner tt``, on this
+machine while other runs loaded it, gave:
+
+=============================================== ================ ==========================
+Figure                                          Aim              Routed
+=============================================== ================ ==========================
+cells, well taps included                       at most 2,500    3,798 (969 taps)
+cell area, die                                                   36,546 um2, 277 by 277 um
+current at 1 MHz, code held, OpenSTA at tt      at most 10 uA    9.45 uA
+worst slack, slow and fast, 5% derate           at least 0 ns    0.1008 ns (hold, fast)
+routing and antenna violations                  0                0
+CPU time of the bench                           at most 10 min   29.5 core-minutes
+=============================================== ================ ==========================
+
+The first controller, flattened adder tree and all, had 7,701 cells on 0.146 mm2, drew 28.2 uA and
+cost about 43 core-minutes. For the supply row the convert bench synthesises the controller with
+Yosys to 3,211 cells and takes 3.72 uA from OpenSTA without clock tree, under the same held inputs.
+Of the 29.5 core-minutes above, 6.2 went to global routing, most of it pin access, and 20.0 to
+detailed routing, which repeats the pin access and took five iterations (``doc/failures.rst``,
+"Router cost of the smaller controller").

@@ -230,7 +230,10 @@ thread (``NUM_CORES=1 /usr/bin/time -v signoff sim signoff/scitrim.toml flow --c
 2.5 CPU-minutes up to clock tree synthesis, 7.9 in the pin access before global routing, 8.1 in the
 pin access that detailed routing repeats, and then 9.5 and 8.1 CPU-minutes in the first two detailed
 routing iterations, which left 2,589 and then 1,380 violations, most of them met1 shorts. We stopped
-it there. A run at 40% and 0.6 on two threads had left 1,854 violations after its first iteration.
+it there. A run at 40% and 0.6 on two threads had left 1,854 violations after its first iteration;
+the same on one thread routed clean in seven iterations, 36.0 core-minutes for the whole flow. At 40%
+and 0.5 the bench's run routed clean in five iterations, 29.5 core-minutes in all, which is the
+configuration now, still three times the aim of 10.
 On this machine, loaded by other runs, the pin access of the same design took between 4.2 and 7.9
 CPU-minutes, and mapping to a short list of 40 cells (68 distinct placement patterns instead of 182)
 made it no faster (5.8 CPU-minutes), so that list was dropped.
