@@ -172,14 +172,14 @@ gate's model. The module bench (``tests/rtl/scitrim_bench.sv``, ``tests/test_rtl
 sums unit on 157 sets of search words, all at -256 and all at 255 among them, and the correction
 path on word sets whose prefix sums reach the ends of 16 bits.
 
-========================================================== ============================
-Run                                                        Result
-========================================================== ============================
-``signoff sim signoff/scitrim.toml rtl --corner tt``        67,515 checks, 0 failures;
-                                                           166 samples, 0 unknown outputs
-module bench, ``python3 -m pytest tests/test_rtl.py``      160,653 checks, 0 failures
-controller bench built by Verilator 5.046 (``--binary``)   67,515 checks, 0 failures
-========================================================== ============================
+======================================================== ===============================
+Run                                                      Result
+======================================================== ===============================
+``signoff sim signoff/scitrim.toml rtl --corner tt``     67,515 checks, 0 failures
+the same, reset test                                     166 samples, 0 unknown outputs
+module bench, ``python3 -m pytest tests/test_rtl.py``    160,653 checks, 0 failures
+controller bench built by Verilator 5.046 (``--binary``) 67,515 checks, 0 failures
+======================================================== ===============================
 
 Flow
 ----

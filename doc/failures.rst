@@ -231,7 +231,7 @@ thread (``NUM_CORES=1 /usr/bin/time -v signoff sim signoff/scitrim.toml flow --c
 pin access that detailed routing repeats, and then 9.5 and 8.1 CPU-minutes in the first two detailed
 routing iterations, which left 2,589 and then 1,380 violations, most of them met1 shorts. We stopped
 it there. A run at 40% and 0.6 on two threads had left 1,854 violations after its first iteration;
-the same on one thread routed clean in seven iterations, 36.0 core-minutes for the whole flow. At 40%
+the same on one thread routed clean in six iterations, 36.0 core-minutes for the whole flow. At 40%
 and 0.5 the bench's run routed clean in five iterations, 29.5 core-minutes in all, which is the
 configuration now, still three times the aim of 10.
 On this machine, loaded by other runs, the pin access of the same design took between 4.2 and 7.9
