@@ -1,6 +1,5 @@
 """Flow bench: the controller through the kit's stock OpenROAD flow, then OpenSTA one corner at a time."""
 
-import fcntl
 import math
 import os
 import re
@@ -34,6 +33,24 @@ report_worst_slack -min -digits 4
 CHECKS = """read_db {odb}
 puts "== antenna"
 puts "antenna nets = [check_antennas -report_file {report}]"
+puts "== cells"
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+set cells 0
+set taps 0
+set area 0.0
+foreach inst [$block getInsts] {{
+  set master [$inst getMaster]
+  if {{[string match "*__fill_*" [$master getName]]}} continue
+  incr cells
+  if {{[string match "*__tapvpwrvgnd_*" [$master getName]]}} {{ incr taps }}
+  set area [expr {{$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}}]
+}}
+set die [$block getDieArea]
+puts "cells = $cells"
+puts "taps = $taps"
+puts "cell area = $area"
+puts "die area = [expr {{double([$die dx]) * [$die dy] / $dbu / $dbu}}]"
 """
 
 
@@ -75,25 +92,6 @@ def run_flow(folder):
     return results
 
 
-def shared_flow(bench_folder):
-    """The routed controller of this sign-off run, run once for every bench that reads it.
-
-    The flow bench and the convert bench at tt (for the supply row) both need the routed netlist. The
-    first to ask runs the flow in a folder beside the benches' own; the other waits on the lock and
-    reads the same results. signoff empties its run folder first, so no earlier run is ever reused.
-    """
-    folder = Path(bench_folder).resolve().parents[1] / "controller_flow"
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        finished = folder / "finished"
-        if finished.is_file():
-            return Path(finished.read_text().strip())
-        results = run_flow(folder / "orfs")
-        finished.write_text(f"{results}\n")
-        return results
-
-
 def section_number(log, heading, pattern):
     """The first number after a '== heading' line that matches pattern."""
     part = re.search(rf"(?ms)^== {heading}\n(.*?)(?=^== |\Z)", log)
@@ -125,6 +123,16 @@ def worst_slack(slacks):
 
 def antenna_nets(log):
     return int(section_number(log, "antenna", r"(?m)^antenna nets = (\d+)\s*$"))
+
+
+def cell_figures(log):
+    """Routed cells (well taps included, fill left out), taps, cell area and die area in um2."""
+    figures = {name: section_number(log, "cells", rf"(?m)^{label} = (\S+)\s*$")
+               for name, label in (("cells", "cells"), ("taps", "taps"), ("cell_area_um2", "cell area"),
+                                   ("die_area_um2", "die area"))}
+    if not 0 < figures["taps"] < figures["cells"] or not 0 < figures["cell_area_um2"] < figures["die_area_um2"]:
+        raise FlowError(f"implausible cell figures {figures}")
+    return figures
 
 
 def drc_markers(report):
@@ -171,9 +179,18 @@ def violations(results, folder):
     return drc, antenna_nets(log)
 
 
+def routed_figures(results, folder):
+    """Cells and area from the checks' log, and the routed controller's current at tt with the code held."""
+    import controller_power
+
+    figures = cell_figures((folder / "checks.log").read_text())
+    figures["routed_controller_ua"] = controller_power.routed_watts(results, folder) / controller_power.VOLTS * 1e6
+    return figures
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or Path.cwd()).resolve()
-    results = shared_flow(folder)
+    results = run_flow(folder / "orfs")
     slacks = corner_slacks(results, folder)
     for corner, pair in slacks.items():
         print(f"{corner} setup slack {pair['setup']:.4f} ns, hold slack {pair['hold']:.4f} ns")
@@ -181,6 +198,9 @@ def main():
     print(f"routing DRC violations {drc}, antenna nets {antenna}")
     print(f"slack_ns = {worst_slack(slacks):.6g}")
     print(f"violations = {drc + antenna}")
+    # beside the rows: the routed controller's cells, area and current with the code held
+    for name, value in routed_figures(results, folder).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

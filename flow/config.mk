@@ -8,9 +8,8 @@ export DESIGN_NICKNAME = scitrim_controller
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(sort $(wildcard $(SCITRIM_ROOT)/rtl/*.sv))
-# Each module goes through ABC alone: flattened, the word and line adders kept ABC busy for over ten minutes
-export SYNTH_HIERARCHICAL = 1
+# the clock gate's simulation model stays out; synthesis takes the kit's cell from the Liberty
+export VERILOG_FILES = $(sort $(filter-out %/clock_gate_model.sv,$(wildcard $(SCITRIM_ROOT)/rtl/*.sv)))
 
 export SDC_FILE = $(SCITRIM_ROOT)/flow/constraint.sdc
 
@@ -21,13 +20,21 @@ export FAST_LIB_FILES = $(SCITRIM_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
+# At 65% utilisation and a placement density of 0.75 the router still had 1,380 violations after
+# 18 CPU-minutes of detailed routing; the cells are spread more thinly instead.
 export CORE_UTILIZATION = 40
 # Pins stay on the top and bottom edges (met2). Pins on met3 at the side edges met the VDD grid's met3
 # shapes there and left 14 spacing faults that the router could not clear.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.5
+# the controller's ports drive the array's lines inside the IP, not pads
+export DONT_BUFFER_PORTS = 1
 export TNS_END_PERCENT = 100
 
-# The flow is the last bench that CI starts, and for its last minutes it runs alone on the machine
-export NUM_CORES = 8
+# Each gated register group gets its own small clock tree. At 1 MHz its skew needs no dummy loads,
+# and hold is repaired after the tree.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+# every core the machine gives, unless the caller sets fewer
+export NUM_CORES ?= $(shell nproc)
 export OR_SEED = 1
