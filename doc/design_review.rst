@@ -46,7 +46,9 @@ that covers it. No limit of the specification was eased.
      - The supply row could pass with a controller drawing 80 uA.
      - Each cell drives its own switch gates from vdd. The convert bench synthesises the controller to
        the kit's standard cells and adds its OpenSTA power at 1 MHz.
-     - The convert bench prints ``analog_ua``, ``controller_ua`` and their sum ``total_ua``.
+     - The convert bench prints ``analog_ua``, the current of its own synthesis of the controller
+       (``controller_synthesised_ua``, without clock tree) and their sum ``total_ua``. The flow bench
+       prints the routed controller's current.
    * - 5
      - A calibration started by the tester had no wake-up, so the first comparison of L bit 2 came
        2 us after pd fell, with the buses slewing from a fixed park level.
@@ -139,5 +141,66 @@ table above.
        state against 0.40 pF in the other, so after the swap sum about 0.7 nA remains.
      - The model has no offset term; at 4 sigma of offset the residue grows.
      - The model takes the comparator's offset and each swap state's hz capacitance.
-     - The search rows at every corner cover the transistors. The model's terms and its yield run
-       are not built yet and stay on the pending list.
+     - The search rows at every corner cover the transistors. The cells bench reads each corner's
+       comparator offsets over 16 instances and the hz capacitance in each swap state, and the
+       model's yield run (``model_yield``, ``comparator_noise``) draws each sample's offset from them.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With every locked row met on the extracted array, the plan gained a section on the work beyond the
+specification: a spare unary cell, a smaller controller, the other blocks drawn and a standby mode.
+A reviewer with no part in it worked cases by hand against that section, the built netlists and the
+RTL. Its cases are numbered on from the tables above. Standby is not built yet, so its two cases
+(15 and 17) have no test; they are listed so that the standby work starts from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 16 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - ``sleep`` raised during a calibration cuts the comparator's bias. ``cmp`` keeps its last value,
+       so every later search ends at the C-DAC's limit and every later cell would be marked failed.
+     - A good part reported unrepairable, and codes from the interrupted cell up off by up to 16 LSB
+       until the next calibration.
+     - Sleep takes effect only while ``busy`` is low, and a ``test`` edge during sleep calibrates after
+       the wake-up.
+     - Nothing yet: standby is not built. The controller bench gets a case with ``sleep`` raised in
+       the middle of a search when it is.
+   * - 16
+     - The controller's 28.2 uA was almost all clock, about 47 nA a flip-flop at 1 MHz, and a
+       sequential word unit still needs 530 to 640 flip-flops.
+     - The 10 uA aim for the controller missed by 2.5 to 3 times, and any standby aim by far more.
+     - The registers that only a calibration writes are clocked through the kit's clock gate, enabled
+       only while they are written.
+     - The flow bench prints the routed controller's current from OpenSTA at tt, 1 MHz, with the
+       code held (``routed_controller_ua``): 9.45 uA against the aim of 10 uA. It is an upper bound, since
+       OpenSTA opens the gates for part of the cycles. The controller bench checks every word and
+       correction with the gates in place.
+   * - 17
+     - In sleep ``vcn`` is held low, the reference branch stops, ``iref`` rises to its source's
+       compliance and turns the start-up device fully on between ``vbp`` and ``vcn``.
+     - 40 to 70 uA in standby against an aim of 1 uA.
+     - A series switch in the start-up device, open in sleep.
+     - Nothing yet: standby is not built. The startup bench gets the release of sleep as a third
+       event, with ``iref`` driven from a source whose compliance is ``vdd``, when it is.
+   * - 18
+     - CI used 347 core-minutes, and every new bench or drawn block adds to it.
+     - Every landing on a 2-core machine passes the 120-minute limit by about 50 minutes.
+     - The cut comes before any new bench, mostly from the fifteen linearity sweeps. Records too long
+       for CI, such as the full calibration on transistors, are make targets whose results are kept
+       under ``runs/``.
+     - Every CI run prints its wall time and core-minutes, and each part's CPU time. The README
+       records the landing run, and ``doc/failures.rst`` ("CI cost") the cost table before and after.
+   * - 19
+     - Prefix sums made after ``busy`` falls leave the first codes after a calibration with stale or
+       zero corrections.
+     - Up to 69 us of codes 9 to 64 LSB off after every calibration.
+     - ``busy`` stays high until the last sum is written.
+     - ``rtl_bench`` checks the correction on the first cycle after ``busy`` falls, after a reset and
+       after a ``test`` edge.
