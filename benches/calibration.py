@@ -1,6 +1,5 @@
 """From this corner's operating points to the model's words and its predicted output."""
 
-import copy
 import sys
 
 import numpy as np
@@ -27,40 +26,36 @@ def output_side(out, low, high):
             as_cells({name: (values[1] - values[0]) / (high - low) for name, values in out.items()} | {"dm": 0.0}))
 
 
-def measure(corner):
-    """Cell currents at the bus and at two output voltages, the mirror's transfer and the LED curve."""
-    levels = cells.bus_levels(corner)
-    _, led_voltage = cells.led_curve(corner, np.linspace(0.5e-6, 45e-6, 10))
+def measure(corner, drift_temp=None):
+    """Cell currents at the bus and at two output voltages, the mirror's transfer and the LED curve.
+
+    With drift_temp, measured["drifted"] holds the same sample's output-side cells at that
+    temperature, at the same out and bus voltages. The LED stand-in's voltage rises by 21 to 38 mV
+    from 27 to 47 C at tt, which through the cells' conductance moves the drift INL by under 0.001
+    LSB, so the voltages of the corner's temperature serve.
+    """
+    levels, into_hz = cells.reference_points(corner)
+    points = cells.cell_points(corner, levels["u15"], drift_temp)
+    led_voltage = points["led"]
     low, high = float(led_voltage[-1]), float(led_voltage[0])
-    out, bus, leakage, iref = cells.cell_currents(corner, levels["u15"], [low, high])
-    out_cells, conductance = output_side(out, low, high)
-    return {
+    found = points["cells"]
+    out_cells, conductance = output_side(found["out"], low, high)
+    measured = {
         "levels": levels,
-        "bus": as_cells(bus),
+        "bus": as_cells(found["bus"]),
         "out": out_cells,
         "conductance": conductance,
         "out_voltage": low,
         "out_voltages": (low, high),
-        "mirror": cells.mirror_transfer(corner, bus),
-        "leakage": leakage,
-        "iref": iref,
+        "mirror": cells.mirror_transfer(into_hz, found["bus"]),
+        "leakage": found["leakage"],
+        "iref": found["iref"],
     }
-
-
-def measure_at(corner, measured, temp):
-    """The same sample's output-side cell currents at another temperature, at the same out and bus voltages.
-
-    The decks run in a folder of their own, so the files of the corner's temperature stay as they were.
-    The LED stand-in's voltage rises by 21 to 38 mV from 27 to 47 C at tt, which through the cells'
-    conductance moves the drift INL by under 0.001 LSB, so the voltages of the corner's temperature serve.
-    """
-    other = copy.copy(corner)
-    other.folder = corner.folder / f"at_{temp:g}c"
-    other.folder.mkdir(exist_ok=True)
-    low, high = measured["out_voltages"]
-    out, _, _, _ = cells.cell_currents(other, measured["levels"]["u15"], [low, high], temp=temp)
-    out_cells, conductance = output_side(out, low, high)
-    return {"out": out_cells, "conductance": conductance, "out_voltage": low, "temp": temp}
+    if drift_temp is not None:
+        drifted, drifted_conductance = output_side(points["drifted"]["out"], low, high)
+        measured["drifted"] = {"out": drifted, "conductance": drifted_conductance, "out_voltage": low,
+                               "temp": drift_temp}
+    return measured
 
 
 def search(measured, name):

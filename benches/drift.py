@@ -64,7 +64,7 @@ def check_moved(before, after):
 def drift_inl_dnl(words, drifted, voltages):
     """Model INL and DNL in LSB of the cells at the drift temperature, corrected by the words taken earlier.
 
-    drifted holds out, conductance and out_voltage as calibration.measure_at gives them, and voltages
-    is the voltage at out at each code.
+    drifted holds out, conductance and out_voltage as calibration.measure gives them under "drifted",
+    and voltages is the voltage at out at each code.
     """
     return model.inl_dnl(calibration.predicted_output(drifted, words, np.asarray(voltages, dtype=float)))

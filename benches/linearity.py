@@ -14,14 +14,13 @@ from calibration import model
 
 def main():
     corner = spicedeck.Corner()
-    measured = calibration.measure(corner)
-    w, words = calibration.words(measured)
-    corrections = model.correction_words(words)
-
     # The words serve wherever the temperature goes, so the same sample's cells are measured again
     # 20 C toward the middle of the range, to be corrected by this temperature's words.
-    drifted = calibration.measure_at(corner, measured, drift.drift_temperature(os.environ.get("SIGNOFF_TEMP")))
+    measured = calibration.measure(corner, drift.drift_temperature(os.environ.get("SIGNOFF_TEMP")))
+    drifted = measured["drifted"]
     drift.check_moved(measured["out"], drifted["out"])
+    w, words = calibration.words(measured)
+    corrections = model.correction_words(words)
 
     currents, voltages = sweep.output_currents(corner, "calibrated", corrections)
     inl, dnl = model.inl_dnl(currents)
