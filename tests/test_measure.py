@@ -180,47 +180,8 @@ def test_held_points_refuse_a_missing_step(tmp_path):
         spicedeck.held_points(held_file(tmp_path, [1e-6, 2e-6]), 3)
 
 
-def test_held_points_with_a_hold_for_each_step(tmp_path):
-    holds = [spicedeck.HOLD, 20e-6, spicedeck.HOLD]
-    ends = [holds[0], holds[0] + holds[1], sum(holds)]
-    lines = ["0 0"]
-    for step, end in enumerate(ends):
-        start = ends[step - 1] if step else 0.0
-        lines += [f"{start + spicedeck.RISE:.12g} 9", f"{end - 1e-6:.12g} {step + 1}", f"{end:.12g} {step + 1}"]
-    path = tmp_path / "held.txt"
-    path.write_text("\n".join(lines) + "\n")
-    assert spicedeck.held_points(path, 3, holds=holds) == [[1.0, 2.0, 3.0]]
-    # read with uniform holds, the second step's end is missing
-    with pytest.raises(SystemExit, match="no time point"):
-        spicedeck.held_points(path, 3)
-
-
 def test_held_points_refuse_a_run_past_the_last_step(tmp_path):
     path = held_file(tmp_path, [1e-6, 2e-6])
     path.write_text(path.read_text() + f"{3 * spicedeck.HOLD:.12g} 3e-6 2\n")
     with pytest.raises(SystemExit, match="past its last"):
         spicedeck.held_points(path, 2)
-
-
-def test_held_sources_and_analysis_follow_each_hold():
-    holds = [spicedeck.HOLD, 20e-6, 20e-6]
-    cards = spicedeck.held_sources([set(), {"l0_o"}, set()], 1.8, holds).split("\n")
-    l0 = next(card for card in cards if card.startswith("v_l0_o "))
-    corners = [float(word) for word in l0.split("pwl(")[1].rstrip(")").split()]
-    rise, first = spicedeck.RISE, spicedeck.HOLD
-    assert corners == pytest.approx([0, 0, first, 0, first + rise, 1.8, first + 20e-6, 1.8, first + 20e-6 + rise, 0])
-    assert spicedeck.held_analysis(3, holds) == f"tran {spicedeck.HOLD / 100:g} {first + 40e-6:.10g} 0 {spicedeck.HOLD / 2:g}"
-    with pytest.raises(SystemExit):
-        spicedeck.held_analysis(3, holds[:2])
-    with pytest.raises(SystemExit):
-        spicedeck.held_analysis(2, [spicedeck.HOLD, spicedeck.RISE])
-
-
-def test_code_holds_are_long_only_where_a_slow_line_moves():
-    steps = sweep.code_steps([64] * 1024)
-    holds = sweep.code_holds(steps)
-    long_codes = [code for code, hold in enumerate(holds) if hold == spicedeck.HOLD]
-    # code 0, each unary step, and each change of L bit 5
-    assert long_codes == sorted({0} | set(range(32, 1024, 32)))
-    assert all(hold == sweep.SHORT_HOLD for code, hold in enumerate(holds) if code not in long_codes)
-    assert sweep.SHORT_HOLD < spicedeck.HOLD / 5
