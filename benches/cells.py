@@ -101,7 +101,7 @@ def reference_deck(corner):
             # The mirror pushes current into the held bus, which leaves through the meter's positive node.
             control += ["op", f"let hz_{swap}_{load} = i(v{held})", f"print hz_{swap}_{load}"]
     return (SUPPLY + controls(pd=0, eq=1) + spicedeck.line_sources(search_levels(REF_CELLS[0]), corner.vdd) + "\n"
-            + circuit() + HOLDING.format(open=OPEN) + ".options itl2=300 klu\n"
+            + circuit() + HOLDING.format(open=OPEN) + spicedeck.SWEEP_OPTIONS + "\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n")
 
 

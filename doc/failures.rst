@@ -107,6 +107,82 @@ more; select lines driven by behavioural sources, with no breakpoint at the ramp
 Codes in Gray order flipped 170 select lines instead of 296 over 128 codes but saved only 7% of the
 iterations, and reltol=3e-3 saved 6%. The time steps that regrow after each ramp set the cost.
 
+Static sweep: cost of a linearity run
+-------------------------------------
+
+A linearity run took seven decks: ref, the LED curve, the cell currents, the mirror in each swap
+state, the cell currents at the drift temperature, and the 1024-code sweep. Each deck spent about 30 s
+of CPU reading and expanding the whole top before its first analysis: the ref deck with its analyses
+cut out took 34 s of CPU on the loaded machine (``rusage all``: 3.8 s of loading and 77 s of wall time
+in subcircuit and parameter expansion), while the six operating points of ref and the mirror and the
+LED curve together took 4,760 Newton iterations, about 25 s. So the operating points now run in two
+decks.
+
+* ref and the mirror share ``reference``. Both want the sense path powered up; the bus that the mirror
+  holds at ref is held through a resistor that alter switches between 1 Ohm and 1e15 Ohm. On tt sample
+  2 both levels of ref came out as before to the six digits echoed, and the mirror's four currents
+  within 1.2e-14 A.
+* The LED curve, the cell currents and the cell currents at the drift temperature share ``cells``.
+  The LED stand-in sits on a node of its own there, so its curve does not depend on what holds out and
+  the buses; its voltages came out the same to the last digit written. ``option temp`` between the two
+  transients keeps the mismatch draws: a unit device gave the same current to ten digits as a deck
+  with ``.temp 47``. The bus block now comes last, so that the run at the drift temperature, which
+  never used it, stops before it (58 held steps instead of 87). Every cell current agreed with the
+  separate decks within 1e-5 nA.
+
+We first put every measurement in one deck, out and the buses forced through such switched resistors
+in the cell-current transient too. The operating points agreed, but that transient had spent more
+than 4 minutes of CPU without finishing, against about 60 s with the sources on out and the buses,
+so the transients keep their sources.
+
+We also tried shorter holds for the codes that move neither a unary cell nor L bit 5 (992 of the
+1024), since every other code moves at most 16 LSB of cells. On the first 64 codes of tt sample 2
+they looked safe:
+
+==========================================  ==========  ===========  ======================  ===========
+holds                                       iterations  time points  largest last-step move  worst code
+==========================================  ==========  ===========  ======================  ===========
+200 us at every code (128 codes, per 64)    4,810       1,215        (reference)             (reference)
+200 us at unary and L5 steps, else 20 us    4,075       968          3.4 pA                  0.0013 nA
+same, abstol=1e-10                          4,051       967          3.5 pA                  0.0009 nA
+200 us at unary and L5 steps, else 5 us      3,805       846          69 pA                   0.021 nA
+==========================================  ==========  ===========  ======================  ===========
+
+On all 1024 codes, though, holds of 20 us left a code that moves L bit 3 near full scale moving by
+up to 38 pA over its last time step (tt samples 4 and 5, codes 936 to 1016), so the settling test
+stopped two of the five runs; the others printed INL within 0.0004 LSB of the 200 us sweep. Holds of
+5 us moved by 69 pA already in the first 64 codes, and a looser abstol left the iterations at about
+four a time point. Every code still holds for 200 us. Each trial ran ``ngspice -b`` with ``rusage
+all`` on sample 2's sweep deck from ``signoff sim signoff/scitrim.toml linearity --corner tt``, cut
+to its first codes, and compared each code with the same deck at 200 us.
+
+Each deck's CPU in seconds, the mean of the five samples, from ``signoff sim
+signoff/scitrim.toml linearity --corner tt`` (and ``--corner ss_cold``) before and after, each run
+beside others on 8 cores with load averages of 10 to 20:
+
+====================================  =========  ========  ==============  =============
+deck                                  tt before  tt after  ss_cold before  ss_cold after
+====================================  =========  ========  ==============  =============
+ref                                   39.6                 38.9
+mirror, swap 0                        41.6                 39.1
+mirror, swap 1                        43.8                 40.9
+reference (ref and mirror)                       51.5                      46.3
+LED curve                             38.3                 35.3
+cell currents                         95.5                 84.3
+cell currents, drift temperature      90.3                 88.7
+cells (LED curve, both temperatures)             127.3                     127.3
+operating points in all               349.1      178.8     327.2           173.6
+sweep (the same deck)                 738.4      615.5     665.1           598.4
+run                                   1087.6     794.4     992.4           772.0
+====================================  =========  ========  ==============  =============
+
+The operating points take half the CPU they took. The sweep's deck is unchanged, code for code the
+same currents, so its 17% less at tt and 10% at ss_cold is the machine's load, which moves CPU times
+by that much from run to run. Every figure that the bench printed, words included, came out the same
+at both corners, apart from model_gap_lsb by at most 1.7e-7 LSB and drift_inl_lsb and model_inl_lsb
+by 1e-6 LSB in one ss_cold sample. The sweep, still about 75 Newton iterations a
+code, is now about three quarters of a run.
+
 Sense path lost a small comparison after a large one
 ----------------------------------------------------
 
