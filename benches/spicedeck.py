@@ -247,6 +247,8 @@ def held_points(path, count, settled=(0,)):
             if abs(moved) > SETTLED:
                 raise SystemExit(f"{path}: held step {step} did not settle, column {column} moved {moved:.3g}")
         picked.append(rows[index][1:])
+    if index != len(rows) - 1:
+        raise SystemExit(f"{path}: the transient ran past its last held step")
     return [list(column) for column in zip(*picked)]
 
 

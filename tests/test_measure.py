@@ -178,3 +178,10 @@ def test_held_points_refuse_a_step_that_still_moves(tmp_path):
 def test_held_points_refuse_a_missing_step(tmp_path):
     with pytest.raises(SystemExit, match="no time point"):
         spicedeck.held_points(held_file(tmp_path, [1e-6, 2e-6]), 3)
+
+
+def test_held_points_refuse_a_run_past_the_last_step(tmp_path):
+    path = held_file(tmp_path, [1e-6, 2e-6])
+    path.write_text(path.read_text() + f"{3 * spicedeck.HOLD:.12g} 3e-6 2\n")
+    with pytest.raises(SystemExit, match="past its last"):
+        spicedeck.held_points(path, 2)
