@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import spicedeck
 
@@ -31,13 +32,16 @@ def build(corner, top, bench_sources):
     return target
 
 
-def cards(library, inputs, outputs, vdd):
-    """d_cosim between bridges with 2 ns edges; each output drives its line through a logic output's resistance."""
+def cards(library, inputs, outputs, vdd, analog_inputs=None):
+    """d_cosim between bridges with 2 ns edges; each output drives its line through a logic output's resistance.
+
+    Inputs not in analog_inputs (all of them by default) must already be digital nodes named NAME_digital."""
     if len(outputs) != 72:
         raise SystemExit(f"the controller has 72 outputs, not {len(outputs)}")
+    analog_inputs = inputs if analog_inputs is None else analog_inputs
     digital_in = [f"{name}_digital" for name in inputs]
     digital_out = [f"{name}_digital" for name in outputs]
-    lines = [f"abridge_in [{' '.join(inputs)}] [{' '.join(digital_in)}] to_logic",
+    lines = [f"abridge_in [{' '.join(analog_inputs)}] [{' '.join(name + '_digital' for name in analog_inputs)}] to_logic",
              f".model to_logic adc_bridge in_low={vdd * 0.5} in_high={vdd * 0.5} rise_delay=1n fall_delay=1n",
              f"acontroller [{' '.join(digital_in)}] [{' '.join(digital_out)}] controller",
              f'.model controller d_cosim simulation="{library}"',
@@ -47,15 +51,55 @@ def cards(library, inputs, outputs, vdd):
     return "\n".join(lines)
 
 
-def engine_circuit(library, vdd, release_us=1.5):
-    """Supply, iref, clock and reset through their source impedances, the controller between its bridges,
-    the analog top and the LED stand-in, for the benches whose RTL answers to cmp."""
+# The clock's first rising edge starts at 0.5 us, and the analog clock and reset ramp over 2 ns.
+CLOCK_START_US = 0.5
+# An analog edge crosses the bridge's threshold half way up its ramp and reaches the RTL 1 ns later.
+EDGE_DELAY_US = 0.002
+
+
+def clock_table(path, release_us, stop_us):
+    """The clock and reset for d_source, each edge when the analog sources' edge would reach the RTL.
+
+    Each line holds a time in seconds and the states of clk and rst_n; the clock runs at 1 MHz up to stop_us.
+    """
+    if not 0 < release_us < stop_us:
+        raise ValueError(f"the reset must be released within the run, not at {release_us:g} us of {stop_us:g} us")
+    changes = [(release_us + EDGE_DELAY_US, "rst_n", "1s")]
+    cycle = 0
+    while CLOCK_START_US + cycle + EDGE_DELAY_US < stop_us:
+        changes.append((CLOCK_START_US + cycle + EDGE_DELAY_US, "clk", "1s"))
+        if CLOCK_START_US + cycle + 0.5 + EDGE_DELAY_US < stop_us:
+            changes.append((CLOCK_START_US + cycle + 0.5 + EDGE_DELAY_US, "clk", "0s"))
+        cycle += 1
+    state = {"clk": "0s", "rst_n": "0s"}
+    rows = {0.0: "0s 0s"}
+    for time, name, level in sorted(changes):
+        state[name] = level
+        # edges that meet at one instant share a row
+        rows[round(time * 1e-6, 15)] = f"{state['clk']} {state['rst_n']}"
+    Path(path).write_text("".join(f"{time:.12g} {levels}\n" for time, levels in rows.items()))
+    return cycle
+
+
+def engine_circuit(library, vdd, release_us=1.5, clock_file=None):
+    """Supply, iref, clock and reset, the controller between its bridges, the analog top and the LED
+    stand-in, for the benches whose RTL answers to cmp.
+
+    The clock and reset are analog sources through their source impedances, or with clock_file, the
+    digital table that clock_table() wrote, which spares the analog steps of 400 edges a run.
+    """
     outputs = ["pd", "swap", "eq", "cmp_clk", *spicedeck.LINES]
-    return ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\n"
-            "iref vdd iref_source 1u\nriref vdd iref_source 100meg\nvref_meter iref_source iref 0\n"
-            "vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)\nrclk clk_source clk 200\n"
-            f"vreset reset_source 0 pwl(0 0 {release_us:g}u 0 {release_us + 0.002:g}u {{vdd}})\n"
-            "rreset reset_source rst_n 200\n"
-            + cards(library, ["clk", "rst_n", "cmp"], outputs, vdd) + "\n"
+    supply = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\n"
+              "iref vdd iref_source 1u\nriref vdd iref_source 100meg\nvref_meter iref_source iref 0\n")
+    if clock_file is None:
+        clock = ("vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)\nrclk clk_source clk 200\n"
+                 f"vreset reset_source 0 pwl(0 0 {release_us:g}u 0 {release_us + 0.002:g}u {{vdd}})\n"
+                 "rreset reset_source rst_n 200\n"
+                 + cards(library, ["clk", "rst_n", "cmp"], outputs, vdd) + "\n")
+    else:
+        clock = (f"aclock [clk_digital rst_n_digital] clock_table\n"
+                 f'.model clock_table d_source(input_file="{clock_file}")\n'
+                 + cards(library, ["clk", "rst_n", "cmp"], outputs, vdd, analog_inputs=["cmp"]) + "\n")
+    return (supply + clock
             + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
             "xled vled out led_mirror\n")

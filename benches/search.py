@@ -11,8 +11,37 @@ import spicedeck
 # word index in the engine's order, and the cell's name
 SEARCHED = {18: "u15", 3: "l5", 0: "l2"}
 BENCH_SOURCES = ["benches/line_pack.sv", "benches/bench_lines.sv", "benches/search_bench.sv"]
-# The last word comes out at 177.5 us, after the wake-up and three cells of about 36 cycles at 1 MHz.
-STOP_US = 200
+WORD = re.compile(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$")
+
+# Engine timing in 1 us clock cycles, from rtl/scitrim_search.sv and benches/search_bench.sv. A cell
+# takes the bench's wait of IDLE cycles, the start, a settle, two searches of 8 comparisons of 2 cycles
+# with a settle between them, and the cycle that prints its word. The first cell's wake-up takes the
+# place of its settle.
+RELEASE_US = 1.5
+IDLE = 2
+WAKE_CYCLES = 64
+CELL_CYCLES = IDLE + 1 + 1 + 2 * 2 * 8 + 1 + 1
+# The release edge is the first of the run's cycles, so the last word is printed 176 cycles after it,
+# at 177.5 us. We stop one cycle later: an engine one cycle longer returns no word and fails the bench.
+LAST_WORD_US = RELEASE_US + WAKE_CYCLES - 1 + len(SEARCHED) * CELL_CYCLES - 1
+STOP_US = LAST_WORD_US + 1
+
+
+def engine_words(log):
+    """(d1, d2, w) in units for each searched cell, from the wrapper's lines in the engine's order."""
+    found = {}
+    for index, word, first, second in WORD.findall(log):
+        index = int(index)
+        if index in found:
+            raise SystemExit(f"the engine returned word {index} twice")
+        # d1 and d2 come in half units, the word in units
+        if 2 * int(word) != int(first) + int(second):
+            raise SystemExit(f"word {index} = {word} is not (d1 + d2) / 2 = ({first} + {second}) / 2")
+        found[index] = (int(first) / 2, int(second) / 2, int(word))
+    for index, name in SEARCHED.items():
+        if index not in found:
+            raise SystemExit(f"the engine returned no word for {name}")
+    return {name: found[index] for index, name in SEARCHED.items()}
 
 
 def main():
@@ -20,12 +49,15 @@ def main():
     measured = calibration.measure(corner)
     expected = {name: calibration.search(measured, name) for name in SEARCHED.values()}
     library = cosim.build(corner, "search_bench", BENCH_SOURCES)
+    clock_file = corner.folder / "clock.txt"
+    cosim.clock_table(clock_file, RELEASE_US, STOP_US)
 
-    body = (cosim.engine_circuit(library, corner.vdd)
-            # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear.
+    # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear. The clock is
+    # digital and the step may grow to 1 us, so the wake-up and the idle cycles cost few steps.
+    body = (cosim.engine_circuit(library, corner.vdd, RELEASE_US, clock_file=clock_file)
             + spicedeck.TRANSIENT_OPTIONS + "\n"
-            ".control\nset num_threads=1\n"
-            f"tran 50n {STOP_US}u 0 100n\n.endc\n")
+            ".control\nset num_threads=1\nsave v(cmp)\n"
+            f"tran 50n {STOP_US:g}u 0 1u\n.endc\n")
     log = spicedeck.run(corner, "search", spicedeck.deck(corner, "search", body))
 
     # analog figures of this sample beside the word counts, so the samples can be told apart
@@ -36,16 +68,12 @@ def main():
         spicedeck.print_number(f"mirror_gain_swap{swap}", measured["mirror"][swap]["gain"])
         spicedeck.print_number(f"mirror_offset_swap{swap}_na", measured["mirror"][swap]["offset"] * 1e9)
 
-    found = {}
-    for cell, word, first, second in re.findall(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$", log):
-        found[int(cell)] = (int(first) / 2, int(second) / 2, int(word))
-    for index, name in SEARCHED.items():
-        if index not in found:
-            raise SystemExit(f"the engine returned no word for {name}")
-        for source, (d1, d2, w) in (("transistors", found[index]), ("model", expected[name])):
+    found = engine_words(log)
+    for name in SEARCHED.values():
+        for source, (d1, d2, w) in (("transistors", found[name]), ("model", expected[name])):
             print(f"{name} {source}: d1 = {d1:+.1f} d2 = {d2:+.1f} w = {w:+d}")
         figure = "l2_word_error_codes" if name == "l2" else "word_error_codes"
-        spicedeck.print_number(figure, measure.word_error(found[index][2], expected[name][2]))
+        spicedeck.print_number(figure, measure.word_error(found[name][2], expected[name][2]))
 
 
 if __name__ == "__main__":
