@@ -134,3 +134,61 @@ LSB, so the model's side is settled, and some other small effect in the transist
 search outweighs it in both swap states. No circuit change can set the sign of a difference that small, and
 any mismatch moves the balance nA away from zero. The row stays in ``signoff/pending`` as out of reach,
 with its best figure of 2 codes.
+
+Leakage of the idle bus switches
+--------------------------------
+
+One effect that the swap does not cancel is the current that the idle cells' off bus switches take
+from the buses: 25 switches hang on ``busa`` during L bit 2's search (the unary cells, L bits 3 to 5
+and the C-DAC) and 11 on ``busb``. The cell-current deck holds the buses by sources and takes each
+cell's current as a difference between steps, so these currents are not in the model's DC currents.
+``runs/corners/bus_leakage.py`` sizes them. It sets the select lines of L bit 2's search with the
+sense path on and the equalise switch closed, moves the bus terminal of each idle switch to a node
+of its own held at its bus's voltage, and reads the current into those nodes; an ideal open would
+take none. It ran as
+
+.. code-block:: sh
+
+   signoff sim runs/corners/bus_leakage.toml bus_leakage --corner tt,ss_cold,ff_hot,ss_low_supply_hot -j 2 --out build/bus_leakage
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bus voltage (V)
+     - Taken from busa (pA)
+     - Taken from busb (pA)
+     - busa less busb (pA)
+   * - tt
+     - 0.855
+     - 21.4
+     - 9.4
+     - 12.0
+   * - ss_cold
+     - 0.610
+     - 15.2
+     - 6.7
+     - 8.5
+   * - ff_hot
+     - 1.130
+     - 32.9
+     - 13.6
+     - 19.3
+   * - ss_low_supply_hot
+     - 0.743
+     - 23.2
+     - 9.3
+     - 13.9
+
+The figures are the same in both swap states. They follow the bus voltage at 1 pS a switch, which is
+ngspice's gmin across each switch's junction, and real leakage adds only 0.04 pA on ``busa`` at tt
+and about 4.7 pA at 70 C (1.1 pA on ``busb`` at the crossing). At most 33 pA, they are under a hundredth
+of the half C-DAC unit (5 nA) that a search resolves, so the locked rows do not feel them.
+
+They do not explain the crossing either. The mirror-transfer decks of the model hold the whole top
+with the same idle switches, so the offsets that they give the model already carry the difference:
+busa's excess adds to the diode side in swap 0 and to the ``hz`` side in swap 1. At the crossing the
+model's offsets were +0.022 and -0.005 nA (attempt 2), half their difference 13.5 pA against the
+13.9 pA measured here. Adding the leakage to the DC currents would count it twice. And its sign is
+the model's: ``busa`` takes more, so L bit 2 on ``busa`` looks larger and its word goes toward -1,
+while the transistors read +1. The row therefore stays listed.

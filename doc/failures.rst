@@ -200,3 +200,49 @@ finishing, both in the synthesis that the supply row's power needs and in the fl
 are now registered after the word arithmetic (304 flip-flops more, and ``busy`` stays high two cycles
 longer so that the registers hold the new words before the lines return to ``code``), and the flow
 synthesises each module on its own (``SYNTH_HIERARCHICAL``). Synthesis then takes under a minute.
+
+Search bench too slow for CI
+----------------------------
+
+The search bench's transient, 200 us of the whole analog top with the wake-up and six searches in
+d_cosim, cost 624 and 656 s of CPU for the two tt samples of ``signoff sim signoff/scitrim.toml search
+--corner tt`` on a loaded machine, and each run paid about 250 s more for its operating-point decks.
+Its 16,100 time points went to two things. The analog clock's 2 ns edges each forced about a dozen
+short steps, and the 100 ns step limit added ten more a microsecond, even through the 64 idle cycles
+of the wake-up. Each of the 215 clock edges of the searches cost about 55 steps more, while the select
+lines, the drivers and the latch switch. The clock's steps were waste: the clock and the reset reach
+only the RTL, through ``adc_bridge``. They now come from a ``d_source`` table with the same edge times
+as the bridge gave them (``cosim.clock_table``), the step may grow to 1 us, and the run stops one cycle
+after the last word instead of at 200 us. The wake-up then costs about ten steps in 10 us.
+
+The searches' own steps barely moved with the usual settings. We ran each trial on the deck of tt
+sample 1, as ``ngspice -b`` with the run's start-up file and ``.options acct``, two at a time beside
+the other helpers' runs, and the short ones to 80 us, which holds the wake-up and the first five
+comparisons. Steps counts every step tried, the rejected ones too:
+
+=========================================  ======  ==========  ==========
+trial                                      steps   iterations  CPU, s
+=========================================  ======  ==========  ==========
+bench as it was, 200 us, five nodes saved  19,812  66,484      689
+digital clock, step limit left to ngspice  17,888  61,910      647
+digital clock, step up to 1 us, 179.5 us   15,262  57,297      558
+same, trtol 30, or itl4 30 or 100          15,262  57,297      536 to 585
+same, 178.5 us                             15,261  57,294      504
+same, reltol 3e-3                          10,329  43,635      394
+same, reltol 1e-2                          6,181   27,156      260
+to 80 us, digital clock, step up to 1 us   2,164   7,895       103
+to 80 us, select line edges of 0.2 ns      1,984   7,076       98
+to 80 us, abstol 1e-11 and vntol 1e-5      2,144   7,750       93
+to 80 us, reltol 3e-3                      1,455   5,927       81
+to 80 us, reltol 1e-2                      931     3,957       65
+=========================================  ======  ==========  ==========
+
+Neither trtol (30 and 100) nor itl4 changed a single step, so the steps are set by the bridges'
+breakpoints, by d_cosim cutting back each step that passed a clock edge, and by Newton's tolerance,
+reltol. Left to itself, ngspice limits the step to the 50 ns of tstep. Every full trial gave the words
+of the bench as it was. For reltol we also compared the comparator's input, ``hz`` less ``ref`` 1 ns
+before each of the 48 latch clocks, against the run at the default: at 3e-3 it moved by 4 uV in the
+median and at most 0.5 mV on an input of 11 mV; at 1e-2 every input moved by about 0.1 mV, and the
+smallest, 0.03 mV at the last comparison of L bit 2, changed sign. The bench takes 3e-3
+(``benches/search.py``), which gave the same words in both tt samples (394 and 384 s of CPU for the
+transient). Sharper select lines would change the stimulus, so they stay at 2 ns.

@@ -87,3 +87,17 @@ def test_clock_table_reset_between_edges(tmp_path):
 def test_clock_table_reset_after_stop_fails(tmp_path):
     with pytest.raises(ValueError, match="released"):
         cosim.clock_table(tmp_path / "clock.txt", 5.0, 4.0)
+
+
+def test_engine_circuit_with_table_has_no_analog_clock():
+    text = cosim.engine_circuit("/lib/search_bench.so", 1.8, 1.5, clock_file="/run/clock.txt")
+    assert "vclk" not in text and "vreset" not in text
+    assert 'd_source(input_file="/run/clock.txt")' in text
+    assert "abridge_in [cmp] [cmp_digital] to_logic" in text
+    assert "acontroller [clk_digital rst_n_digital cmp_digital]" in text
+
+
+def test_engine_circuit_without_table_keeps_the_analog_clock():
+    text = cosim.engine_circuit("/lib/calibrate_bench.so", 1.8, 1.5)
+    assert "vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)" in text
+    assert "abridge_in [clk rst_n cmp] [clk_digital rst_n_digital cmp_digital] to_logic" in text

@@ -3,7 +3,8 @@
 A copy of the extracted array moves the bus terminal of every idle cell's bus switch onto a node of
 its own, held at its bus's voltage by a 0 V meter behind a unity buffer. The devices keep their
 order, so the mismatch draws stay those of the bench's other decks. The meter's current is what
-those switches take from the bus; an ideal open would take nothing.
+those switches take from the bus; an ideal open would take nothing. Most of it is the simulator's
+gmin of 1 pS across each switch's bus junction, which the other decks carry as well.
 """
 
 import re
