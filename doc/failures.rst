@@ -246,3 +246,21 @@ median and at most 0.5 mV on an input of 11 mV; at 1e-2 every input moved by abo
 smallest, 0.03 mV at the last comparison of L bit 2, changed sign. The bench takes 3e-3
 (``benches/search.py``), which gave the same words in both tt samples (394 and 384 s of CPU for the
 transient). Sharper select lines would change the stimulus, so they stay at 2 ns.
+
+Through signoff, ``signoff sim signoff/scitrim.toml search --corner tt`` printed these costs of the
+search deck, before (analog clock, 200 us) and after (digital clock, 178.5 us, reltol 3e-3), the
+two samples running side by side with the other helpers' runs on the machine:
+
+======  =========  ========
+sample  before, s  after, s
+======  =========  ========
+1       655.8      344.3
+2       623.7      331.4
+======  =========  ========
+
+Both samples gave the same words as before: u15 d1 = -1.5, d2 = +5.5, w = +4, l5 -1.5, +2.5, +1 and
+l2 -0.5, +1.5, +1 in sample 1, and u15 -10.5, +12.5, +2, l5 -7.5, +7.5, 0 and l2 -3.5, +3.5, 0 in
+sample 2. The whole command took 21.3 minutes of user CPU against 31.9 before; the five
+operating-point decks of each sample took about 230 s beside the search deck. The search deck is still
+about twice the 3 core-minutes we aimed for; what is left is about 55 steps at each of the 215 clock
+edges of the searches, where the select lines, their drivers and the latch switch.
