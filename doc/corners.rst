@@ -132,8 +132,15 @@ the DC currents solved at tolerances a thousand times tighter. Each gave 2 codes
 currents L bit 2's reference exceeds the bit by 3.8 pA at both tolerances, a ten-thousandth of an
 LSB, so the model's side is settled, and some other small effect in the transistors' transient
 search outweighs it in both swap states. No circuit change can set the sign of a difference that small, and
-any mismatch moves the balance nA away from zero. The row stays in ``signoff/pending`` as out of reach,
-with its best figure of 2 codes.
+any mismatch moves the balance nA away from zero.
+
+A fourth search (``runs/attempts/crossed_search_zero_balance_4.md``) ran on the present, cheaper
+search bench, whose transient solves at reltol 3e-3 with a digital clock. It gave d1 = +0.5, d2 = -0.5,
+w = 0 for L bit 2, 1 code from the model's -1 and within the row's limit. The same deck at ngspice's
+default reltol of 1e-3 gave +1 again, 2 codes, and so did L bit 5 by one code. The sign that the
+transistor search reads at this balance therefore follows Newton's tolerance: 3.8 pA lies below what
+the transient resolves, and neither figure says more than that the cell is balanced within half a
+C-DAC unit. The row stays in ``signoff/pending`` with that reason.
 
 Leakage of the idle bus switches
 --------------------------------
@@ -191,4 +198,6 @@ busa's excess adds to the diode side in swap 0 and to the ``hz`` side in swap 1.
 model's offsets were +0.022 and -0.005 nA (attempt 2), half their difference 13.5 pA against the
 13.9 pA measured here. Adding the leakage to the DC currents would count it twice. And its sign is
 the model's: ``busa`` takes more, so L bit 2 on ``busa`` looks larger and its word goes toward -1,
-while the transistors read +1. The row therefore stays listed.
+while the transistors read +1. In the fourth search's deck we also moved the idle switches of the
+unary cells and the L bits off the buses onto held nodes, an ideal open; L bit 2's word stayed as it
+was. The row therefore stays listed.
