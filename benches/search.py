@@ -25,10 +25,6 @@ CELL_CYCLES = IDLE + 1 + 1 + 2 * 2 * 8 + 1 + 1
 # at 177.5 us. We stop one cycle later: an engine one cycle longer returns no word and fails the bench.
 LAST_WORD_US = RELEASE_US + WAKE_CYCLES - 1 + len(SEARCHED) * CELL_CYCLES - 1
 STOP_US = LAST_WORD_US + 1
-# Three times ngspice's default: a quarter fewer Newton iterations, and the comparator's input at
-# each of the 48 latches of a tt run moved by 4 uV in the median, at most 0.5 mV on an input of 11 mV.
-# At 1e-2 every input moved by about 0.1 mV and the smallest, 0.03 mV, changed sign.
-RELTOL = 3e-3
 
 
 def engine_words(log):
@@ -57,9 +53,10 @@ def main():
     cosim.clock_table(clock_file, RELEASE_US, STOP_US)
 
     # Trapezoidal integration leaves a slow phantom current in the cells, so we use gear. The clock is
-    # digital and the step may grow to 1 us, so the wake-up costs few steps.
+    # digital and the step may grow to 1 us, so the wake-up costs few steps. We keep ngspice's reltol:
+    # at 3e-3 one comparison of u15 at ss_cold, sample 1, came out the other way.
     body = (cosim.engine_circuit(library, corner.vdd, RELEASE_US, clock_file=clock_file)
-            + spicedeck.TRANSIENT_OPTIONS + f" reltol={RELTOL:g}\n"
+            + spicedeck.TRANSIENT_OPTIONS + "\n"
             ".control\nset num_threads=1\nsave v(cmp)\n"
             f"tran 50n {STOP_US:g}u 0 1u\n.endc\n")
     log = spicedeck.run(corner, "search", spicedeck.deck(corner, "search", body))

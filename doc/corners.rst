@@ -134,12 +134,12 @@ LSB, so the model's side is settled, and some other small effect in the transist
 search outweighs it in both swap states. No circuit change can set the sign of a difference that small, and
 any mismatch moves the balance nA away from zero.
 
-A fourth search (``runs/attempts/crossed_search_zero_balance_4.md``) ran on the present, cheaper
-search bench, whose transient solves at reltol 3e-3 with a digital clock. It gave d1 = +0.5, d2 = -0.5,
-w = 0 for L bit 2, 1 code from the model's -1 and within the row's limit. The same deck at ngspice's
-default reltol of 1e-3 gave +1 again, 2 codes, and so did L bit 5 by one code. The sign that the
-transistor search reads at this balance therefore follows Newton's tolerance: 3.8 pA lies below what
-the transient resolves, and neither figure says more than that the cell is balanced within half a
+A fourth search (``runs/attempts/crossed_search_zero_balance_4.md``) ran on the cheaper search bench
+with a digital clock, at first at reltol 3e-3. It gave d1 = +0.5, d2 = -0.5, w = 0 for L bit 2, 1 code
+from the model's -1 and within the row's limit. The same deck at ngspice's default reltol of 1e-3,
+which the bench keeps, gave +1 again, 2 codes, and L bit 5 one code. The sign that the transistor
+search reads at this balance therefore follows Newton's tolerance: 3.8 pA lies below what the
+transient resolves, and neither figure says more than that the cell is balanced within half a
 C-DAC unit. The row stays in ``signoff/pending`` with that reason.
 
 Leakage of the idle bus switches

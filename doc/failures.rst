@@ -239,28 +239,33 @@ to 80 us, reltol 1e-2                      931     3,957       65
 
 Neither trtol (30 and 100) nor itl4 changed a single step, so the steps are set by the bridges'
 breakpoints, by d_cosim cutting back each step that passed a clock edge, and by Newton's tolerance,
-reltol. Left to itself, ngspice limits the step to the 50 ns of tstep. Every full trial gave the words
-of the bench as it was. For reltol we also compared the comparator's input, ``hz`` less ``ref`` 1 ns
-before each of the 48 latch clocks, against the run at the default: at 3e-3 it moved by 4 uV in the
-median and at most 0.5 mV on an input of 11 mV; at 1e-2 every input moved by about 0.1 mV, and the
-smallest, 0.03 mV at the last comparison of L bit 2, changed sign. The bench takes 3e-3
-(``benches/search.py``), which gave the same words in both tt samples (394 and 384 s of CPU for the
-transient). Sharper select lines would change the stimulus, so they stay at 2 ns.
+reltol. Left to itself, ngspice limits the step to the 50 ns of tstep. Every full trial at tt gave the
+words of the bench as it was. For reltol we also compared the comparator's input, ``hz`` less ``ref``
+1 ns before each of the 48 latch clocks, against the run at the default: at 3e-3 it moved by 4 uV in
+the median and at most 0.5 mV on an input of 11 mV; at 1e-2 every input moved by about 0.1 mV, and the
+smallest, 0.03 mV at the last comparison of L bit 2, changed sign. Sharper select lines would change
+the stimulus, so they stay at 2 ns.
 
-Through signoff, ``signoff sim signoff/scitrim.toml search --corner tt`` printed these costs of the
-search deck, before (analog clock, 200 us) and after (digital clock, 178.5 us, reltol 3e-3), the
-two samples running side by side with the other helpers' runs on the machine:
+Through signoff at reltol 3e-3, ``signoff sim signoff/scitrim.toml search --corner tt`` printed
+these costs of the search deck, before and after, the two samples running side by side with the other
+helpers' runs on the machine:
 
-======  =========  ========
-sample  before, s  after, s
-======  =========  ========
+======  =========  ==================
+sample  before, s  after, reltol 3e-3
+======  =========  ==================
 1       655.8      344.3
 2       623.7      331.4
-======  =========  ========
+======  =========  ==================
 
-Both samples gave the same words as before: u15 d1 = -1.5, d2 = +5.5, w = +4, l5 -1.5, +2.5, +1 and
-l2 -0.5, +1.5, +1 in sample 1, and u15 -10.5, +12.5, +2, l5 -7.5, +7.5, 0 and l2 -3.5, +3.5, 0 in
-sample 2. The whole command took 21.3 minutes of user CPU against 31.9 before; the five
-operating-point decks of each sample took about 230 s beside the search deck. The search deck is still
-about twice the 3 core-minutes we aimed for; what is left is about 55 steps at each of the 215 clock
-edges of the searches, where the select lines, their drivers and the latch switch.
+Both tt samples gave the same words as before: u15 d1 = -1.5, d2 = +5.5, w = +4, l5 -1.5, +2.5, +1
+and l2 -0.5, +1.5, +1 in sample 1, and u15 -10.5, +12.5, +2, l5 -7.5, +7.5, 0 and l2 -3.5, +3.5, 0 in
+sample 2. At ss_cold (``--corner ss_cold``, 276 and 290 s) sample 2 gave the words of the old deck,
+run by hand on the same operating points, but in sample 1 the first search of u15 came out d1 = -1.5
+where the old deck gave -2.5 (w = +4 against +3; the model says +4). The same deck at the default
+reltol gave -2.5 again, so the bench keeps ngspice's reltol and takes only the digital clock, the
+1 us step limit and the earlier stop. At the default that deck gave the old words in tt sample 1 and
+in both ss_cold samples (tt sample 2 ran only at 3e-3 and 1e-2). It saved a quarter of the CPU at tt
+(504 against 689 s in the trials above) but nothing at ss_cold, sample 1 (389 s against 381 s for
+the old deck, run by hand a few minutes apart). What is left is about 55 steps at each of the 215
+clock edges of the searches, where the select lines, their drivers and the latch switch, so the
+search deck stays two to three times over the 3 core-minutes we aimed for.
