@@ -265,7 +265,7 @@ where the old deck gave -2.5 (w = +4 against +3; the model says +4). The same de
 reltol gave -2.5 again, so the bench keeps ngspice's reltol and takes only the digital clock, the
 1 us step limit and the earlier stop. At the default that deck gave the old words in tt sample 1 and
 in both ss_cold samples (tt sample 2 ran only at 3e-3 and 1e-2). It saved a quarter of the CPU at tt
-(504 against 689 s in the trials above) but nothing at ss_cold, sample 1 (389 s against 381 s for
-the old deck, run by hand a few minutes apart). What is left is about 55 steps at each of the 215
+(504 against 689 s in the trials above) but nothing at ss_cold (389 and 423 s against 381 and 396 s
+for the old deck on the same operating points, each pair run by hand a few minutes apart). What is left is about 55 steps at each of the 215
 clock edges of the searches, where the select lines, their drivers and the latch switch, so the
 search deck stays two to three times over the 3 core-minutes we aimed for.
