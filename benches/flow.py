@@ -77,6 +77,16 @@ def stage_folder(work, kind):
     return Path(work) / kind / PLATFORM / TOP / "base"
 
 
+def flow_environment(given):
+    """The flow's environment, without the make flags of a make that started the bench.
+
+    Under the project's make -j the jobserver flags reached the flow's own make, which then ran its
+    stages side by side and stopped on a missing floorplan file."""
+    env = {name: value for name, value in given.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["TMPDIR"] = "/tmp"
+    return env
+
+
 def run_flow(folder):
     """Runs the flow with folder as its work area and returns its results folder."""
     flow_home = environment("FLOW_HOME")
@@ -84,7 +94,7 @@ def run_flow(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     run_logged(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}"],
-               folder, "flow.log", env=dict(os.environ, TMPDIR="/tmp"))
+               folder, "flow.log", env=flow_environment(os.environ))
     results = stage_folder(folder, "results")
     for name in ("6_final.odb", "6_final.v", "6_final.spef"):
         if not (results / name).is_file():

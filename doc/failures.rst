@@ -382,3 +382,11 @@ in both ss_cold samples (tt sample 2 ran only at 3e-3 and 1e-2). It saved a quar
 for the old deck on the same operating points, each pair run by hand a few minutes apart). What is left is about 55 steps at each of the 215
 clock edges of the searches, where the select lines, their drivers and the latch switch, so the
 search deck stays two to three times over the 3 core-minutes we aimed for.
+
+Flow stopped under the project's make -j
+----------------------------------------
+
+``make`` runs the typical-corner benches side by side with ``make -j``. The jobserver flags in
+``MAKEFLAGS`` then reached the flow's own make through signoff and the flow bench, so the flow ran its
+stages side by side and stopped on a floorplan file that no stage had written yet. The flow bench now
+starts the flow's make without the outer make's flags (``flow.flow_environment``).

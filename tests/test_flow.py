@@ -156,3 +156,11 @@ def test_flow_bench_runs_its_own_flow(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "routed_figures", lambda results, folder: {"routed_cells": 10})
     flow.main()
     assert runs == [tmp_path / "flow" / "tt" / "orfs"]
+
+
+def test_flow_environment_drops_an_outer_makes_flags():
+    given = {"MAKEFLAGS": " -j8 --jobserver-auth=3,4", "MFLAGS": "-j8", "MAKELEVEL": "1", "PDK_ROOT": "/pdk",
+             "TMPDIR": "/elsewhere"}
+    env = flow.flow_environment(given)
+    assert env == {"PDK_ROOT": "/pdk", "TMPDIR": "/tmp"}
+    assert given["MAKEFLAGS"].startswith(" -j8")
