@@ -4,7 +4,7 @@
 
 Reads the CPU that make test wrote for each of its parts (build/*.cpu), the 'cost of deck' lines that
 every command bench prints, and the CPU lines of the controller's flow logs. The rest of a part's CPU
-(Python, d_cosim builds, signoff's own checks) is shown as its remainder.
+(plain decks, Python, d_cosim builds, signoff's own checks) is shown as the main sign-off's rest.
 """
 
 import re
@@ -89,8 +89,10 @@ def main(build):
     print(table([[PARTS[name], f"{cost / 60:.1f}"] for name, cost in parts.items()]
                 + [["all parts", f"{sum(parts.values()) / 60:.1f}"]], ["part", "core-minutes"]))
     print()
-    print(table([[bench, f"{cost / 60:.1f}"] for bench, cost in sorted(benches.items(), key=lambda item: -item[1])],
-                ["bench, decks and flow steps", "core-minutes"]))
+    listed = sorted(benches.items(), key=lambda item: -item[1])
+    rest = parts["signoff_main"] - sum(benches.values())
+    print(table([[bench, f"{cost / 60:.1f}"] for bench, cost in listed]
+                + [["rest of the main sign-off", f"{rest / 60:.1f}"]], ["bench, decks and flow steps", "core-minutes"]))
     print()
     print(table([[bench, deck, runs, f"{cost / 60:.2f}", f"{cost / runs:.0f}"]
                  for (bench, deck), (cost, runs) in sorted(decks.items(), key=lambda item: -item[1][0])],

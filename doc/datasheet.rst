@@ -88,8 +88,8 @@ Search word error, L bit 2           0       1       1      1        code search
 Full-scale shift, 0.6 to 1.2 V       0.0694          0.0694 1        LSB  compliance
 Settling, zero to full scale         0.497   0.825   0.993  5        us   convert, to 0.5 LSB
 Code error of visited codes          0.0545  0.0545  0.107  0.75     LSB  convert, whole circuit with the RTL
-Supply plus output current           84.3    84.3    84.3   120      uA   convert plus OpenSTA, full scale
-Controller current                   28.2    28.2    28.2            uA   OpenSTA on the routed controller, 1 MHz
+Supply plus output current           59.9    59.9    59.9   120      uA   convert plus its own synthesis, full scale
+Controller current                   9.45    9.45    9.45            uA   OpenSTA on the routed controller, 1 MHz
 Bias start-up                        21.8    22.1    23.5   32       us   startup, to 0.5%
 Model yield                          99.93   99.97   99.97  99.9 min %    model, 10,000 samples a run
 Model INL, 99.9th percentile         0.605   0.617   0.617           LSB  model, 10,000 samples a run
@@ -100,9 +100,9 @@ Comparator offset sigma              9.8     10.1    10.5            mV   cells 
 Unit device sigma                    1.45    1.61    1.72            %    cells bench, schematic cells
 Unary cell sigma                     0.205   0.228   0.244           %    cells bench, schematic cells
 Unary to binary ratio                -0.956  -0.94   -0.915          %    cells bench, schematic cells
-Calibration time                             749                     us   RTL, 749 cycles at 1 MHz
+Calibration time                             808                     us   RTL, 808 cycles at 1 MHz
 Controller setup slack, slow corner                  296    0 min    ns   routed controller, OpenSTA, 5% derate
-Controller hold slack, fast corner                   0.138  0 min    ns   routed controller, OpenSTA, 5% derate
+Controller hold slack, fast corner                   0.101  0 min    ns   routed controller, OpenSTA, 5% derate
 ==================================== ======= ======= ====== ======== ==== =============================================
 
 The calibration time and the serial timing come from the RTL (``doc/controller.rst``). The
@@ -118,10 +118,12 @@ weighs L bits 2 to 5, each against the bits below it plus a one-LSB dummy, and t
 to 15, each against the whole L-DAC plus the dummy. The two sides meet at a cascoded PMOS mirror,
 and the comparator reads the sign of their difference after ``hz`` has integrated it for 0.5 us.
 Each cell is searched twice with the mirror's sides swapped, eight comparisons a search, and the sum
-of the two results is the cell's word. From the 19 words the controller forms one stored correction
-a cell and takes their common part out as a gain change. In normal operation the C-DAC adds 64
-units plus the stored words of the active cells, rounded to a unit, so the output carries a constant
-16 LSB that the endpoint fit removes.
+of the two results is the cell's word. After the last search a sums unit forms, one addition a
+cycle, one stored correction a cell, with their common part taken out as a gain change, and the
+prefix sums P_h of the stored words of unary cells 1 to h. In normal operation the C-DAC adds 64
+units plus P_h of the code's height plus the stored words of its set L bits 2 to 5, rounded to a
+unit, so the output carries a constant 16 LSB that the endpoint fit removes. ``busy`` stays high
+until the last sum is written.
 
 ============================================ ================ =====================================
 Step                                         Clock cycles     Note
@@ -130,7 +132,8 @@ reset synchroniser after ``rst_n`` rises     2
 wake-up, first cells parked, equalise closed 64               ``pd`` low, buses at their working level
 one comparison                               2                equalise, then integrate and latch
 one cell                                     about 36         two searches of 8 comparisons
-whole calibration (``busy`` high)            749              749 us at 1 MHz
+sums, after the last search                  61               stored words and prefix sums
+whole calibration (``busy`` high)            808              808 us at 1 MHz
 ============================================ ================ =====================================
 
 The first comparison comes 69.3 us after the release of ``rst_n`` or the rise of ``test``, which
@@ -159,7 +162,7 @@ first bit valid after ``busy`` falls    1
 next bit valid after a rising ``sclk``  4            held until the next rising ``sclk``
 ======================================= ============ ===========================================
 
-A tester raises ``test``, waits for ``busy`` to fall (749 us), and reads ``sdo`` just before each
+A tester raises ``test``, waits for ``busy`` to fall (808 us), and reads ``sdo`` just before each
 rising edge of ``sclk``. A whole read at the fastest ``sclk`` takes about 1 ms. With ``test`` low
 or ``busy`` high, ``sdo`` is low.
 

@@ -390,3 +390,95 @@ Flow stopped under the project's make -j
 ``MAKEFLAGS`` then reached the flow's own make through signoff and the flow bench, so the flow ran its
 stages side by side and stopped on a floorplan file that no stage had written yet. The flow bench now
 starts the flow's make without the outer make's flags (``flow.flow_environment``).
+
+CI cost
+-------
+
+CI used 347 core-minutes at the last landing and has a budget of 150. We tabulate each run's CPU
+from its own logs with ``python3 doc/cost.py build``: every command bench prints ``cost of deck
+NAME: N s CPU`` for each ngspice deck, the flow's logs give each step's CPU, and ``make test``
+writes the CPU of each of its three parts. The clean-clone run below (``.ci/run`` at the commit
+before the README took its figures, 8 cores) printed ``CI time: 5024 s wall, 23080 s CPU (user plus
+system), 385 core-minutes``. Its last 30 minutes, the flow's detailed routing and the planted faults,
+ran beside a low-priority ``make`` on the same machine.
+
+======================================  ============
+part                                    core-minutes
+======================================  ============
+tests (pytest)                          1.0         
+signoff run signoff/scitrim_array.toml  9.2         
+signoff run signoff/scitrim.toml        373.1       
+all parts                               383.3       
+======================================  ============
+
+===========================  ============
+bench, decks and flow steps  core-minutes
+===========================  ============
+linearity                    197.0       
+search                       64.6        
+flow steps                   33.1        
+cells                        24.4        
+cells (faults)               20.5        
+convert                      13.2        
+rest of the main sign-off    20.2        
+===========================  ============
+
+==============  ==========  ====  ============  =======
+bench           deck        runs  core-minutes  s a run
+==============  ==========  ====  ============  =======
+linearity       calibrated  15    153.45        614    
+search          search      6     50.04         500    
+linearity       cells       15    30.22         121    
+cells           offset      6     15.38         154    
+linearity       reference   15    13.32         53     
+cells (faults)  offset      6     12.89         129    
+search          cells       6     8.70          87     
+convert         convert     3     6.27          125    
+search          reference   6     5.88          59     
+cells           spread      6     4.53          45     
+cells           working     6     4.41          44     
+convert         cells       3     4.17          83     
+cells (faults)  spread      6     3.79          38     
+cells (faults)  working     6     3.68          37     
+convert         reference   3     2.73          55     
+cells (faults)  noise       6     0.12          1      
+cells           noise       6     0.12          1      
+==============  ==========  ====  ============  =======
+
+The rest of the main sign-off is the startup and compliance decks (plain decks, which print no cost
+line), the d_cosim builds, the controller's synthesis in the convert bench, the model's yield runs and
+signoff's own extraction and LVS of the array. The layout and its extraction before the tests took
+about 2 core-minutes.
+
+Before the cut. A clean-clone run of the code as it was, started at the same session, was lost after
+65 minutes, when the shell that started it restarted; it had run on a machine loaded with twice as
+many processes as cores. Its finished decks, with the helpers' runs of the same benches on the
+loaded machine, give these costs a run, in seconds of CPU:
+
+=============================  =====================================  ==========================================
+part                           before                                 after (the run above)
+=============================  =====================================  ==========================================
+linearity, operating points    351 (ref, LED, cells, mirror twice,    174 (reference, cells)
+                               cells at the drift temperature)
+linearity, sweep               641 (two runs)                         614 (mean of 15)
+search, operating points       about 260 (same five decks)            146
+search, transient              624 and 656 (tt)                       500 (mean of 6)
+flow                           43 core-minutes (last landing)         33.1 core-minutes, one thread
+tests                          1.7 core-minutes                       1.0 core-minutes
+array's sign-off               11.8 core-minutes                      9.2 core-minutes
+=============================  =====================================  ==========================================
+
+CPU time on this machine moves with its load: the sweep's deck, unchanged, took 391 s alone and 614
+s with eight runs beside it, so the total of a run of the old code today would have been well above
+the 347 of the last landing. Every figure that the benches print is the same as before except the
+controller's (``doc/controller.rst``) and the search bench's cost.
+
+Where the rest goes. The fifteen sweeps alone take 153 core-minutes, more than the budget. Each code
+is one held transient step of about 19 time points of 3 to 4 Newton iterations: ngspice cuts the
+step to a tenth at each breakpoint and lets it grow by at most a factor of two, and 70% of each
+iteration goes to evaluating devices that do not move. Shorter holds, longer ramps, behavioural line
+sources, Gray order, looser tolerances and bypass each failed the settling check or saved under 15%
+(``runs/attempts/ci_core_minutes_1.md`` to ``_3.md``). The six search transients take 50
+core-minutes, about 55 time points at each of the 215 clock edges of the searches. A budget of 150
+needs the sweep's cost per code cut by about three times, or fewer codes swept on transistors, which
+the locked rows do not allow.

@@ -17,7 +17,7 @@ SOURCE = {
     "model_yield": "model on the cells bench's figures",
     "cdac_margin": "model on the cells bench's figures",
     "comparator_noise": "estimate from .noise, schematic comparator",
-    "supply": "extracted array plus OpenSTA on the routed controller",
+    "supply": "extracted array plus OpenSTA on the controller's own synthesis",
     "rtl_bench": "RTL in Icarus",
     "rtl_reset": "RTL in Icarus",
     "flow_slack": "routed controller, OpenSTA",

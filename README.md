@@ -42,13 +42,13 @@ writes the table from the run's values.
 | search_words | at most 1 code | 1 | 1 | 1 | extracted array |
 | compliance | at most 1 LSB |  | 0.06938 |  | extracted array |
 | settling | at most 5 us | 0.825 | 0.993 | 0.4975 | extracted array |
-| supply | at most 120 uA | 84.34 |  |  | extracted array plus OpenSTA on the routed controller |
+| supply | at most 120 uA | 59.89 |  |  | extracted array plus OpenSTA on the controller's own synthesis |
 | function_tt | at most 0.75 LSB | 0.05449 |  |  | extracted array |
 | function | at most 0.75 LSB | 0.05449 | 0.1068 | 0.06694 | extracted array |
 | startup | at most 32 us | 22.15 | 23.48 | 21.83 | extracted array |
 | rtl_bench | at most 0 count | 0 |  |  | RTL in Icarus |
 | rtl_reset | at most 0 count | 0 |  |  | RTL in Icarus |
-| flow_slack | at least 0 ns | 0.1382 |  |  | routed controller, OpenSTA |
+| flow_slack | at least 0 ns | 0.1008 |  |  | routed controller, OpenSTA |
 | flow_violations | at most 0 count | 0 |  |  | routed controller |
 | search_l2 | at most 1 code | 1 | 0 | 1 | extracted array |
 | drift_inl | at most 0.75 LSB | 0.3922 | 0.4257 | 0.3958 | model on extracted-array currents |
@@ -59,7 +59,10 @@ writes the table from the run's values.
 | comparator_noise | at most 0.5 nA | 0.243 | 0.2441 | 0.2548 | estimate from .noise, schematic comparator |
 
 The supply figure is the ngspice current at full scale plus the controller's power from OpenSTA on
-its routed netlist at tt, at 1 MHz with the full-scale code held. At tt it is 56.2 uA from ngspice (41.8 uA of it the output) plus 28.2 uA for the routed controller, 84.3 uA in all. The raw INL of the same samples, from the
+the convert bench's own synthesis of the controller, without clock tree, at tt and 1 MHz with the
+full-scale code held. At tt it is 56.2 uA from ngspice (41.8 uA of it the output) plus 3.7 uA for the
+synthesised controller, 59.9 uA in all. The flow bench gives the routed controller 9.45 uA at the
+same activity, which would make 65.6 uA. The raw INL of the same samples, from the
 model on each run's cell currents, was up to 0.72 LSB at each corner. The drift rows take the words
 at the corner's temperature and the cells 20 C toward the middle of the range (47 C at tt, 20 C at
 ss_cold, 50 C at ff_hot). The unit current is scaled to the 1 uA that its row names from the current
@@ -78,10 +81,23 @@ review's figure from a single sample; the swapped searches cancel it to first or
 draws each sample's offset from it.
 
 The controller rows come from the RTL in Icarus and from the kit's stock OpenROAD flow at its slow
-and fast corners with a 5% derate. The routed controller has 7,701 cells, 597 of them
-flip-flops, in 63,620 um2 of cells on a die of 383 by 383 um (0.146 mm2). It has 0.138 ns of hold
-slack at the fast corner and 296 ns of setup slack at the slow one, with no routing or antenna
-violation. Its self-checking bench made no failure and its reset test found no unknown output.
+and fast corners with a 5% derate. It has 0.101 ns of hold slack at the fast corner and 296 ns of
+setup slack at the slow one, with no routing or antenna violation. Its self-checking bench made no
+failure in 67,515 checks, among them the correction on the first cycle after `busy` falls after a
+reset and after a `test` edge, and its reset test found no unknown output. The routed controller
+against the aims of the plan, from the same run's flow bench:
+
+| Figure | Aim | Routed | Before the sums unit |
+|---|---|---|---|
+| cells, well taps included | at most 2,500 | 3,798 (969 taps) | 7,701 |
+| cell area, die | | 36,546 um2, 277 by 277 um (0.077 mm2) | 63,620 um2, 0.146 mm2 |
+| current at 1 MHz, code held, OpenSTA at tt | at most 10 uA | 9.45 uA | 28.2 uA |
+| flow CPU | at most 10 core-minutes | 33.1 core-minutes | about 43 |
+
+The current is an upper bound, because OpenSTA opens the clock gates for part of the cycles. The
+cell count misses its aim by about 1,300 cells: logic is about 2,600 cells after synthesis, and clock
+tree synthesis adds buffers to each of the 44 gated clock nets. The flow misses its aim by three
+times, most of it in detailed routing on one thread (`doc/controller.rst`).
 
 ![Calibrated INL and DNL at the three corners](doc/inl.png)
 
@@ -93,8 +109,11 @@ before the output settles. The plots are drawn by `doc/plots.py` from the CI run
 
 The corners that cross process, supply, temperature and passives, run outside CI, are in
 `doc/corners.rst`: the bias starts within 23.2 us and full scale stays within 0.4% at all ten, and one
-search word at a crossing without mismatch misses by one code at a zero-balance knife edge, which
-three recorded attempts show to be out of reach. The full power-up calibration on transistors,
+search word at a crossing without mismatch misses by one code at a zero-balance knife edge of 3.8
+pA, which four recorded attempts show to be below what the transient resolves: the word follows
+Newton's tolerance there. The idle cells' bus switches take 8 to 19 pA more from `busa` than from
+`busb` at the locked corners and 14 pA at the crossing, mostly ngspice's gmin, and the model's mirror
+offsets already hold it. The full power-up calibration on transistors,
 `make -j3 calibrate`, is recorded in `runs/calibrate/`: in all six samples, two at each corner,
 every word was within one code of the model's word from the same run's DC currents.
 
@@ -115,10 +134,15 @@ centre of its final bracket, so the word is not biased toward zero. The word ari
 the model, `model/scitrim_model.py`, and matches the RTL bit for bit.
 
 The controller runs a calibration after the release of `rst_n` and after each rising edge of `test`:
-L bits 2 to 5, then unary cells 1 to 15, 749 cycles in all (749 us at 1 MHz). Every calibration
-starts with a 64-cycle wake-up with the first cells parked on the buses and the equalise closed, and
-while `pd` is high the buses are held at a replica of `ref`. `busy` is high while it runs, and a code
-change waits until it ends. While `test` is high the tester reads the 19 words out of `sdo` with
+L bits 2 to 5, then unary cells 1 to 15, then the sums, 808 cycles in all (808 us at 1 MHz). Every
+calibration starts with a 64-cycle wake-up with the first cells parked on the buses and the equalise
+closed, and while `pd` is high the buses are held at a replica of `ref`. After the last search a
+sums unit makes, one addition a cycle, the stored words of L bits 2 to 5 and the prefix sums P_h of
+the centred words of unary cells 1 to h (61 cycles). A code's correction is then 64 plus P_h plus the
+words of its set L bits 2 to 5, and it reaches the array one clock after a code change. `busy` is high
+until the last sum is written, so the first code after a calibration gets its full correction, and
+a code change waits until then. The registers that only a calibration writes are clocked through the
+kit's clock gate, so in normal operation only the code and correction registers see the clock. While `test` is high the tester reads the 19 words out of `sdo` with
 `sclk`, L bits first.
 
 Every current source is the one unit device, an nfet_01v8 of W=2 L=12 at 40 nA. A unary cell is 64
@@ -178,7 +202,7 @@ calibration.
 |---|---|
 | `spice/` | the analog blocks and the analog top |
 | `layout/` | the array's Magic script, the merge of its parallel units, the picture script |
-| `rtl/` | the controller: top (`scitrim_controller`), sequencer, search engine, word store with the serial port, word arithmetic, correction path and select lines, synchroniser |
+| `rtl/` | the controller: top (`scitrim_controller`), sequencer, search engine, word store with the serial port, sums unit, correction path and select lines, clock gate, synchroniser; `clock_gate_model.sv` is the gate's simulation model, which the flow leaves out |
 | `model/` | the Python model: swapped search with comparator offset and noise, words, correction, INL and DNL by endpoint fit, and the yield over many samples |
 | `benches/` | the sign-off benches (decks and commands), their measurements, and the bench wrappers for d_cosim |
 | `flow/` | the controller's configuration and constraints for the kit's stock OpenROAD flow |
@@ -197,38 +221,37 @@ failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, runs every bench at the typical corner and prints the results table |
+| `make` | installs the Python packages, runs every bench at the typical corner side by side on the machine's cores, and prints the results table and the time it took |
 | `make test` | runs CI: the layout and its extraction, then the tests and `signoff run` on `signoff/scitrim.toml` and `signoff/scitrim_array.toml` side by side, then prints their logs and the pending list |
 | `make check` | the tests alone |
 | `make layout` | draws the array into `build/layout` |
 | `make extracted` | extracts the array and merges its parallel units |
 | `make picture` | redraws `doc/layout.png` |
+| `make plots` | redraws the datasheet's curves from the last `make test` or `make signoff` run |
 | `make -j3 calibrate` | the full power-up calibration on transistors at the three corners, outside CI (`runs/calibrate/`) |
 
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at the
-commit before the README took its figures, with nothing else on the machine. It ended with SIGNOFF
-PASS for both `signoff/scitrim.toml` (21 of 21 rows, 3 of 3 planted faults) and
-`signoff/scitrim_array.toml`, and 289 tests passed. It printed `CI time: 3285 s wall, 20798 s CPU
-(user plus system), 347 core-minutes`. A run of the same benches just before it printed 3748 s and
-403 core-minutes, with the same figures to the last digit, so CI time varies by about 15% from run
-to run on this machine. The run before the benches were made faster took 7278 s and 610
+commit before the README took its figures. It ended with SIGNOFF PASS for both `signoff/scitrim.toml`
+(21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`, and 337 tests passed. It
+printed `CI time: 5024 s wall, 23080 s CPU (user plus system), 385 core-minutes`. Its last 30 minutes
+ran beside a low-priority `make` on the same machine. The landing before printed 3285 s and 347
 core-minutes.
 
-CI is still over the 30 minutes that it aims at. The main sign-off took 42 minutes and its planted
-faults 12 more, while the tests and the array's sign-off ran beside it. About half of the CPU goes to
-the fifteen linearity runs that the specification's rows ask for, five samples at each corner. Each
-sweeps all 1024 codes on the whole analog top as held transient steps, about 75 Newton iterations a
-code (`doc/failures.rst`, "Code sweep stalled on the parked buses"), which took about 8 minutes a
-run on the loaded machine, after about 3 minutes of operating-point decks. Those runs alone fill
-the 8 cores for about 22 minutes. The six search runs took 10 to 15 minutes each and the
-controller's flow 43 core-minutes, most of it in the router's pin access. signoff runs the
-planted cells fault at one corner after another, two runs at a time.
+CI is 235 core-minutes over its budget of 150, which a 2-core machine needs to finish within a
+landing's 120 minutes; on 8 cores it fits. `python3 doc/cost.py build` tabulates a run's CPU from
+its own logs, and `doc/failures.rst` ("CI cost") has this run's table with the costs before the cut.
+The fifteen 1024-code sweeps that the linearity rows ask for take 153 core-minutes, more than the
+whole budget: each code is a held transient step of about 19 time points, and on this machine a
+sweep's CPU rises from about 390 s alone to about 610 s with seven others beside it. The six search
+transients take 50 core-minutes, the controller's flow 33 on the one thread that signoff gives each
+bench, and the cells bench and its planted fault 45. Three recorded attempts (`runs/attempts/`,
+ci_core_minutes) cut what they could without easing a check: the linearity bench's operating points
+now run in two decks instead of six (half their CPU), the search bench drives its clock digitally and
+stops one cycle after its last word, and the smaller controller shortened the flow. Holds of 20 us
+instead of 200 us failed the sweep's settling check. The budget needs the sweep's cost a code cut
+about three times.
 
-Since the 7278 s run, every transistor deck solves with KLU (a fifth less time, the same currents and
-words), the cell currents at both output voltages come from one deck and the LED curve from a DC
-sweep, the search bench runs one wake-up before its three cells as a calibration does (200 us of
-transient instead of 400 us, the same words at every corner), and the flow runs once for both the
-flow bench and the convert bench at tt, which starts it first, on 8 threads.
+`make` ran on a clean clone with an empty HOME in MAKE_MINUTES, MAKE_NOTE
