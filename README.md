@@ -252,6 +252,10 @@ ci_core_minutes) cut what they could without easing a check: the linearity bench
 now run in two decks instead of six (half their CPU), the search bench drives its clock digitally and
 stops one cycle after its last word, and the smaller controller shortened the flow. Holds of 20 us
 instead of 200 us failed the sweep's settling check. The budget needs the sweep's cost a code cut
-about three times.
+about three times. The budget stands open in `signoff/pending` as `ci_core_minutes`.
 
-`make` ran on a clean clone with an empty HOME in MAKE_MINUTES, MAKE_NOTE
+`make` ran on a clean clone with an empty HOME in 39 minutes on 8 cores, 37 of them for the benches,
+which it runs side by side and which printed every row met at tt. It ran at low priority beside the
+last 30 minutes of the CI run above. The controller's flow sets its time: signoff gives each bench
+one thread, and the flow takes about 35 minutes on it. The last time before, `make` took 44 minutes
+with the benches one after another.
