@@ -235,7 +235,7 @@ Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at the
 commit before the README took its figures. It ended with SIGNOFF PASS for both `signoff/scitrim.toml`
-(21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`, and 337 tests passed. It
+(21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`, and 338 tests passed. It
 printed `CI time: 5024 s wall, 23080 s CPU (user plus system), 385 core-minutes`. Its last 30 minutes
 ran beside a low-priority `make` on the same machine. The landing before printed 3285 s and 347
 core-minutes.
