@@ -14,22 +14,13 @@ from calibration import model
 
 BENCH_SOURCES = ["benches/line_pack.sv", "benches/calibrate_bench.sv"]
 RELEASE_US = 1.5
-# busy lasts 749 cycles after the reset synchroniser lets go
-STOP_US = 800
-WORD = re.compile(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$")
+# busy lasts 808 cycles, the sums included, after the reset synchroniser lets go
+STOP_US = 850
 
 
 def transistor_words(log):
     """The 19 swap-summed words in the engine's order, from the wrapper's lines; each must appear once."""
-    found = {}
-    for index, word, first, second in WORD.findall(log):
-        index = int(index)
-        if index in found:
-            raise ValueError(f"word {index} was stored twice")
-        # d1 and d2 come in half units, the word in units
-        if 2 * int(word) != int(first) + int(second):
-            raise ValueError(f"word {index} = {word} is not (d1 + d2) / 2 = ({first} + {second}) / 2")
-        found[index] = int(word)
+    found = {index: word for index, (_, _, word) in cosim.engine_words(log).items()}
     missing = [model.WORD_NAMES[index] for index in range(model.WORD_COUNT) if index not in found]
     if missing or len(found) != model.WORD_COUNT:
         raise ValueError(f"no word for {', '.join(missing) or 'an unknown cell'}")

@@ -51,6 +51,23 @@ def cards(library, inputs, outputs, vdd, analog_inputs=None):
     return "\n".join(lines)
 
 
+WORD = re.compile(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$")
+
+
+def engine_words(log):
+    """(d1, d2, w) for each word index that the engine's wrapper printed; d1 and d2 come in half
+    units, the word in units. A word printed twice, or not the sum of its halves, is an error."""
+    found = {}
+    for index, word, first, second in WORD.findall(log):
+        index = int(index)
+        if index in found:
+            raise ValueError(f"word {index} was stored twice")
+        if 2 * int(word) != int(first) + int(second):
+            raise ValueError(f"word {index} = {word} is not (d1 + d2) / 2 = ({first} + {second}) / 2")
+        found[index] = (int(first) / 2, int(second) / 2, int(word))
+    return found
+
+
 # The clock's first rising edge starts at 0.5 us, and the analog clock and reset ramp over 2 ns.
 CLOCK_START_US = 0.5
 # An analog edge crosses the bridge's threshold half way up its ramp and reaches the RTL 1 ns later.

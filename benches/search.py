@@ -1,6 +1,5 @@
 """Search bench: the wake-up and both swapped searches on transistors, against the model's search on the same currents."""
 
-import re
 import sys
 
 import calibration
@@ -11,7 +10,6 @@ import spicedeck
 # word index in the engine's order, and the cell's name
 SEARCHED = {18: "u15", 3: "l5", 0: "l2"}
 BENCH_SOURCES = ["benches/line_pack.sv", "benches/bench_lines.sv", "benches/search_bench.sv"]
-WORD = re.compile(r"(?m)^word (\d+) = (-?\d+) d1 = (-?\d+) d2 = (-?\d+)\s*$")
 
 # Engine timing in 1 us clock cycles, from rtl/scitrim_search.sv and benches/search_bench.sv. A cell
 # takes the bench's wait of IDLE cycles, the start, a settle, two searches of 8 comparisons of 2 cycles
@@ -29,15 +27,10 @@ STOP_US = LAST_WORD_US + 1
 
 def engine_words(log):
     """(d1, d2, w) in units for each searched cell, from the wrapper's lines in the engine's order."""
-    found = {}
-    for index, word, first, second in WORD.findall(log):
-        index = int(index)
-        if index in found:
-            raise SystemExit(f"the engine returned word {index} twice")
-        # d1 and d2 come in half units, the word in units
-        if 2 * int(word) != int(first) + int(second):
-            raise SystemExit(f"word {index} = {word} is not (d1 + d2) / 2 = ({first} + {second}) / 2")
-        found[index] = (int(first) / 2, int(second) / 2, int(word))
+    try:
+        found = cosim.engine_words(log)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
     for index, name in SEARCHED.items():
         if index not in found:
             raise SystemExit(f"the engine returned no word for {name}")
