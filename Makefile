@@ -1,12 +1,14 @@
 # Scitrim: typical-corner benches, tests and sign-off
 CONFIG := signoff/scitrim.toml
 BENCHES := convert linearity search compliance startup cells rtl flow
+# make repair runs the recorded transistor searches, so the repair bench's own target is repair_bench
+TABLES := $(BENCHES) repair
 PYTHON ?= python3
 TOOLS := ngspice iverilog vvp verilator yosys sta signoff
 
 CORES := $(shell nproc)
 
-.PHONY: all benches tools setup check test signoff clean layout extracted picture plots calibrate $(BENCHES)
+.PHONY: all benches tools setup check test signoff clean layout extracted picture plots calibrate repair repair_bench $(BENCHES)
 
 # The benches run side by side, one process each, on the machine's cores
 all: setup extracted
@@ -14,15 +16,18 @@ all: setup extracted
 	$(MAKE) --no-print-directory -j$(CORES) benches; status=$$?; \
 	echo "Results at the typical corner (schematic):"; \
 	head -2 build/signoff/scitrim.sim.convert/spec/table.md; \
-	for bench in $(BENCHES); do tail -n +3 build/signoff/scitrim.sim.$$bench/spec/table.md; done; \
+	for bench in $(TABLES); do tail -n +3 build/signoff/scitrim.sim.$$bench/spec/table.md; done; \
 	echo "Typical-corner benches: $$(( ($$(date +%s) - start) / 60 )) minutes on $(CORES) cores"; \
 	exit $$status
 
-benches: $(BENCHES)
+benches: $(BENCHES) repair_bench
 
 # Each bench alone also needs the extracted array first (make extracted, or make all).
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
+
+repair_bench:
+	signoff sim $(CONFIG) repair --corner tt
 
 tools:
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -73,6 +78,20 @@ calibrate_%: setup extracted
 	status=$$?; \
 	{ cat build/calibrate/$*.log; for run in build/calibrate/$*/spec/calibrate/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/calibrate/$*.txt; \
 	tail -n 12 runs/calibrate/$*.txt; exit $$status
+
+# Transistor searches of the shorted cell and of the spare on the repair bench's shorted copy, with the
+# search engine in d_cosim, at each corner outside CI; the printed records land in runs/repair, failed
+# runs too. signoff runs two mismatch samples at least, so each corner gets seeds 1 and 2.
+REPAIR_CORNERS := tt ss_cold ff_hot
+
+repair: $(addprefix repair_at_,$(REPAIR_CORNERS))
+
+repair_at_%: setup extracted
+	mkdir -p build/repair
+	signoff sim runs/repair/repair.toml repair_search --corner $* --samples 2 -j 2 --out build/repair/$* > build/repair/$*.log 2>&1; \
+	status=$$?; \
+	{ cat build/repair/$*.log; for run in build/repair/$*/spec/repair_search/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/repair/$*.txt; \
+	tail -n 12 runs/repair/$*.txt; exit $$status
 
 # The datasheet's curves, from the last whole sign-off run (make test or make signoff)
 plots: setup

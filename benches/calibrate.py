@@ -1,4 +1,4 @@
-"""Full power-up calibration on transistors: the whole controller in d_cosim, all 19 searches."""
+"""Full power-up calibration on transistors: the whole controller in d_cosim, all 20 searches."""
 
 import re
 import resource
@@ -29,16 +29,19 @@ def transistor_words(log):
     return np.array([found[index] for index in range(model.WORD_COUNT)], dtype=np.int64)
 
 
-def code_voltages(measured):
-    """out's voltage at each code, interpolated between zero and full scale on the LED stand-in."""
-    low, high = measured["out_voltages"]
-    return high + (low - high) * np.arange(model.CODES) / (model.CODES - 1)
+def transistor_status(log):
+    """The repair's status (replaced cell, fail bit) from the transistor searches' words and halves."""
+    found = cosim.engine_words(log)
+    w = transistor_words(log)
+    at_limit = [model.search_at_limit(found[index][0]) or model.search_at_limit(found[index][1])
+                for index in range(model.WORD_COUNT)]
+    return model.repair_status(w, at_limit)
 
 
 def main():
     corner = spicedeck.Corner()
     measured = calibration.measure(corner)
-    expected, _ = calibration.words(measured)
+    expected, _, expected_status = calibration.words(measured)
     library = cosim.build(corner, "calibrate_bench", BENCH_SOURCES)
 
     body = (cosim.engine_circuit(library, corner.vdd, RELEASE_US)
@@ -49,6 +52,7 @@ def main():
             f"tran 50n {STOP_US}u 0 100n\n.endc\n")
     log = spicedeck.run(corner, "calibrate", spicedeck.deck(corner, "calibrate", body))
     found = transistor_words(log)
+    status = transistor_status(log)
 
     print("cell  transistors  model")
     for name, ours, theirs in zip(model.WORD_NAMES, found, expected):
@@ -57,10 +61,14 @@ def main():
     spicedeck.print_number("worst_word_error_codes", max(errors))
     spicedeck.print_number("words_off_by_more_than_one", sum(error > 1 for error in errors))
 
-    voltages = code_voltages(measured)
-    for source, words in (("transistor", found), ("model", expected)):
-        stored = model.stored_words(words)
-        inl, dnl = model.inl_dnl(calibration.predicted_output(measured, stored, voltages))
+    for source, (replaced, fail) in (("transistor", status), ("model", expected_status)):
+        print(f"{source} status: replaced cell {replaced}, fail {fail}")
+    spicedeck.print_number("status_mismatch", int(tuple(status) != tuple(expected_status)))
+
+    voltages = calibration.code_voltages(measured)
+    for source, words, (replaced, _) in (("transistor", found, status), ("model", expected, expected_status)):
+        stored = model.stored_words(words, replaced)
+        inl, dnl = model.inl_dnl(calibration.predicted_output(measured, stored, voltages, replaced))
         spicedeck.print_number(f"{source}_words_inl_lsb", inl)
         spicedeck.print_number(f"{source}_words_dnl_lsb", dnl)
 

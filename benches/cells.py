@@ -114,34 +114,46 @@ def reference_points(corner):
     return levels, into_hz
 
 
-def cell_plan():
+def chosen_cells(chosen=None):
+    """The cells that a deck measures, every cell by default, in the array's order."""
+    if chosen is None:
+        return CELLS
+    unknown = [cell for cell in chosen if cell not in CELLS]
+    if unknown or not chosen or len(set(chosen)) != len(chosen):
+        raise ValueError(f"a deck cannot measure the cells {chosen!r}")
+    return [cell for cell in CELLS if cell in chosen]
+
+
+def cell_plan(chosen=None):
     """Held steps of the cell-current transient: each cell on out in turn at the low and then the high
     output voltage, then each cell on its bus at the low voltage. Every block starts with all cells on
     the dump. Returns the blocks, each as (voltage index, steps), and each step's raised lines.
 
     The bus block comes last, so that a run at another temperature, which needs only the output
-    side, can stop after the second block.
+    side, can stop after the second block. chosen limits the plan to some of the cells.
     """
-    blocks = [(0, [None] + [(cell, "out") for cell in ON_OUT]), (1, [None] + [(cell, "out") for cell in ON_OUT]),
-              (0, [None] + [(cell, "bus") for cell in CELLS])]
+    measured = chosen_cells(chosen)
+    on_out = [cell for cell in measured if cell != "dm"]
+    blocks = [(0, [None] + [(cell, "out") for cell in on_out]), (1, [None] + [(cell, "out") for cell in on_out]),
+              (0, [None] + [(cell, "bus") for cell in measured])]
     steps = [set() if step is None else {f"{step[0]}_o" if step[1] == "out" else BUS_LINE[step[0]]}
              for _, block in blocks for step in block]
     return blocks, steps
 
 
-def output_steps():
+def output_steps(chosen=None):
     """Held steps of the two output-side blocks, at the start of the plan."""
-    blocks, _ = cell_plan()
+    blocks, _ = cell_plan(chosen)
     return len(blocks[0][1]) + len(blocks[1][1])
 
 
-def cells_deck(corner, bus_voltage, drift_temp=None):
+def cells_deck(corner, bus_voltage, drift_temp=None, chosen=None):
     """The body of the deck of the LED curve and the cell currents.
 
     The LED stand-in sits on a node of its own, so its curve is the same whatever holds out and the
     buses. The cell currents are then taken at its voltages at the highest and the lowest current.
     """
-    blocks, steps = cell_plan()
+    blocks, steps = cell_plan(chosen)
     sources = []
     for line in LINES:
         # DC level 0 for the LED curve, the held steps for the transient
@@ -169,7 +181,7 @@ def cells_deck(corner, bus_voltage, drift_temp=None):
     if drift_temp is not None:
         # The same sample at another temperature: its mismatch was drawn when the deck was read. Only
         # the output side is needed there, so the transient stops before the bus block.
-        control += [f"option temp = {drift_temp:g}", spicedeck.held_analysis(output_steps()),
+        control += [f"option temp = {drift_temp:g}", spicedeck.held_analysis(output_steps(chosen)),
                     f"wrdata cells_drift.txt {written}"]
     # The sense path stays powered down, so its park holds the buses; the forcing sources take the
     # park's current too, which the all-dump step of each block removes.
@@ -178,33 +190,33 @@ def cells_deck(corner, bus_voltage, drift_temp=None):
             + spicedeck.HELD_OPTIONS + "\n.control\n" + "\n".join(control) + "\n.endc\n")
 
 
-def cell_points(corner, bus_voltage, drift_temp=None):
+def cell_points(corner, bus_voltage, drift_temp=None, chosen=None):
     """The LED stand-in's voltage at each of LED_CURRENTS, and the cell currents at its voltages at
     the highest and the lowest current (and again at drift_temp if given), from one deck."""
     spicedeck.run(corner, "cells", spicedeck.deck(corner, "LED curve and cell currents",
-                                                    cells_deck(corner, bus_voltage, drift_temp)))
+                                                    cells_deck(corner, bus_voltage, drift_temp, chosen)))
     swept, voltages = spicedeck.read_columns(corner.folder / "led.txt", 1)
     step = LED_CURRENTS[1] - LED_CURRENTS[0]
     if len(swept) != len(LED_CURRENTS) or np.max(np.abs(np.array(swept) - LED_CURRENTS)) > 1e-3 * step:
         raise SystemExit("the LED curve's sweep missed the asked currents")
-    result = {"led": np.array(voltages), "cells": cell_currents(corner.folder / "cells.txt")}
+    result = {"led": np.array(voltages), "cells": cell_currents(corner.folder / "cells.txt", chosen=chosen)}
     if drift_temp is not None:
-        result["drifted"] = cell_currents(corner.folder / "cells_drift.txt", bus=False)
+        result["drifted"] = cell_currents(corner.folder / "cells_drift.txt", bus=False, chosen=chosen)
     return result
 
 
-def cell_currents(path, bus=True):
+def cell_currents(path, bus=True, chosen=None):
     """Each cell's current into out at each voltage and into its bus, less its block's all-dump step,
     and the current that the bench's source drives into iref, from the cell-current transient.
 
     Without bus the transient stopped after the output-side blocks, and no bus current is returned.
     """
-    blocks, steps = cell_plan()
+    blocks, steps = cell_plan(chosen)
     if not bus:
         blocks = blocks[:2]
     count = sum(len(block) for _, block in blocks)
     into_out, into_busa, into_busb, into_iref = spicedeck.held_points(path, count, settled=(0, 1, 2))
-    out = {cell: [None, None] for cell in ON_OUT}
+    out = {cell: [None, None] for cell in chosen_cells(chosen) if cell != "dm"}
     found = {}
     start = 0
     for voltage, block in blocks:

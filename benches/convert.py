@@ -22,7 +22,7 @@ STEP_BITS = [f"step{bit}" for bit in range(3, -1, -1)]
 def main():
     corner = spicedeck.Corner()
     measured = calibration.measure(corner)
-    w, words = calibration.words(measured)
+    w, words, _ = calibration.words(measured)
     model.write_words_hex(corner.folder / "words.hex", words)
     library = cosim.build(corner, "convert_bench", BENCH_SOURCES)
 

@@ -9,7 +9,7 @@ from calibration import model
 
 SPAN = (0.0, 70.0)
 STEP = 20.0
-UNITS = model.UNARY_CELLS * 64 + 2 ** model.L_BITS - 1
+UNITS = model.SERVING_CELLS * 64 + 2 ** model.L_BITS - 1
 UNIT_TARGET = 40e-9
 
 
@@ -26,9 +26,10 @@ def drift_temperature(temp):
     return value + STEP if value <= (low + high) / 2 else value - STEP
 
 
-def unit_current(out):
-    """Mean current of one unit device: the unary cells and L bits at out, over their 1023 units."""
-    unit = (float(np.sum(out.unary)) + float(np.sum(out.lbits))) / UNITS
+def unit_current(out, replaced=0):
+    """Mean current of one unit device: the serving unary cells and L bits at out, over their 1023 units."""
+    serving = np.array(model.serving_cells(replaced)) - 1
+    unit = (float(np.sum(out.unary[serving])) + float(np.sum(out.lbits))) / UNITS
     if not unit > 0:
         raise ValueError("the main array sinks no current into out")
     return unit
@@ -61,10 +62,10 @@ def check_moved(before, after):
         raise ValueError("no cell current moved with temperature")
 
 
-def drift_inl_dnl(words, drifted, voltages):
+def drift_inl_dnl(words, drifted, voltages, replaced=0):
     """Model INL and DNL in LSB of the cells at the drift temperature, corrected by the words taken earlier.
 
     drifted holds out, conductance and out_voltage as calibration.measure gives them under "drifted",
     and voltages is the voltage at out at each code.
     """
-    return model.inl_dnl(calibration.predicted_output(drifted, words, np.asarray(voltages, dtype=float)))
+    return model.inl_dnl(calibration.predicted_output(drifted, words, np.asarray(voltages, dtype=float), replaced))

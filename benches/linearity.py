@@ -19,20 +19,20 @@ def main():
     measured = calibration.measure(corner, drift.drift_temperature(os.environ.get("SIGNOFF_TEMP")))
     drifted = measured["drifted"]
     drift.check_moved(measured["out"], drifted["out"])
-    w, words = calibration.words(measured)
-    corrections = model.correction_words(words)
+    w, words, (replaced, fail) = calibration.words(measured)
+    corrections = model.correction_words(words, replaced)
 
-    currents, voltages = sweep.output_currents(corner, "calibrated", corrections)
+    currents, voltages = sweep.output_currents(corner, "calibrated", corrections, replaced)
     inl, dnl = model.inl_dnl(currents)
 
     # A code costs about 75 Newton iterations even as a held step, so the raw DAC is not swept on
     # transistors a second time; the model gives it from the same cells at the swept output voltages.
-    predicted = calibration.predicted_output(measured, words, np.array(voltages))
+    predicted = calibration.predicted_output(measured, words, np.array(voltages), replaced)
     model_inl, model_dnl = model.inl_dnl(predicted)
-    raw_inl, raw_dnl = model.inl_dnl(calibration.predicted_output(measured, None, np.array(voltages)))
+    raw_inl, raw_dnl = model.inl_dnl(calibration.predicted_output(measured, None, np.array(voltages), replaced))
 
-    drift_inl, drift_dnl = drift.drift_inl_dnl(words, drifted, voltages)
-    unit = drift.unit_current(measured["out"])
+    drift_inl, drift_dnl = drift.drift_inl_dnl(words, drifted, voltages, replaced)
+    unit = drift.unit_current(measured["out"], replaced)
     unit_at_1ua = drift.unit_at_reference(unit, float(measured["iref"]))
 
     cdac = measured["out"].cdac
@@ -55,6 +55,8 @@ def main():
     spicedeck.print_number("unit_error_pct", drift.unit_error_pct(unit_at_1ua))
     for name, value in zip(model.WORD_NAMES, w):
         print(f"search word {name} = {value}")
+    # a healthy sample replaces no cell and keeps the fail bit low
+    print(f"repair status: replaced cell {replaced}, fail {fail}")
 
 
 if __name__ == "__main__":

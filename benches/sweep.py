@@ -6,26 +6,33 @@ a few pA and costs about a third of the DC sweep's Newton iterations at ss_cold
 """
 
 import spicedeck
+from calibration import model
 
 CODES = 1024
 
 
-def code_steps(corrections):
-    """The raised select lines at each code, with the C-DAC word from the table."""
+def code_steps(corrections, replaced=0):
+    """The raised select lines at each code, with the C-DAC word from the table.
+
+    Code height h turns on the first h serving cells, so a replaced cell stays on the dump.
+    """
+    serving = model.serving_cells(replaced)
     steps = []
     for code, word in enumerate(corrections):
         levels = spicedeck.normal_levels(code, word)
-        steps.append({line for line, level in levels.items() if level})
+        raised = {line for line, level in levels.items() if level and not (line[0] == "u" and line.endswith("_o"))}
+        raised |= {f"u{cell}_o" for cell in serving[:code >> 6]}
+        steps.append(raised)
     return steps
 
 
-def output_currents(corner, name, corrections):
+def output_currents(corner, name, corrections, replaced=0):
     """Current that out sinks from the LED stand-in at each code, and the voltage at out."""
     if len(corrections) != CODES or not all(0 <= word <= 127 for word in corrections):
         raise SystemExit("the correction table needs 1024 words of 0 to 127")
     body = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\niref vdd iref_source 1u\nriref vdd iref_source 100meg\n"
             "vref_meter iref_source iref 0\nvpd pd 0 {vdd}\nvswap swap 0 0\nveq eq 0 0\nvclk cmp_clk 0 0\n"
-            + spicedeck.held_sources(code_steps(corrections), corner.vdd) + "\n"
+            + spicedeck.held_sources(code_steps(corrections, replaced), corner.vdd) + "\n"
             + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
             "vout_meter led_side out 0\nxled vled led_side led_mirror\n"
             + spicedeck.HELD_OPTIONS + "\n"

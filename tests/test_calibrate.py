@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import calibrate  # noqa: E402
+import calibration  # noqa: E402
 from calibration import model  # noqa: E402
 
 
@@ -61,7 +62,7 @@ def test_calibration_that_never_ends_fails():
 
 
 def test_code_voltages_run_from_zero_to_full_scale():
-    voltages = calibrate.code_voltages({"out_voltages": (0.9, 1.3)})
+    voltages = calibration.code_voltages({"out_voltages": (0.9, 1.3)})
     assert voltages.size == model.CODES
     assert voltages[0] == pytest.approx(1.3)
     assert voltages[-1] == pytest.approx(0.9)

@@ -266,3 +266,17 @@ def test_cells_deck_forces_out_at_the_led_voltages():
 def test_cells_deck_stops_the_drift_run_before_the_bus_block():
     runs = [line for line in cells_control(47) if line.startswith("tran ")]
     assert runs == [spicedeck.held_analysis(len(cells.cell_plan()[1])), spicedeck.held_analysis(cells.output_steps())]
+
+
+def test_a_plan_of_chosen_cells_keeps_the_array_order():
+    blocks, steps = cells.cell_plan(["u11", "u4", "dm"])
+    assert [block[1][1:] for block in blocks] == [[("u4", "out"), ("u11", "out")], [("u4", "out"), ("u11", "out")],
+                                                  [("u4", "bus"), ("u11", "bus"), ("dm", "bus")]]
+    assert steps == [set(), {"u4_o"}, {"u11_o"}, set(), {"u4_o"}, {"u11_o"}, set(), {"u4_a"}, {"u11_a"}, {"dm_b"}]
+    assert cells.output_steps(["u4"]) == 4
+
+
+@pytest.mark.parametrize("chosen", [[], ["u99"], ["u4", "u4"], ["busa"]])
+def test_a_plan_of_unknown_or_no_cells_fails(chosen):
+    with pytest.raises(ValueError):
+        cells.cell_plan(chosen)
