@@ -11,7 +11,7 @@ LSB = 40e-9
 UNIT = 10e-9
 LINE_RESISTANCE = "2k"
 
-UNARY = [f"u{n}" for n in range(1, 16)]
+UNARY = [f"u{n}" for n in range(1, 17)]
 LBITS = [f"l{k}" for k in range(6)]
 CBITS = [f"c{k}" for k in range(7)]
 

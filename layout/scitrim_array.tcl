@@ -132,12 +132,15 @@ load scitrim_array
 box values 0 0 0 0
 
 # Source array
-# Columns 0-7 and 12-19 hold the unary cells, filled column by column. Columns 8-11, rows 6-53
-# hold the L bits, the dummy and the C-DAC in point-symmetric pairs about the array centre.
+# Columns 0-7 and 12-19 hold the unary cells, one column each. Columns 8-11, rows 8-55 hold
+# the L bits, the dummy and the C-DAC in point-symmetric pairs about the array centre.
 set pitch_x 13.0
 set pitch_y 4.8
 set columns 20
-set rows 60
+set rows 64
+set binary_low 8
+set binary_high [expr {$rows - 1 - $binary_low}]
+set middle [expr {$rows / 2 - 1}]
 
 proc tile_x {c} { global pitch_x; return [expr {$c * $pitch_x}] }
 proc tile_y {r} { global pitch_y; return [expr {$r * $pitch_y}] }
@@ -160,14 +163,14 @@ foreach c $unary_columns {
 set binary_units {l0 1 l1 2 l2 4 l3 8 l4 16 l5 32 dm 1 c0 1 c1 2 c2 4 c3 8 c4 16 c5 32 c6 64}
 
 # The three single units sit next to the centre; l0 and dm mirror each other.
-set slot(9,29) l0
-set slot(10,30) dm
-set slot(10,29) c0
+set slot(9,$middle) l0
+set slot(10,[expr {$middle + 1}]) dm
+set slot(10,$middle) c0
 set half {}
-for {set r 6} {$r <= 29} {incr r} {
+for {set r $binary_low} {$r <= $middle} {incr r} {
     foreach c {8 9 10 11} {
-        if {$slot($c,$r) eq "dummy" && !($r == 29 && ($c == 9 || $c == 10))} {
-            set distance [expr {hypot($c - 9.5, ($r - 29.5) * $pitch_y / $pitch_x)}]
+        if {$slot($c,$r) eq "dummy" && !($r == $middle && ($c == 9 || $c == 10))} {
+            set distance [expr {hypot($c - 9.5, ($r - $middle - 0.5) * $pitch_y / $pitch_x)}]
             lappend half [list $c $r $distance]
         }
     }
@@ -187,7 +190,7 @@ foreach item $order spot $half {
     lassign $spot c r
     set cell [lindex $item 0]
     set slot($c,$r) $cell
-    set slot([expr {19 - $c}],[expr {59 - $r}]) $cell
+    set slot([expr {$columns - 1 - $c}],[expr {$rows - 1 - $r}]) $cell
 }
 
 # one metal3 drain track per cell and column
@@ -238,7 +241,7 @@ for {set r -1} {$r <= $rows} {incr r} {
         r metal2 [expr {$spine(vbn) - 0.3}] [expr {$y + 1.5}] [expr {[tile_x 19] + 6.3}] [expr {$y + 1.8}]
         via2 $spine(vbn) [expr {$y + 1.65}]
     }
-    if {$r >= 6 && $r <= 53} {
+    if {$r >= $binary_low && $r <= $binary_high} {
         r metal2 [expr {[tile_x 8] - 6.3}] [expr {$y + 2.1}] [expr {[tile_x 11] + 6.3}] [expr {$y + 2.4}]
         via2 [track_x 9 14] [expr {$y + 2.25}]
     }
@@ -268,14 +271,14 @@ for {set r -1} {$r <= $rows} {incr r} {
         via2 $tx $dy
     }
 }
-r metal3 [expr {[track_x 9 14] - 0.2}] [expr {[tile_y 6] + 2.0}] [expr {[track_x 9 14] + 0.2}] [expr {[tile_y 53] + 2.5}]
-set vbq_label [list [expr {[track_x 9 14] - 0.2}] [expr {[tile_y 6] + 2.0}] [expr {[track_x 9 14] + 0.2}] [expr {[tile_y 53] + 2.5}]]
+set vbq_label [list [expr {[track_x 9 14] - 0.2}] [expr {[tile_y $binary_low] + 2.0}] [expr {[track_x 9 14] + 0.2}] [expr {[tile_y $binary_high] + 2.5}]]
+r metal3 {*}$vbq_label
 
 # second vss spine on the right ring column, tied to the left one over both ring rows
 set low [expr {[tile_y -1] - 2.3}]
 set high [expr {[tile_y $rows] + 1.5}]
 r metal3 [expr {$vss_right - 1.0}] $low [expr {$vss_right + 1.0}] $high
-foreach r {-1 60} {
+foreach r [list -1 $rows] {
     set y1 [expr {[tile_y $r] - 1.5}]
     set y2 [expr {[tile_y $r] + 1.4}]
     r metal4 -19.3 $y1 [expr {$vss_right + 1.0}] $y2
@@ -290,7 +293,7 @@ foreach r {-1 60} {
 set bottom_line_top [expr {[tile_y -1] - 2.8}]
 set top_line_bottom [expr {[tile_y $rows] + 3.2}]
 set unary_cells {}
-for {set n 1} {$n <= 15} {incr n} {lappend unary_cells u$n}
+for {set n 1} {$n <= 16} {incr n} {lappend unary_cells u$n}
 set binary_cells {c6 c5 l5 c4 l4 c3 l3 c2 l2 c1 l1 c0 l0 dm}
 set i 0
 foreach cell $unary_cells {
@@ -302,8 +305,8 @@ foreach cell $binary_cells {
     set line_y($cell) [expr {$top_line_bottom + $i * 0.8}]
     incr i
 }
-set bottom_channel_low [expr {$bottom_line_top - 15 * 0.8}]
-set top_channel_high [expr {$top_line_bottom + 14 * 0.8}]
+set bottom_channel_low [expr {$bottom_line_top - [llength $unary_cells] * 0.8}]
+set top_channel_high [expr {$top_line_bottom + [llength $binary_cells] * 0.8}]
 
 foreach key [array names track_rows] {
     lassign [split $key ,] c cell
@@ -379,7 +382,7 @@ proc targets {cell} {
 set bottom_rows {}
 for {set row 0} {$row < 4} {incr row} {
     set segments {}
-    for {set n [expr {$row * 4 + 1}]} {$n <= min(15, $row * 4 + 4)} {incr n} {
+    for {set n [expr {$row * 4 + 1}]} {$n <= $row * 4 + 4} {incr n} {
         lassign [logic u${n}/ switch_2 [targets u$n]] ln lp
         set casc {}
         for {set i 0} {$i < 4} {incr i} {lappend casc [list cascode_unary u${n}/x vcn u${n}/d]}
@@ -680,7 +683,7 @@ foreach net {vss vbn vcn vdd out busa busb} {
 
 # ports, in the order of the subcircuit
 set ports {vdd vss vbn vbq vcn out busa busb}
-for {set n 1} {$n <= 15} {incr n} {lappend ports u${n}_o u${n}_a}
+for {set n 1} {$n <= 16} {incr n} {lappend ports u${n}_o u${n}_a}
 foreach cell {l0 l1} {lappend ports ${cell}_o ${cell}_b}
 foreach cell {l2 l3 l4 l5} {lappend ports ${cell}_o ${cell}_a ${cell}_b}
 lappend ports dm_b
