@@ -36,10 +36,11 @@ def test_unary_cell_one_lsb_off(error):
     d1, d2, w = model.swapped_search(i_a, i_b, bus.cdac, offset=KNOWN_OFFSET)
     assert abs(d1 + 4 * error) <= 0.5 and abs(d2 + 4 * error) <= 0.5
 
-    w_all, words = model.calibrate(bus, offset=KNOWN_OFFSET)
-    expected_w = np.zeros(19, dtype=np.int64)
+    w_all, words, status = model.calibrate(bus, offset=KNOWN_OFFSET)
+    expected_w = np.zeros(20, dtype=np.int64)
     expected_w[index_of("u1")] = -8 * error
     assert list(w_all) == list(expected_w)
+    assert status == (0, 0)
 
     c, u, total, mean = model.corrections(w_all)
     assert u[0] == -32 * error
@@ -60,7 +61,7 @@ def test_unary_cell_one_lsb_off(error):
 @pytest.mark.parametrize("error", [1.0, -1.0])
 def test_l_bit_one_lsb_off(error):
     bus = model.cells_with_error("l3", error)
-    w_all, words = model.calibrate(bus, offset=KNOWN_OFFSET)
+    w_all, words, status = model.calibrate(bus, offset=KNOWN_OFFSET)
 
     # bit 3 reads high, and every later search sees it in its reference
     assert w_all[index_of("l2")] == 0
@@ -71,7 +72,7 @@ def test_l_bit_one_lsb_off(error):
 
     c, u, total, mean = model.corrections(w_all)
     assert c == [0, -32 * error, 0, 0]
-    assert u == [0] * 15 and mean == 0
+    assert u == [0] * 16 and mean == 0
     assert words[index_of("l3")] == -32 * error
     assert model.correction_word(8, words) == (60 if error > 0 else 68)
     assert model.correction_word(4, words) == 64
@@ -82,6 +83,161 @@ def test_l_bit_one_lsb_off(error):
     raw, _ = model.inl_dnl(model.output_currents(out))
     assert calibrated < raw
     assert calibrated < 0.2
+
+
+# Repair
+
+DEAD = -64.0
+
+
+def full_scale():
+    return model.output_currents(model.ideal_cells())[-1]
+
+
+def test_serving_cells():
+    assert model.serving_cells() == list(range(1, 16))
+    assert model.serving_cells(16) == list(range(1, 16))
+    assert model.serving_cells(1) == list(range(2, 17))
+    assert model.serving_cells(8) == [1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12, 13, 14, 15, 16]
+    for garbled in (-1, 17, 2.5, True):
+        with pytest.raises(ValueError):
+            model.serving_cells(garbled)
+
+
+def test_search_at_limit():
+    assert model.search_at_limit(127.5) and model.search_at_limit(-127.5)
+    assert not model.search_at_limit(126.5) and not model.search_at_limit(0.5)
+    ideal = model.ideal_cells().cdac
+    d1, d2, w = model.swapped_search(0.0, TOP, ideal)
+    assert (d1, d2, w) == (127.5, 127.5, 255)
+
+
+@pytest.mark.parametrize("cell", [1, 8, 15, 16])
+def test_dead_cell_is_replaced(cell):
+    name = f"u{cell}"
+    bus = model.cells_with_error(name, DEAD)
+    w, words, status = model.calibrate(bus, offset=KNOWN_OFFSET)
+    expected = np.zeros(20, dtype=np.int64)
+    expected[index_of(name)] = 255
+    assert list(w) == list(expected)
+    assert status == (cell, 0)
+    # the other cells are ideal, so only the dead cell's unused word is off
+    assert list(words) == list(4 * expected)
+    assert all(model.correction_word(code, words, cell) == 64 for code in (0, 64, 511, 1023))
+
+    currents = model.output_currents(bus, words, replaced=cell)
+    assert model.inl_dnl(currents) == pytest.approx((0.0, 0.0), abs=1e-9)
+    # fifteen full cells at full scale, the dead one on the dump
+    assert currents[-1] == pytest.approx(full_scale(), rel=1e-12)
+    if cell < 16:
+        # left in the thermometer, the cell would break every code from its own up
+        assert model.inl_dnl(model.output_currents(bus, words))[1] > 40
+    high = {name for name, level in model.select_lines(1023, words, replaced=cell).items() if level}
+    serving = {f"u{n}_o" for n in range(1, 17) if n != cell}
+    assert high & {f"u{n}_o" for n in range(1, 17)} == serving
+    high = {name for name, level in model.select_lines(8 * 64, words, replaced=cell).items() if level}
+    assert {n for n in range(1, 17) if f"u{n}_o" in high} == set(model.serving_cells(cell)[:8])
+
+
+def test_shorted_cell_is_replaced():
+    bus = model.cells_with_error("u4", 200.0)
+    w, words, status = model.calibrate(bus, offset=KNOWN_OFFSET)
+    assert w[index_of("u4")] == -255 and status == (4, 0)
+    assert model.inl_dnl(model.output_currents(bus, words, replaced=4))[0] < 1e-9
+
+
+@pytest.mark.parametrize("error, w_expected, replaced", [
+    (9.0, -72, 0), (-9.0, 72, 0), (11.0, -88, 3), (-11.0, 88, 3),
+])
+def test_forty_unit_rule(error, w_expected, replaced):
+    bus = model.cells_with_error("u3", error)
+    w, words, status = model.calibrate(bus, offset=KNOWN_OFFSET)
+    assert w[index_of("u3")] == w_expected and np.count_nonzero(w) == 1
+    c, u, total, mean = model.corrections(w, replaced)
+    assert u[2] == 4 * w_expected
+    assert status == (replaced, 0)
+    calibrated = model.inl_dnl(model.output_currents(bus, words, replaced=replaced))
+    raw = model.inl_dnl(model.output_currents(bus, replaced=replaced))
+    # one rounding of the words is left, up to a quarter LSB between neighbours
+    assert calibrated[0] < 0.2 and calibrated[1] < 0.25
+    assert raw[1] > (0.0 if replaced else 8.0)
+    if replaced:
+        assert mean == 0 and list(words[4:]) == [4 * w_expected if n == 3 else 0 for n in range(1, 17)]
+    else:
+        # 9 LSB is within the C-DAC's reach: the word carries it, centred over 15 cells
+        assert mean == round(4 * w_expected / 16) and words[index_of("u3")] == 4 * w_expected - mean
+
+
+@pytest.mark.parametrize("w_u5, failed", [(80, False), (81, True), (-80, False), (-81, True)])
+def test_rule_edge(w_u5, failed):
+    w = np.zeros(20, dtype=np.int64)
+    w[index_of("u5")] = w_u5
+    assert model.repair_status(w, [False] * 20) == ((5, 0) if failed else (0, 0))
+    # c_5 = -4 moves every unary correction down by 4, so the rule reads u_n, not w_n alone
+    w[index_of("l5")] = -1
+    assert model.repair_status(w, [False] * 20) == ((5, 0) if w_u5 < 0 else (0, 0))
+
+
+def test_search_at_limit_fails_a_cell_in_range():
+    w = np.zeros(20, dtype=np.int64)
+    limits = [False] * 20
+    limits[index_of("u12")] = True
+    assert model.repair_status(w, limits) == (12, 0)
+    limits[index_of("u2")] = True
+    assert model.repair_status(w, limits) == (2, 1)
+
+
+def test_two_dead_cells_fail():
+    bus = model.cells_with_error("u4", DEAD)
+    bus.unary[9] = 0.0
+    w, words, status = model.calibrate(bus, offset=KNOWN_OFFSET)
+    assert w[index_of("u4")] == 255 and w[index_of("u10")] == 255
+    # best effort: the lowest failed cell is still taken out
+    assert status == (4, 1)
+
+
+def test_dead_l_bit_0_fails():
+    bus = model.cells_with_error("l0", -1.0)
+    w, words, status = model.calibrate(bus, offset=KNOWN_OFFSET)
+    # every search sees one LSB short in its reference
+    assert list(w) == [-8] * 20
+    c, u, total, mean = model.corrections(w)
+    assert c == [-32, -64, -128, -256]
+    assert u == [-512] * 16
+    assert status == (1, 1)
+
+
+def test_l_bit_search_at_limit_fails():
+    w = np.zeros(20, dtype=np.int64)
+    limits = [False] * 20
+    limits[index_of("l5")] = True
+    assert model.repair_status(w, limits) == (0, 1)
+
+
+def test_centring_leaves_out_the_spare():
+    w = np.zeros(20, dtype=np.int64)
+    w[index_of("u16")] = 40
+    assert list(model.stored_words(w)) == [0] * 19 + [160]
+    # with u1 replaced, u16 serves and its 160 eighths enter the mean, m = 10
+    w[index_of("u1")] = 255
+    c, u, total, mean = model.corrections(w, 1)
+    assert (total, mean) == (160, 10)
+    # L shares 160 2^k / 1024 = 0.625, 1.25, 2.5, 5, rounded to 1, 1, 3, 5
+    assert list(model.stored_words(w, 1)) == [-1, -1, -3, -5, 1010] + [-10] * 14 + [150]
+    # u1 kept in the mean would pull every word by 64
+    assert model.corrections(w, 0)[2:] == (1020, 64)
+
+
+def test_repair_status_rejects_garbled_input():
+    w = np.zeros(20, dtype=np.int64)
+    with pytest.raises(ValueError):
+        model.repair_status(w, [False] * 19)
+    with pytest.raises(ValueError):
+        model.repair_status(w, [2] + [0] * 19)
+    with pytest.raises(ValueError):
+        model.repair_status(np.zeros(19, dtype=np.int64), [False] * 19)
+    with pytest.raises(ValueError):
+        model.stored_words(w, 17)
 
 
 # Swapped search
@@ -161,39 +317,40 @@ def test_round_shift_halves_go_up():
 
 
 def test_words_by_hand():
-    w = np.zeros(19, dtype=np.int64)
+    w = np.zeros(20, dtype=np.int64)
     w[:4] = [2, -2, 4, 0]
     c, u, total, mean = model.corrections(w)
     assert c == [8, 0, 24, 32]
-    assert u == [64] * 15 and total == 960 and mean == 60
+    assert u == [64] * 16 and total == 960 and mean == 60
     # L shares 960 2^k / 1024 = 3.75, 7.5, 15, 30, rounded to 4, 8, 15, 30
-    assert list(model.stored_words(w)) == [4, -8, 9, 2] + [4] * 15
+    assert list(model.stored_words(w)) == [4, -8, 9, 2] + [4] * 16
 
 
 def test_words_reject_garbled_input():
     with pytest.raises(ValueError):
-        model.stored_words(np.zeros(18, dtype=np.int64))
+        model.stored_words(np.zeros(19, dtype=np.int64))
     with pytest.raises(ValueError):
-        model.stored_words(np.full(19, 256))
+        model.stored_words(np.full(20, 256))
     with pytest.raises(ValueError):
-        model.stored_words(np.full(19, 0.5))
+        model.stored_words(np.full(20, 0.5))
     with pytest.raises(ValueError):
-        model.correction_word(1024, np.zeros(19, dtype=np.int64))
+        model.correction_word(1024, np.zeros(20, dtype=np.int64))
     with pytest.raises(ValueError):
-        model.correction_word(5, np.full(19, 1 << 15))
+        model.correction_word(5, np.full(20, 1 << 15))
 
 
 def test_correction_clips():
-    assert model.correction_word(1023, np.full(19, -(1 << 15))) == 0
-    assert model.correction_word(1023, np.full(19, (1 << 15) - 1)) == 127
-    assert model.correction_word(0, np.full(19, (1 << 15) - 1)) == 64
+    assert model.correction_word(1023, np.full(20, -(1 << 15))) == 0
+    assert model.correction_word(1023, np.full(20, (1 << 15) - 1)) == 127
+    assert model.correction_word(0, np.full(20, (1 << 15) - 1)) == 64
 
 
 def test_stored_words_fit_any_search_words():
     rng = np.random.default_rng(7)
-    for w in [np.full(19, -256), np.full(19, 255), *rng.integers(-256, 256, (200, 19))]:
-        words = model.stored_words(w)
-        assert np.all(np.abs(words) < 1 << 15)
+    for w in [np.full(20, -256), np.full(20, 255), *rng.integers(-256, 256, (200, 20))]:
+        for replaced in (0, 1, 16, int(rng.integers(1, 17))):
+            words = model.stored_words(w, replaced)
+            assert np.all(np.abs(words) < 1 << 15)
 
 
 def test_unary_ratio_becomes_gain():
@@ -213,20 +370,21 @@ def test_words_hex_round_trip(tmp_path):
     path = tmp_path / "words.hex"
     model.write_words_hex(path, words)
     text = path.read_text().split()
-    assert len(text) == 19 and text[index_of("u1")] == "ffe2" and text[index_of("u2")] == "0002"
+    assert len(text) == 20 and text[index_of("u1")] == "ffe2" and text[index_of("u2")] == "0002"
     assert list(model.read_words_hex(path)[0]) == list(words)
     with pytest.raises(ValueError):
-        model.write_words_hex(path, np.full(19, 1 << 15))
+        model.write_words_hex(path, np.full(20, 1 << 15))
 
 
 # Select lines
 
 def test_line_order_matches_top():
     names = model.LINE_NAMES
-    assert len(names) == 68
+    assert len(names) == 70
     assert names[:4] == ["u1_o", "u1_a", "u2_o", "u2_a"]
-    assert names[30:38] == ["l0_o", "l0_b", "l1_o", "l1_b", "l2_o", "l2_a", "l2_b", "l3_o"]
-    assert names[46:50] == ["dm_b", "c0_o", "c0_a", "c0_b"]
+    assert names[28:32] == ["u15_o", "u15_a", "u16_o", "u16_a"]
+    assert names[32:40] == ["l0_o", "l0_b", "l1_o", "l1_b", "l2_o", "l2_a", "l2_b", "l3_o"]
+    assert names[48:52] == ["dm_b", "c0_o", "c0_a", "c0_b"]
     assert names[-1] == "c6_b"
 
 
@@ -301,7 +459,7 @@ def test_linearity_rejects_garbled_input(currents):
 def test_cells_reject_garbled_input():
     ideal = model.ideal_cells()
     with pytest.raises(ValueError):
-        model.Cells(ideal.unary[:14], ideal.lbits, ideal.dummy, ideal.cdac)
+        model.Cells(ideal.unary[:15], ideal.lbits, ideal.dummy, ideal.cdac)
     with pytest.raises(ValueError):
         model.Cells(ideal.unary, ideal.lbits, np.nan, ideal.cdac)
     with pytest.raises(ValueError):
@@ -310,7 +468,7 @@ def test_cells_reject_garbled_input():
 
 def test_output_conductance():
     cells = model.ideal_cells()
-    slope = model.Cells(np.full(15, 1e-9), np.zeros(6), 0.0, np.zeros(7))
+    slope = model.Cells(np.full(16, 1e-9), np.zeros(6), 0.0, np.zeros(7))
     voltage = np.full(1024, 0.5)
     moved = model.output_currents(cells, None, slope, voltage) - model.output_currents(cells)
     assert moved == pytest.approx(0.5e-9 * (CODES >> 6), abs=1e-18)
@@ -330,7 +488,7 @@ def test_calibration_on_mismatch_samples():
 
 
 def test_command_line(tmp_path, capsys):
-    w = ["0"] * 4 + ["-8"] + ["0"] * 14
+    w = ["0"] * 4 + ["-8"] + ["0"] * 15
     assert model.main(["words", *w, "--hex", str(tmp_path / "words.hex")]) == 0
     assert "-3.750" in capsys.readouterr().out
     assert (tmp_path / "words.hex").read_text().split()[4] == "ffe2"
@@ -344,26 +502,53 @@ NO_MISMATCH = dict(sigma_unit=0.0, sigma_unary=0.0, sigma_cdac_unit=0.0)
 def test_many_samples_match_the_scalar_model():
     stats = model.Statistics(ratio=0.01, offset_mean=2e-3, offset_sigma=4e-3, hz_cap=(0.48e-12, 0.40e-12))
     unary, lbits, dummy, cdac = model.random_cells_many(np.random.default_rng(3), 40, stats)
-    w = model.calibrate_many(np.random.default_rng(5), unary, lbits, dummy, cdac, stats)
+    # defects the repair must see: dead, shorted, 11 LSB low, two dead, a dead L bit 0
+    unary[1, 7] = 0.0
+    unary[2, 15] = 0.0
+    unary[3, 0] *= 3.0
+    unary[4, 2] -= 11 * model.LSB
+    unary[5, [3, 9]] = 0.0
+    lbits[6, 0] = 0.0
+    w, at_limit = model.calibrate_many(np.random.default_rng(5), unary, lbits, dummy, cdac, stats)
     offsets = stats.offset_mean + stats.offset_sigma * np.random.default_rng(5).standard_normal(40)
-    words = model.stored_words_many(w)
-    totals = model.correction_totals_many(words)
+    replaced, fail = model.repair_status_many(w, at_limit)
+    assert list(replaced[:7]) == [0, 8, 16, 1, 3, 4, 1]
+    assert list(fail[:7]) == [0, 0, 0, 0, 0, 1, 1]
+    words = model.stored_words_many(w, replaced)
+    totals = model.correction_totals_many(words, replaced)
     corrections = model.correction_words_many(totals)
-    currents = model.output_currents_many(unary, lbits, cdac, corrections)
+    currents = model.output_currents_many(unary, lbits, cdac, corrections, replaced)
     inl, dnl = model.inl_dnl_many(currents)
     for sample in range(40):
         cells = model.Cells(unary[sample], lbits[sample], dummy[sample], cdac[sample])
-        expected = []
+        expected, limits = [], []
         for i_a, i_b in model.search_pairs(cells):
             d1 = model.search(i_a, i_b, cells.cdac, 0, 1.0, float(stats.offset_current(offsets[sample], 0)))
             d2 = model.search(i_a, i_b, cells.cdac, 1, 1.0, float(stats.offset_current(offsets[sample], 1)))
             expected.append(int(d1 + d2))
+            limits.append(model.search_at_limit(d1) or model.search_at_limit(d2))
         assert list(w[sample]) == expected
-        assert list(words[sample]) == list(model.stored_words(np.array(expected)))
-        assert list(corrections[sample]) == list(model.correction_words(words[sample]))
-        scalar = model.output_currents(cells, words[sample])
+        assert list(at_limit[sample]) == limits
+        status = model.repair_status(np.array(expected), limits)
+        assert (replaced[sample], fail[sample]) == status
+        assert list(words[sample]) == list(model.stored_words(np.array(expected), status[0]))
+        assert list(corrections[sample]) == list(model.correction_words(words[sample], status[0]))
+        scalar = model.output_currents(cells, words[sample], replaced=status[0])
         assert currents[sample] == pytest.approx(scalar, rel=1e-12)
         assert (inl[sample], dnl[sample]) == pytest.approx(model.inl_dnl(scalar), rel=1e-9)
+
+
+def test_spare_has_its_own_draw_and_stays_on_the_dump():
+    stats = model.Statistics(sigma_unary=0.01)
+    unary, lbits, dummy, cdac = model.random_cells_many(np.random.default_rng(4), 8, stats)
+    assert unary.shape == (8, 16)
+    assert len(set(unary[:, 15])) == 8 and not np.allclose(unary[:, 15], unary[:, 14])
+    corrections = np.full((8, 1024), 64)
+    before = model.output_currents_many(unary, lbits, cdac, corrections)
+    unary[:, 15] *= 2
+    assert np.array_equal(model.output_currents_many(unary, lbits, cdac, corrections), before)
+    unary[:, 14] *= 2
+    assert not np.array_equal(model.output_currents_many(unary, lbits, cdac, corrections), before)
 
 
 def test_search_many_known_words():
@@ -371,11 +556,11 @@ def test_search_many_known_words():
     stats = model.Statistics(**NO_MISMATCH, offset_mean=0.051, hz_cap=(0.6e-12, 0.4e-12))
     cells = [array[None] for array in (model.ideal_cells().unary, model.ideal_cells().lbits)]
     dummy, cdac = np.array([model.LSB]), model.ideal_cells().cdac[None]
-    w = model.calibrate_many(np.random.default_rng(1), *cells, dummy, cdac, stats)
-    assert list(w[0]) == [2] * 19
+    w, _ = model.calibrate_many(np.random.default_rng(1), *cells, dummy, cdac, stats)
+    assert list(w[0]) == [2] * 20
     stats = model.Statistics(**NO_MISMATCH, offset_mean=0.051, hz_cap=(0.5e-12, 0.5e-12))
-    w = model.calibrate_many(np.random.default_rng(1), *cells, dummy, cdac, stats)
-    assert list(w[0]) == [0] * 19
+    w, _ = model.calibrate_many(np.random.default_rng(1), *cells, dummy, cdac, stats)
+    assert list(w[0]) == [0] * 20
     halves = model.search_many(np.array([TOP]), np.array([TOP + 6.8 * UNIT]), cdac, 0, 1.0, 0.0)
     assert list(halves) == [13]
     halves = model.search_many(np.array([TOP + 6.8 * UNIT]), np.array([TOP]), cdac, 1, 1.0, 0.0)
@@ -385,8 +570,20 @@ def test_search_many_known_words():
 def test_yield_without_mismatch_is_whole():
     result = model.yield_run(model.Statistics(**NO_MISMATCH), samples=200)
     assert result["yield_pct"] == 100.0
+    assert result["repaired_pct"] == 0.0 and result["fail_pct"] == 0.0
+    assert not np.any(result["replaced"]) and not np.any(result["fail"])
     assert result["inl_p999"] < 0.2 and result["dnl_p999"] < 0.3
     assert model.cdac_margin(result) > 60
+
+
+def test_yield_counts_a_failed_repair_as_lost():
+    # unary sigma 5.1 LSB puts the 40-unit rule at 2 sigma: about 4.5% of cells fail
+    result = model.yield_run(model.Statistics(sigma_unit=0.0, sigma_unary=0.08, sigma_cdac_unit=0.0),
+                             samples=300)
+    assert 30 < result["repaired_pct"] < 80 and 5 < result["fail_pct"] < 40
+    lost = np.mean((result["inl"] > 0.75) | (result["dnl"] > 0.5) | (result["fail"] == 1)) * 100
+    assert result["yield_pct"] == pytest.approx(100 - lost)
+    assert np.all(result["replaced"][result["fail"] == 1] > 0)
 
 
 def test_yield_falls_with_large_sigma():
@@ -397,7 +594,8 @@ def test_yield_falls_with_large_sigma():
     again = model.yield_run(stats, samples=500)
     assert all(np.array_equal(again[key], value) for key, value in result.items())
     assert result["inl"].size == 500 and result["dnl"].size == 500
-    assert np.mean((result["inl"] <= 0.75) & (result["dnl"] <= 0.5)) * 100 == result["yield_pct"]
+    kept = (result["inl"] <= 0.75) & (result["dnl"] <= 0.5) & (result["fail"] == 0)
+    assert np.mean(kept) * 100 == result["yield_pct"]
 
 
 def test_yield_falls_with_noise():
@@ -448,12 +646,21 @@ def test_statistics_reject_garbled_input(changes):
 
 def test_many_sample_arrays_reject_garbled_input():
     with pytest.raises(ValueError):
-        model.stored_words_many(np.zeros((3, 18), dtype=np.int64))
+        model.stored_words_many(np.zeros((3, 19), dtype=np.int64))
     with pytest.raises(ValueError):
-        model.stored_words_many(np.full((3, 19), 256))
+        model.stored_words_many(np.full((3, 20), 256))
     with pytest.raises(ValueError):
         model.inl_dnl_many(np.zeros((2, 1024)))
     with pytest.raises(ValueError):
         model.inl_dnl_many(np.arange(1023.0)[None])
     with pytest.raises(ValueError):
         model.yield_run(model.Statistics(), samples=0)
+    w = np.zeros((3, 20), dtype=np.int64)
+    with pytest.raises(ValueError):
+        model.repair_status_many(w, np.zeros((3, 19), dtype=bool))
+    with pytest.raises(ValueError):
+        model.repair_status_many(w, np.zeros((3, 20), dtype=np.int64))
+    with pytest.raises(ValueError):
+        model.stored_words_many(w, np.array([0, 17, 1]))
+    with pytest.raises(ValueError):
+        model.correction_totals_many(w, np.array([0, 1]))
