@@ -296,6 +296,9 @@ def main():
     spicedeck.print_number("cdac_need_down_units", result["cdac_need_down"])
     spicedeck.print_number("cdac_margin_units", model.cdac_margin(result))
     spicedeck.print_number("yield_pct", result["yield_pct"])
+    # samples whose spare took a failed cell's place, and samples reported bad
+    spicedeck.print_number("repaired_pct", result["repaired_pct"])
+    spicedeck.print_number("fail_pct", result["fail_pct"])
     spicedeck.print_number("inl_p999_lsb", result["inl_p999"])
     spicedeck.print_number("dnl_p999_lsb", result["dnl_p999"])
 

@@ -72,6 +72,29 @@ def test_unit_current_counts_1023_units():
     assert drift.unit_current(cells) == pytest.approx(60e-9, rel=1e-12)
 
 
+def test_unit_current_leaves_out_the_cell_not_serving():
+    # u16 stays on the dump unless it replaces a cell, which then carries nothing to out
+    cells = model.ideal_cells()
+    cells.unary[15] *= 5
+    assert drift.unit_current(cells) == pytest.approx(40e-9, rel=1e-12)
+    cells = model.ideal_cells()
+    cells.unary[3] = 0.0
+    assert drift.unit_current(cells, replaced=4) == pytest.approx(40e-9, rel=1e-12)
+    assert drift.unit_current(cells) == pytest.approx(40e-9 * (1023 - 64) / 1023, rel=1e-12)
+    with pytest.raises(ValueError):
+        drift.unit_current(cells, replaced=17)
+
+
+def test_drift_skips_the_replaced_cell():
+    cells = model.ideal_cells()
+    cells.unary[3] = 0.0
+    drifted = at_out(cells)
+    inl, dnl = drift.drift_inl_dnl(NO_WORDS, drifted, flat_voltages(), replaced=4)
+    assert inl < 1e-9 and dnl < 1e-9
+    inl, _ = drift.drift_inl_dnl(NO_WORDS, drifted, flat_voltages())
+    assert inl > 10
+
+
 def test_unit_current_leaves_out_dummy_and_cdac():
     cells = model.ideal_cells()
     cells.dummy *= 3
@@ -109,7 +132,8 @@ def test_drift_of_known_ratio_without_words(ratio):
 
 def test_words_of_the_same_cells_leave_no_drift():
     cells = with_ratio(0.012)
-    _, words = model.calibrate(cells, offset=KNOWN_OFFSET)
+    _, words, status = model.calibrate(cells, offset=KNOWN_OFFSET)
+    assert status == (0, 0)
     inl, dnl = drift.drift_inl_dnl(words, at_out(cells), flat_voltages())
     assert known_inl(0.012) > 0.65
     # rounding of the words alone may move adjacent codes by 0.25 LSB
@@ -120,7 +144,7 @@ def test_words_of_the_same_cells_leave_no_drift():
 def test_drift_follows_the_change_of_ratio(before, after):
     # words of the earlier ratio cancel it, so the change alone remains, give or take their rounding;
     # words applied with the wrong sign would leave the sum of both ratios
-    _, words = model.calibrate(with_ratio(before), offset=KNOWN_OFFSET)
+    _, words, _ = model.calibrate(with_ratio(before), offset=KNOWN_OFFSET)
     inl, dnl = drift.drift_inl_dnl(words, at_out(with_ratio(after)), flat_voltages())
     change = after - before
     assert inl == pytest.approx(known_inl(change), abs=0.15)
@@ -130,7 +154,7 @@ def test_drift_follows_the_change_of_ratio(before, after):
 def test_drift_takes_the_drifted_cells_conductance():
     # a conductance on the unary cells alone adds r = g dv / (64 LSB) to their ratio
     cells = model.ideal_cells()
-    conductance = model.Cells(unary=np.full(15, 64 * model.LSB * 0.008 / 0.1), lbits=np.zeros(6), dummy=0.0,
+    conductance = model.Cells(unary=np.full(model.UNARY_CELLS, 64 * model.LSB * 0.008 / 0.1), lbits=np.zeros(6), dummy=0.0,
                               cdac=np.zeros(7))
     drifted = {"out": cells, "conductance": conductance, "out_voltage": 0.9}
     inl, dnl = drift.drift_inl_dnl(NO_WORDS, drifted, np.full(model.CODES, 1.0))
@@ -141,7 +165,7 @@ def test_drift_takes_the_drifted_cells_conductance():
 def test_drift_refuses_garbled_input():
     cells = at_out(with_ratio(0.004))
     with pytest.raises(ValueError):
-        drift.drift_inl_dnl(NO_WORDS[:18], cells, flat_voltages())
+        drift.drift_inl_dnl(NO_WORDS[:19], cells, flat_voltages())
     with pytest.raises(ValueError):
         drift.drift_inl_dnl(NO_WORDS.astype(float), cells, flat_voltages())
     with pytest.raises(ValueError):
