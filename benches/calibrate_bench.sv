@@ -3,19 +3,19 @@
 // Power-up calibration bench around the whole controller, with test and sclk low and code 0
 module calibrate_bench (
   input  logic [2:0]  clock_reset_compare,
-  output logic [23:0] first_part,
-  output logic [23:0] second_part,
+  output logic [24:0] first_part,
+  output logic [24:0] second_part,
   output logic [23:0] third_part
 );
 
   logic        clk, rst_n, cmp;
   logic        pd, swap, eq, cmp_clk, sdo, busy;
-  logic [15:1] u_o, u_a;
+  logic [16:1] u_o, u_a;
   logic [5:0]  l_o, l_b;
   logic [5:2]  l_a;
   logic        dm_b;
   logic [6:0]  c_o, c_a, c_b;
-  logic [67:0] lines;
+  logic [69:0] lines;
   logic        busy_last;
 
   assign {clk, rst_n, cmp} = clock_reset_compare;

@@ -1,14 +1,16 @@
 `timescale 1ns/1ps
 
 // Convert bench around the correction path: the stored words come from words.hex
-// and the code steps through the visited codes, HOLD cycles each. The step index
-// leaves with the lines so the bench can tell when each code was applied.
+// and the code steps through the visited codes, HOLD cycles each, over the
+// serving cells of REPLACED. The step index leaves with the lines so the bench can
+// tell when each code was applied.
 module convert_bench #(
-  parameter int HOLD = 10
+  parameter int HOLD = 10,
+  parameter int REPLACED = 0
 ) (
   input  logic [1:0]  clock_reset,
-  output logic [23:0] first_part,
-  output logic [23:0] second_part,
+  output logic [24:0] first_part,
+  output logic [24:0] second_part,
   output logic [23:0] third_part
 );
 
@@ -28,8 +30,8 @@ module convert_bench #(
   endfunction
 
   logic             clk, rst_n;
-  logic [15:0]      store [19];
-  logic [19*16-1:0] words;
+  logic [15:0]      store [20];
+  logic [20*16-1:0] words;
   logic [9:0]       code;
   logic [3:0]       step;
   int               cycle;
@@ -39,7 +41,7 @@ module convert_bench #(
   initial $readmemh("words.hex", store);
 
   always_comb
-    for (int i = 0; i < 19; i++) words[16*i +: 16] = store[i];
+    for (int i = 0; i < 20; i++) words[16*i +: 16] = store[i];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -55,11 +57,11 @@ module convert_bench #(
 
   assign code = visited(int'(step));
 
-  logic [67:0] lines;
+  logic [69:0] lines;
   logic [3:0]  applied;
 
   bench_lines path (
-    .clk, .rst_n, .code, .words, .cal(1'b0), .search_cell(5'd31), .cdac_a(7'd0), .cdac_b(7'd0), .lines
+    .clk, .rst_n, .code, .words, .replaced(5'(REPLACED)), .cal(1'b0), .search_cell(5'd31), .cdac_a(7'd0), .cdac_b(7'd0), .lines
   );
 
   // the lines lag the code by the correction path's output register

@@ -9,11 +9,13 @@ import spicedeck
 
 RTL = sorted((spicedeck.ROOT / "rtl").glob("*.sv"))
 # The shim builds its bit masks from a 32-bit int, so no output port may be wider than 31 bits.
-OUTPUT_PARTS = ["first_part", "second_part", "third_part"]
+# Three parts of 25, 25 and 24 bits carry pd, swap, eq, cmp_clk and the 70 lines.
+OUTPUT_PARTS = [("first_part", 25), ("second_part", 25), ("third_part", 24)]
+OUTPUT_BITS = sum(width for _, width in OUTPUT_PARTS)
 
 
 def build(corner, top, bench_sources):
-    """A shared library of the bench's top, whose ports must be one input vector and three 24-bit output parts."""
+    """A shared library of the bench's top, whose ports must be one input vector and the output parts."""
     folder = corner.folder / f"{top}_build"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir()
@@ -24,7 +26,8 @@ def build(corner, top, bench_sources):
     library = folder / ".so"
     if done.returncode != 0 or not library.exists() or "%Error" in done.stdout + done.stderr:
         raise SystemExit(f"vlnggen failed on {top}; see {folder / 'build.log'}")
-    order = re.findall(r"VL_DATA\(\d*,(\w+),", (folder / "_obj_dir" / "outputs.h").read_text())
+    order = [(name, int(msb) - int(lsb) + 1) for name, msb, lsb in
+             re.findall(r"VL_DATA\(\d*,(\w+),(\d+),(\d+)\)", (folder / "_obj_dir" / "outputs.h").read_text())]
     if order != OUTPUT_PARTS:
         raise SystemExit(f"{top}: the shim orders the outputs {order}, not {OUTPUT_PARTS}")
     target = corner.folder / f"{top}.so"
@@ -36,8 +39,8 @@ def cards(library, inputs, outputs, vdd, analog_inputs=None):
     """d_cosim between bridges with 2 ns edges; each output drives its line through a logic output's resistance.
 
     Inputs not in analog_inputs (all of them by default) must already be digital nodes named NAME_digital."""
-    if len(outputs) != 72:
-        raise SystemExit(f"the controller has 72 outputs, not {len(outputs)}")
+    if len(outputs) != OUTPUT_BITS:
+        raise SystemExit(f"the controller has {OUTPUT_BITS} outputs, not {len(outputs)}")
     analog_inputs = inputs if analog_inputs is None else analog_inputs
     digital_in = [f"{name}_digital" for name in inputs]
     digital_out = [f"{name}_digital" for name in outputs]

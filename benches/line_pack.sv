@@ -2,8 +2,8 @@
 
 // Select lines in the analog top's port order, first line in the top bit
 module line_pack (
-  input  logic [15:1] u_o,
-  input  logic [15:1] u_a,
+  input  logic [16:1] u_o,
+  input  logic [16:1] u_a,
   input  logic [5:0]  l_o,
   input  logic [5:2]  l_a,
   input  logic [5:0]  l_b,
@@ -11,12 +11,12 @@ module line_pack (
   input  logic [6:0]  c_o,
   input  logic [6:0]  c_a,
   input  logic [6:0]  c_b,
-  output logic [67:0] lines
+  output logic [69:0] lines
 );
 
-  for (genvar n = 1; n <= 15; n++) begin : unary
-    assign lines[69 - 2*n] = u_o[n];
-    assign lines[68 - 2*n] = u_a[n];
+  for (genvar n = 1; n <= 16; n++) begin : unary
+    assign lines[71 - 2*n] = u_o[n];
+    assign lines[70 - 2*n] = u_a[n];
   end
 
   assign lines[37:34] = {l_o[0], l_b[0], l_o[1], l_b[1]};

@@ -7,8 +7,8 @@ module search_bench #(
   parameter int IDLE = 2
 ) (
   input  logic [2:0]  clock_reset_compare,
-  output logic [23:0] first_part,
-  output logic [23:0] second_part,
+  output logic [24:0] first_part,
+  output logic [24:0] second_part,
   output logic [23:0] third_part
 );
 
@@ -59,10 +59,10 @@ module search_bench #(
     .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy
   );
 
-  logic [67:0] lines;
+  logic [69:0] lines;
 
   bench_lines path (
-    .clk, .rst_n, .code(10'd0), .words('0), .cal(busy), .search_cell(target), .cdac_a, .cdac_b, .lines
+    .clk, .rst_n, .code(10'd0), .words('0), .replaced(5'd0), .cal(busy), .search_cell(target), .cdac_a, .cdac_b, .lines
   );
 
   assign {first_part, second_part, third_part} = {pd, swap, eq, cmp_clk, lines};

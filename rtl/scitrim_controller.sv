@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
 // Scitrim controller. After reset and on each rising test it calibrates, with
-// the sequencer stepping the search engine over the 19 cells, the store
-// keeping each swap-summed word, and the sums unit then making the L-bit words
-// and the prefix sums of the unary words. Otherwise the select lines follow
-// code with the correction word from those sums, and while test is high the
-// port shifts the search words out of sdo on each rising sclk. The reset is
+// the sequencer stepping the search engine over the 20 cells, the store
+// keeping each swap-summed word and its limit flag, and the sums unit then
+// making the repair status, the L-bit words and the prefix sums of the serving
+// unary words. Otherwise the select lines follow code over the serving cells
+// with the correction word from those sums, and while test is high the port
+// shifts the search words and the status out of sdo on each rising sclk. The reset is
 // released, and test and sclk are taken in, through two-flop synchronisers.
 // Every flop runs on clk, most of them behind a clock gate that a calibration
 // or the port opens.
@@ -20,8 +21,8 @@ module scitrim_controller (
   output logic        swap,
   output logic        eq,
   output logic        cmp_clk,
-  output logic [15:1] u_o,
-  output logic [15:1] u_a,
+  output logic [16:1] u_o,
+  output logic [16:1] u_a,
   output logic [5:0]  l_o,
   output logic [5:2]  l_a,
   output logic [5:0]  l_b,
@@ -68,6 +69,7 @@ module scitrim_controller (
   logic signed [8:0] d1;
   logic signed [8:0] d2;
   logic signed [8:0] w;
+  logic              at_limit;
   logic              done;
   logic              searching;
   logic              restart;
@@ -86,31 +88,37 @@ module scitrim_controller (
 
   scitrim_search engine (
     .clk(engine_clk), .rst_n(reset_n), .start, .stop, .wake, .keep_awake, .cmp,
-    .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy(searching)
+    .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .at_limit, .done,
+    .busy(searching)
   );
 
   // search words, serial port and sums
-  logic [19*9-1:0]  search_words;
+  logic [20*9-1:0]  search_words;
+  logic [19:0]      limits;
   logic [8:0]       selected;
+  logic             selected_limit;
   logic [4:0]       sums_index;
+  logic [4:0]       replaced;
+  logic             fail;
   logic [4*16-1:0]  l_words;
   logic [15*16-1:0] prefix;
 
   scitrim_store store (
-    .clk, .rst_n(reset_n), .write, .search_cell, .w_in(w), .calibrating(busy), .sums_index,
-    .enable(test_level & ~busy), .shift(sclk_level & ~sclk_last), .w(search_words), .selected, .sdo
+    .clk, .rst_n(reset_n), .write, .search_cell, .w_in(w), .limit_in(at_limit), .calibrating(busy),
+    .sums_index, .replaced, .fail, .enable(test_level & ~busy), .shift(sclk_level & ~sclk_last),
+    .w(search_words), .at_limit(limits), .selected, .selected_limit, .sdo
   );
 
   scitrim_sums sums (
-    .clk, .rst_n(reset_n), .start(sums_start), .stop, .word(selected), .word_index(sums_index),
-    .l_words, .prefix, .done(sums_done)
+    .clk, .rst_n(reset_n), .start(sums_start), .stop, .word(selected), .limit(selected_limit),
+    .word_index(sums_index), .replaced, .fail, .l_words, .prefix, .done(sums_done)
   );
 
   // select lines
   logic [6:0] correction;
 
   scitrim_lines lines (
-    .clk, .rst_n(reset_n), .code, .prefix, .l_words, .cal(busy), .search_cell, .cdac_a, .cdac_b,
+    .clk, .rst_n(reset_n), .code, .prefix, .l_words, .replaced, .cal(busy), .search_cell, .cdac_a, .cdac_b,
     .correction, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b
   );
 

@@ -5,8 +5,9 @@
 // comparisons, the first with swap low and the second with swap high. The first
 // comparison of a search picks the smaller side for the C-DAC to help, seven
 // more set its bits MSB first, and the result is the centre of the final
-// bracket, d = +-(2 code + 1) half units, positive on busa. A stop returns the
-// engine to idle at once and keeps the last results.
+// bracket, d = +-(2 code + 1) half units, positive on busa. at_limit is high when
+// either search of the cell ended at code 127. A stop returns the engine to idle
+// at once and keeps the last results.
 module scitrim_search #(
   parameter int WAKE_CYCLES = 64
 ) (
@@ -26,6 +27,7 @@ module scitrim_search #(
   output logic signed [8:0] d1,
   output logic signed [8:0] d2,
   output logic signed [8:0] w,
+  output logic              at_limit,
   output logic              done,
   output logic              busy
 );
@@ -68,6 +70,9 @@ module scitrim_search #(
     result = helped_a ? $signed({1'b0, kept, 1'b1}) : -$signed({1'b0, kept, 1'b1});
     sum    = d1 + result;
   end
+
+  // |d| = 255 half units
+  assign at_limit = (d1 == 9'sd255) | (d1 == -9'sd255) | (d2 == 9'sd255) | (d2 == -9'sd255);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

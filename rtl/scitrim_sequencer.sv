@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
-// Sequencer of a calibration. It runs the search engine over the 19 cells in
-// word order (L bits 2 to 5, then unary cells 1 to 15), writes each
+// Sequencer of a calibration. It runs the search engine over the 20 cells in
+// word order (L bits 2 to 5, then unary cells 1 to 16), writes each
 // swap-summed word as the engine finishes it, and then runs the sums unit with
 // every cell on the dump. The first cell of every calibration gets the
 // wake-up, and a restart stops the engine or the sums wherever they are and
@@ -23,8 +23,8 @@ module scitrim_sequencer (
   output logic       busy
 );
 
-  localparam logic [4:0] LAST_CELL = 5'd18;
-  localparam logic [4:0] NO_CELL = 5'd19;
+  localparam logic [4:0] LAST_CELL = 5'd19;
+  localparam logic [4:0] NO_CELL = 5'd20;
 
   typedef enum logic [2:0] {
     IDLE,

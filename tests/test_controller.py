@@ -21,14 +21,28 @@ CASE_FILE = "rtl_controller.txt"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # In the bench's order: power-up calibration, test-started calibration, the calibration that a
-# rising test interrupts, the one that replaces it, and the one after a reset
+# rising test interrupts, the one that replaces it, and the one after a reset; then the repair
+# cases, each a mismatch sample with defects in LSB, and the status that the model gives it
 SAMPLES = [
     {"seed": 31, "ratio": 0.008, "gain": 1.02, "offset": 0.4},
     {"seed": 32, "ratio": -0.006, "gain": 0.985, "offset": -0.3},
     {"seed": 33, "ratio": 0.0, "gain": 1.0, "offset": 0.7},
     {"known": ("u1", 1.0), "gain": 1.0, "offset": 0.2},
     {"seed": 34, "ratio": 0.012, "gain": 1.01, "offset": -0.6},
+    {"seed": 41, "defects": {"u1": -64.0}, "status": (1, 0)},
+    {"seed": 42, "defects": {"u8": -64.0}, "status": (8, 0)},
+    {"seed": 43, "defects": {"u15": 200.0}, "status": (15, 0)},
+    {"seed": 44, "defects": {"u16": -64.0}, "status": (16, 0)},
+    {"seed": 45, "defects": {"u9": 9.0}, "status": (0, 0)},
+    {"seed": 46, "defects": {"u9": -9.0}, "status": (0, 0)},
+    {"seed": 47, "defects": {"u11": 11.0}, "status": (11, 0)},
+    {"seed": 48, "defects": {"u11": -11.0}, "status": (11, 0)},
+    {"seed": 49, "defects": {"u4": -64.0, "u10": -64.0}, "status": (4, 1)},
+    {"seed": 50, "defects": {"l0": -1.0}, "status": (1, 1)},
 ]
+REPAIR_SIGMA_UNARY = 0.002
+REPAIR_GAIN = 1.01
+REPAIR_OFFSET = 0.3
 
 
 def load_command():
@@ -43,33 +57,54 @@ def load_command():
 def sample_cells(sample):
     if "known" in sample:
         return model.cells_with_error(*sample["known"])
-    return model.random_cells(np.random.default_rng(sample["seed"]), ratio=sample["ratio"])
+    rng = np.random.default_rng(sample["seed"])
+    if "defects" not in sample:
+        return model.random_cells(rng, ratio=sample["ratio"])
+    cells = model.random_cells(rng, sigma_unary=REPAIR_SIGMA_UNARY)
+    for name, error in sample["defects"].items():
+        index = int(name[1:])
+        if name[0] == "u":
+            cells.unary[index - 1] += error * model.LSB
+        else:
+            cells.lbits[index] += error * model.LSB
+    return cells
+
+
+def sample_gain_offset(sample):
+    if "defects" in sample:
+        return REPAIR_GAIN, REPAIR_OFFSET * model.CDAC_UNIT
+    return sample["gain"], sample["offset"] * model.CDAC_UNIT
 
 
 def sample_lines(sample):
     cells = sample_cells(sample)
-    gain = sample["gain"]
-    offset = sample["offset"] * model.CDAC_UNIT
+    gain, offset = sample_gain_offset(sample)
     halves = [[], []]
     w = []
+    at_limit = []
     for i_a, i_b in model.search_pairs(cells):
         d1, d2, word = model.swapped_search(i_a, i_b, cells.cdac, gain, offset)
         halves[0].append(int(2 * d1))
         halves[1].append(int(2 * d2))
         w.append(word)
-    words = model.stored_words(np.array(w, dtype=np.int64))
+        at_limit.append(int(model.search_at_limit(d1) or model.search_at_limit(d2)))
+    w = np.array(w, dtype=np.int64)
+    replaced, fail = model.repair_status(w, at_limit)
+    words = model.stored_words(w, replaced)
     currents = [*cells.unary, *cells.lbits, cells.dummy, *cells.cdac, gain, offset]
     lines = [" ".join(repr(float(value)) for value in currents)]
-    lines += [" ".join(str(value) for value in row) for row in (w, *halves, words)]
+    lines += [" ".join(str(int(value)) for value in row) for row in (w, *halves, words)]
+    lines.append(f"{replaced} {fail}")
     for code in range(model.CODES):
-        selected = model.pack_lines(model.select_lines(code, words))
-        lines.append(f"{model.correction_word(code, words):02x} {selected:017x}")
+        selected = model.pack_lines(model.select_lines(code, words, replaced=replaced))
+        lines.append(f"{model.correction_word(code, words, replaced):02x} {selected:018x}")
     return lines
 
 
 def write_cases(folder):
     """The sample count, then for each sample its currents with gain and offset, the search words
-    w, d1 and d2 (half units), the stored words, and the correction and lines of every code."""
+    w, d1 and d2 (half units), the stored words, the status (replaced, fail), and the correction
+    and lines of every code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = [str(len(SAMPLES))]
@@ -86,9 +121,24 @@ def test_cases_are_current(tmp_path):
 
 def test_known_sample_stores_a_negative_word_for_the_high_cell():
     cells = sample_cells(SAMPLES[3])
-    w, words = model.calibrate(cells, 1.0, SAMPLES[3]["offset"] * model.CDAC_UNIT)
-    assert w[4] == -8 and words[4] == -30
+    w, words, status = model.calibrate(cells, 1.0, SAMPLES[3]["offset"] * model.CDAC_UNIT)
+    assert w[4] == -8 and words[4] == -30 and status == (0, 0)
     assert model.correction_word(64, words) == 60
+
+
+@pytest.mark.parametrize("sample", [sample for sample in SAMPLES if "status" in sample],
+                         ids=lambda sample: "_".join(f"{name}{error:+g}" for name, error in
+                                                     sample["defects"].items()))
+def test_repair_samples_have_their_status(sample):
+    cells = sample_cells(sample)
+    w, words, status = model.calibrate(cells, *sample_gain_offset(sample))
+    assert status == sample["status"]
+    calibrated = model.inl_dnl(model.output_currents(cells, words, replaced=status[0]))
+    if not status[1]:
+        assert calibrated[0] < 0.75 and calibrated[1] < 0.5
+    if "u9" in sample["defects"]:
+        # the cell 9 LSB off stays and its word carries it
+        assert abs(words[model.WORD_NAMES.index("u9")]) > 250
 
 
 # Parsing of the command bench

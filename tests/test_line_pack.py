@@ -19,10 +19,10 @@ def test_every_line_lands_on_its_port(tmp_path):
     seen = {}
     for row in output.split("\n"):
         words = row.split()
-        if len(words) == 2 and len(words[1]) == 68:
+        if len(words) == 2 and len(words[1]) == 70:
             assert words[1].count("1") == 1, f"{words[0]} reaches {words[1].count('1')} lines"
             seen[words[0]] = words[1].index("1")
-    assert len(seen) == len(spicedeck.LINES) == 68
+    assert len(seen) == len(spicedeck.LINES) == 70
     for position, name in enumerate(spicedeck.LINES):
         assert seen[name] == position, f"{name} lands on port {seen[name]}, not {position}"
 

@@ -23,18 +23,21 @@ CLOCK_GATE_MODEL = ROOT / "rtl" / "clock_gate_model.sv"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CASE_FILES = ["rtl_search.txt", "rtl_words.txt", "rtl_lines.txt", "rtl_stored_words.hex"]
 SEED = 20261219
-KNOWN = [("u1", 1.0), ("u1", -1.0), ("l3", 1.0), ("l3", -1.0)]
+KNOWN = [("u1", 1.0), ("u1", -1.0), ("l3", 1.0), ("l3", -1.0), ("u8", -64.0), ("u16", -64.0),
+         ("u3", -11.0), ("l0", -1.0)]
 KNOWN_OFFSET = 0.2 * model.CDAC_UNIT
 
 
 # Vectors
 
-def search_line(set_index, slot, wake, keep_awake, i_a, i_b, cdac, gain, offset):
+def search_line(set_index, slot, wake, keep_awake, i_a, i_b, cdac, gain, offset, status=(0, 0)):
+    """One search case; status is the repair status of the calibration that the case ends."""
     trace = []
     d1, d2, w = model.swapped_search(i_a, i_b, cdac, gain, offset, trace=trace)
+    at_limit = int(model.search_at_limit(d1) or model.search_at_limit(d2))
     fields = [set_index, slot, wake, keep_awake]
     fields += [repr(float(value)) for value in (i_a, i_b, gain, offset, *cdac)]
-    fields += [int(2 * d1), int(2 * d2), w]
+    fields += [int(2 * d1), int(2 * d2), w, at_limit, *status]
     for swap, trial_a, trial_b, result in trace:
         fields += [swap, f"{trial_a:02x}", f"{trial_b:02x}", result]
     return " ".join(str(field) for field in fields), w
@@ -47,13 +50,13 @@ def search_cases(rng, word_sets):
     for set_index, (name, error) in enumerate(KNOWN):
         bus = model.cells_with_error(name, error)
         pairs = model.search_pairs(bus)
-        w_set = []
+        w_set, _, status = model.calibrate(bus, 1.0, KNOWN_OFFSET)
         for slot, (i_a, i_b) in enumerate(pairs):
             line, w = search_line(set_index, slot, int(slot == 0), int(slot < len(pairs) - 1),
-                                  i_a, i_b, bus.cdac, 1.0, KNOWN_OFFSET)
+                                  i_a, i_b, bus.cdac, 1.0, KNOWN_OFFSET, status)
+            assert w == w_set[slot]
             lines.append(line)
-            w_set.append(w)
-        word_sets.append(model.stored_words(np.array(w_set)))
+        word_sets.append(model.stored_words(w_set, status[0]))
 
     # +-0.9 and +-6.8 units, with busa and busb exchanged
     ideal = model.ideal_cells()
@@ -61,15 +64,15 @@ def search_cases(rng, word_sets):
     for difference in (0.9, -0.9, 6.8, -6.8):
         for gain, offset in ((1.0, 0.0), (1.01, 0.3), (0.99, -0.3)):
             i_b = top + difference * model.CDAC_UNIT
-            lines.append(search_line(-1, 18, 0, 0, top, i_b, ideal.cdac, gain,
+            lines.append(search_line(-1, 19, 0, 0, top, i_b, ideal.cdac, gain,
                                      offset * model.CDAC_UNIT)[0])
-            lines.append(search_line(-1, 18, 1, 0, i_b, top, ideal.cdac, gain,
+            lines.append(search_line(-1, 19, 1, 0, i_b, top, ideal.cdac, gain,
                                      offset * model.CDAC_UNIT)[0])
 
-    # out of range both ways
-    for difference in (200.0, -200.0):
-        lines.append(search_line(-1, 18, 0, 0, top, top + difference * model.CDAC_UNIT,
-                                 ideal.cdac, 1.0, 0.0)[0])
+    # out of range both ways, and with an offset at the limit in one search only
+    for difference, offset in ((200.0, 0.0), (-200.0, 0.0), (127.2, 0.6), (-127.2, 0.6)):
+        lines.append(search_line(-1, 19, 0, 0, top, top + difference * model.CDAC_UNIT,
+                                 ideal.cdac, 1.0, offset * model.CDAC_UNIT)[0])
 
     # random cells, gains and offsets
     for index in range(240):
@@ -80,26 +83,43 @@ def search_cases(rng, word_sets):
         cdac = model.CDAC_UNIT * units * (1 + 0.02 / np.sqrt(units) * rng.standard_normal(7))
         gain = 1 + 0.03 * rng.uniform(-1, 1)
         offset = rng.uniform(-1, 1) * model.CDAC_UNIT
-        slot = int(rng.integers(0, 19))
+        slot = int(rng.integers(0, 20))
         lines.append(search_line(-1, slot, int(rng.integers(0, 2)), int(rng.integers(0, 2)),
                                  i_a, i_b, cdac, gain, offset)[0])
     return lines
 
 
 def word_cases(rng, word_sets):
-    w_sets = []
+    """Search words, limit flags, the status and the stored words of each set."""
+    sets = []
     for name, error in KNOWN:
-        w_sets.append(model.calibrate(model.cells_with_error(name, error), 1.0, KNOWN_OFFSET)[0])
-    w_sets += [np.zeros(19, dtype=np.int64), np.full(19, -256), np.full(19, 255)]
+        w, _, _ = model.calibrate(model.cells_with_error(name, error), 1.0, KNOWN_OFFSET)
+        limits = [abs(int(v)) == 255 for v in w]
+        sets.append((w, limits))
+    none = [False] * 20
+    sets += [(np.zeros(20, dtype=np.int64), none), (np.full(20, -256), none), (np.full(20, 255), none)]
+    # the 40-unit rule at its edges, and limits in an L bit, in one cell, in two cells
+    for w_u, at in ((80, None), (81, None), (-80, None), (-81, None), (0, 2), (0, 4), (0, 19)):
+        w = np.zeros(20, dtype=np.int64)
+        w[9] = w_u
+        limits = [index == at for index in range(20)]
+        sets.append((w, limits))
+    sets.append((np.zeros(20, dtype=np.int64), [index in (7, 15) for index in range(20)]))
     for index in range(150):
-        if index % 3:
-            w_sets.append(np.clip(np.round(rng.normal(0, 12, 19)), -256, 255).astype(np.int64))
+        if index % 3 == 1:
+            w = np.clip(np.round(rng.normal(0, 12, 20)), -256, 255).astype(np.int64)
+        elif index % 3 == 2:
+            # a few cells out of the rule, some with a search at the limit
+            w = np.clip(np.round(rng.normal(0, 60, 20)), -256, 255).astype(np.int64)
+            w[:4] = np.clip(np.round(rng.normal(0, 4, 4)), -256, 255)
         else:
-            w_sets.append(rng.integers(-256, 256, 19))
+            w = rng.integers(-256, 256, 20)
+        sets.append((w, list(rng.random(20) < 0.04)))
     lines = []
-    for w in w_sets:
-        words = model.stored_words(w)
-        lines.append(" ".join(str(int(value)) for value in [*w, *words]))
+    for w, limits in sets:
+        replaced, fail = model.repair_status(w, limits)
+        words = model.stored_words(w, replaced)
+        lines.append(" ".join(str(int(value)) for value in [*w, *limits, replaced, fail, *words]))
 
     # calibrated sets for the line cases
     for index in range(14):
@@ -109,36 +129,45 @@ def word_cases(rng, word_sets):
     return lines
 
 
+def prefix_limit():
+    """The largest unary word whose prefix sums over 15 serving cells fit 16 bits."""
+    return ((1 << 15) - 1) // model.SERVING_CELLS
+
+
 def line_cases(rng, word_sets):
     # Full-range words clip the correction both ways. The unary words stay within
     # +-2184, so that every prefix sum fits the controller's 16 bits.
-    unary_limit = ((1 << 15) - 1) // model.UNARY_CELLS
+    unary_limit = prefix_limit()
     for index in range(4):
         word_sets.append(np.concatenate([rng.integers(-(1 << 15), 1 << 15, 4),
-                                         rng.integers(-unary_limit, unary_limit + 1, 15)]))
-    word_sets.append(np.array([-(1 << 15)] * 4 + [-unary_limit] * 15))
-    word_sets.append(np.array([(1 << 15) - 1] * 4 + [unary_limit] * 15))
+                                         rng.integers(-unary_limit, unary_limit + 1, 16)]))
+    word_sets.append(np.array([-(1 << 15)] * 4 + [-unary_limit] * 16))
+    word_sets.append(np.array([(1 << 15) - 1] * 4 + [unary_limit] * 16))
 
     lines = []
 
-    def add(set_index, code, cal, cell, cdac_a, cdac_b):
-        selected = model.select_lines(code, word_sets[set_index], bool(cal), cell, cdac_a, cdac_b)
-        correction = model.correction_word(code, word_sets[set_index])
-        lines.append(f"{set_index} {code:03x} {cal} {cell:02x} {cdac_a:02x} {cdac_b:02x} "
-                     f"{correction:02x} {model.pack_lines(selected):017x}")
+    def add(set_index, code, cal, cell, cdac_a, cdac_b, replaced):
+        words = word_sets[set_index]
+        selected = model.select_lines(code, words, bool(cal), cell, cdac_a, cdac_b, replaced)
+        correction = model.correction_word(code, words, replaced)
+        lines.append(f"{set_index} {code:03x} {cal} {cell:02x} {cdac_a:02x} {cdac_b:02x} {replaced:02d} "
+                     f"{correction:02x} {model.pack_lines(selected):018x}")
 
+    # each set with no cell replaced, the end cells and one more
     fixed_codes = [0, 1, 63, 64, 65, 511, 512, 960, 1022, 1023]
     for set_index in range(len(word_sets)):
-        for code in fixed_codes + [int(code) for code in rng.integers(0, 1024, 12)]:
-            add(set_index, code, 0, 0, 0, 0)
+        for replaced in (0, 1, 16, int(rng.integers(2, 16))):
+            for code in fixed_codes + [int(code) for code in rng.integers(0, 1024, 6)]:
+                add(set_index, code, 0, 0, 0, 0, replaced)
 
     patterns = [(0, 0), (0x7F, 0), (0, 0x7F), (0x7F, 0x7F), (0x55, 0x2A), (0x2A, 0x55)]
     for cell in range(32):
         for cdac_a, cdac_b in patterns:
-            add(0, int(rng.integers(0, 1024)), 1, cell, cdac_a, cdac_b)
+            add(0, int(rng.integers(0, 1024)), 1, cell, cdac_a, cdac_b, int(rng.integers(0, 17)))
     for index in range(64):
         add(int(rng.integers(0, len(word_sets))), int(rng.integers(0, 1024)), 1,
-            int(rng.integers(0, 19)), int(rng.integers(0, 128)), int(rng.integers(0, 128)))
+            int(rng.integers(0, 20)), int(rng.integers(0, 128)), int(rng.integers(0, 128)),
+            int(rng.integers(0, 17)))
     return lines
 
 
@@ -219,7 +248,7 @@ def test_bench_catches_a_wrong_vector(tmp_path):
 
     lines = (tmp_path / "rtl_lines.txt").read_text().splitlines()
     fields = lines[1].split()
-    fields[6] = f"{(int(fields[6], 16) + 1) % 128:02x}"
+    fields[7] = f"{(int(fields[7], 16) + 1) % 128:02x}"
     lines[1] = " ".join(fields)
     (tmp_path / "rtl_lines.txt").write_text("\n".join(lines) + "\n")
 

@@ -1,19 +1,22 @@
 `timescale 1ns/1ps
 
 // Controller bench: whole calibrations on a behavioural comparator against the model's samples,
-// with rising test and reset in a search and in the sums
+// with rising test and reset in a search and in the sums, and the repair of defective cells
 module controller_bench;
 
-  localparam int SAMPLES = 5;
-  localparam int CURRENTS = 29;
+  localparam int SAMPLES = 15;
+  localparam int FIRST_REPAIR = 5;
+  localparam int CELLS = 20;
+  localparam int CURRENTS = 30;
   localparam int CODES = 1024;
   localparam int MAX_MESSAGES = 40;
-  localparam int WORD_BITS = 19 * 9;
+  localparam int FRAME_BITS = CELLS * 9 + 6;
+  localparam int SUMS_CELL = CELLS;
 
   // Designed timing in ns, with inputs changing 200 ns after a rising clock edge
   localparam realtime RELEASE_TO_FIRST_COMPARISON = 69300.0;
   localparam realtime TEST_TO_FIRST_COMPARISON = 69300.0;
-  localparam realtime CALIBRATION = 808000.0;
+  localparam realtime CALIBRATION = 860000.0;
   localparam realtime SDO_DELAY = 4000.0;
 
   string cases;
@@ -36,8 +39,8 @@ module controller_bench;
   logic        swap;
   logic        eq;
   logic        cmp_clk;
-  logic [15:1] u_o;
-  logic [15:1] u_a;
+  logic [16:1] u_o;
+  logic [16:1] u_a;
   logic [5:0]  l_o;
   logic [5:2]  l_a;
   logic [5:0]  l_b;
@@ -53,7 +56,7 @@ module controller_bench;
     .pd, .swap, .eq, .cmp_clk, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .sdo, .busy
   );
 
-  logic [67:0] lines;
+  logic [69:0] lines;
 
   line_pack pack (.u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .lines);
 
@@ -61,12 +64,14 @@ module controller_bench;
   real         current [0:SAMPLES*CURRENTS-1];
   real         gain [0:SAMPLES-1];
   real         offset [0:SAMPLES-1];
-  int          expected_w [0:SAMPLES*19-1];
-  int          expected_d1 [0:SAMPLES*19-1];
-  int          expected_d2 [0:SAMPLES*19-1];
-  int          expected_word [0:SAMPLES*19-1];
+  int          expected_w [0:SAMPLES*CELLS-1];
+  int          expected_d1 [0:SAMPLES*CELLS-1];
+  int          expected_d2 [0:SAMPLES*CELLS-1];
+  int          expected_word [0:SAMPLES*CELLS-1];
+  int          expected_replaced [0:SAMPLES-1];
+  int          expected_fail [0:SAMPLES-1];
   logic [6:0]  expected_correction [0:SAMPLES*CODES-1];
-  logic [67:0] expected_lines [0:SAMPLES*CODES-1];
+  logic [69:0] expected_lines [0:SAMPLES*CODES-1];
 
   task automatic check(input logic condition, input string message);
     checks++;
@@ -85,7 +90,7 @@ module controller_bench;
     real number;
     real second;
     logic [6:0] correction;
-    logic [67:0] packed_value;
+    logic [69:0] packed_value;
     fd = $fopen({cases, "rtl_controller.txt"}, "r");
     if (fd == 0) $fatal(1, "no rtl_controller.txt");
     r = $fscanf(fd, "%d", count);
@@ -102,16 +107,18 @@ module controller_bench;
       gain[s] = number;
       offset[s] = second;
       for (int row = 0; row < 4; row++)
-        for (int i = 0; i < 19; i++) begin
+        for (int i = 0; i < CELLS; i++) begin
           r = $fscanf(fd, "%d", value);
           if (r != 1) $fatal(1, "unreadable word row %0d of sample %0d", row, s);
           case (row)
-            0: expected_w[s*19 + i] = value;
-            1: expected_d1[s*19 + i] = value;
-            2: expected_d2[s*19 + i] = value;
-            default: expected_word[s*19 + i] = value;
+            0: expected_w[s*CELLS + i] = value;
+            1: expected_d1[s*CELLS + i] = value;
+            2: expected_d2[s*CELLS + i] = value;
+            default: expected_word[s*CELLS + i] = value;
           endcase
         end
+      r = $fscanf(fd, "%d %d", expected_replaced[s], expected_fail[s]);
+      if (r != 2) $fatal(1, "unreadable status of sample %0d", s);
       for (int c = 0; c < CODES; c++) begin
         r = $fscanf(fd, "%h %h", correction, packed_value);
         if (r != 2) $fatal(1, "unreadable code %0d of sample %0d", c, s);
@@ -137,26 +144,26 @@ module controller_bench;
     base = sample * CURRENTS;
     bus_a = 0.0;
     bus_b = 0.0;
-    for (int n = 1; n <= 15; n++) if (u_a[n]) bus_a = bus_a + current[base + n - 1];
-    for (int k = 2; k <= 5; k++) if (l_a[k]) bus_a = bus_a + current[base + 15 + k];
-    for (int k = 0; k <= 5; k++) if (l_b[k]) bus_b = bus_b + current[base + 15 + k];
-    if (dm_b) bus_b = bus_b + current[base + 21];
+    for (int n = 1; n <= 16; n++) if (u_a[n]) bus_a = bus_a + current[base + n - 1];
+    for (int k = 2; k <= 5; k++) if (l_a[k]) bus_a = bus_a + current[base + 16 + k];
+    for (int k = 0; k <= 5; k++) if (l_b[k]) bus_b = bus_b + current[base + 16 + k];
+    if (dm_b) bus_b = bus_b + current[base + 22];
     for (int k = 0; k < 7; k++) begin
-      if (c_a[k]) bus_a = bus_a + current[base + 22 + k];
-      if (c_b[k]) bus_b = bus_b + current[base + 22 + k];
+      if (c_a[k]) bus_a = bus_a + current[base + 23 + k];
+      if (c_b[k]) bus_b = bus_b + current[base + 23 + k];
     end
     diode = swap ? bus_b : bus_a;
     hz    = swap ? bus_a : bus_b;
     return gain[sample] * diode - hz + offset[sample] > 0.0;
   endfunction
 
-  realtime comparison_time [0:4095];
+  realtime comparison_time [0:8191];
   int      comparisons = 0;
 
   always @(posedge cmp_clk) begin
     logic decision;
     decision = decide();
-    if (comparisons < 4096) comparison_time[comparisons] = $realtime;
+    if (comparisons < 8192) comparison_time[comparisons] = $realtime;
     comparisons++;
     check(eq === 1'b0 && pd === 1'b0 && busy === 1'b1, "comparison outside a search");
 
@@ -170,8 +177,8 @@ module controller_bench;
 
   always @(negedge clk) if (rst_n === 1'b1 && dut.done === 1'b1) begin
     int index;
-    index = sample * 19 + int'(dut.search_cell);
-    check(dut.search_cell == searches % 19,
+    index = sample * CELLS + int'(dut.search_cell);
+    check(dut.search_cell == searches % CELLS,
           $sformatf("search %0d is of cell %0d", searches, dut.search_cell));
     check(dut.w == expected_w[index] && dut.d1 == expected_d1[index] && dut.d2 == expected_d2[index],
           $sformatf("sample %0d cell %0d: w %0d d1 %0d d2 %0d, model %0d %0d %0d", sample,
@@ -184,7 +191,7 @@ module controller_bench;
   function automatic logic two_lines_high();
     logic found;
     found = 1'b0;
-    for (int n = 1; n <= 15; n++) found |= u_o[n] & u_a[n];
+    for (int n = 1; n <= 16; n++) found |= u_o[n] & u_a[n];
     for (int k = 0; k < 2; k++) found |= l_o[k] & l_b[k];
     for (int k = 2; k < 6; k++)
       found |= (l_o[k] & l_a[k]) | (l_o[k] & l_b[k]) | (l_a[k] & l_b[k]);
@@ -199,7 +206,7 @@ module controller_bench;
     if (busy === 1'b1) begin
       check({u_o, l_o, c_o} === '0, "a normal-mode line high while busy");
       check(sdo === 1'b0, "sdo high while busy");
-      if (dut.search_cell == 19)
+      if (dut.search_cell == SUMS_CELL)
         check({u_a, l_a, l_b, dm_b, c_a, c_b} === '0 && pd === 1'b1, "a cell off the dump in the sums");
     end else begin
       check({u_a, l_a, l_b, dm_b, c_a, c_b} === '0, "a calibration line high while idle");
@@ -241,20 +248,27 @@ module controller_bench;
     while (busy === 1'b1 && count < PATIENCE) begin
       code = $random(code_seed);
       // in the sums, codes that take the last prefix sum written
-      if (dut.search_cell == 19) code[9:6] = 4'd15;
+      if (dut.search_cell == SUMS_CELL) code[9:6] = 4'd15;
       held = code;
       count++;
       cycles(1);
     end
   endtask
 
-  // search words, L-bit words, and the prefix sums of the model's unary words
+  // search words, status, L-bit words, and the prefix sums of the model's words of the serving cells
   task automatic check_words(input string name);
     int index;
     int running_sum;
+    int height;
+    int skipped;
     running_sum = 0;
-    for (int i = 0; i < 19; i++) begin
-      index = sample * 19 + i;
+    height = 0;
+    skipped = (expected_replaced[sample] == 0) ? 16 : expected_replaced[sample];
+    check(dut.replaced == expected_replaced[sample] && dut.fail == expected_fail[sample],
+          $sformatf("%s: replaced %0d fail %0d, model %0d %0d", name, dut.replaced, dut.fail,
+                    expected_replaced[sample], expected_fail[sample]));
+    for (int i = 0; i < CELLS; i++) begin
+      index = sample * CELLS + i;
       check($signed(dut.search_words[9*i +: 9]) == expected_w[index],
             $sformatf("%s: stored search word %0d is %0d, model %0d", name, i,
                       $signed(dut.search_words[9*i +: 9]), expected_w[index]));
@@ -262,18 +276,19 @@ module controller_bench;
         check($signed(dut.l_words[16*i +: 16]) == expected_word[index],
               $sformatf("%s: word %0d is %0d, model %0d", name, i,
                         $signed(dut.l_words[16*i +: 16]), expected_word[index]));
-      end else begin
+      end else if (i - 3 != skipped) begin
         running_sum += expected_word[index];
-        check($signed(dut.prefix[16*(i-4) +: 16]) == running_sum,
-              $sformatf("%s: prefix sum of %0d unary words is %0d, model %0d", name, i - 3,
-                        $signed(dut.prefix[16*(i-4) +: 16]), running_sum));
+        check($signed(dut.prefix[16*height +: 16]) == running_sum,
+              $sformatf("%s: prefix sum of %0d serving words is %0d, model %0d", name, height + 1,
+                        $signed(dut.prefix[16*height +: 16]), running_sum));
+        height++;
       end
     end
   endtask
 
   // a few cycles into the sums of the running calibration
   task automatic wait_for_sums(input int extra);
-    wait_for_cell(19, extra);
+    wait_for_cell(SUMS_CELL, extra);
     check(busy === 1'b1 && dut.sums.running === 1'b1, "not in the sums");
   endtask
 
@@ -306,7 +321,7 @@ module controller_bench;
           $sformatf("%s: first comparison %0.1f us after the start, designed %0.1f", name,
                     (first - started) / 1000.0, first_expected / 1000.0));
     codes_while_busy(held);
-    check(searches - searches_before == 19,
+    check(searches - searches_before == CELLS,
           $sformatf("%s: %0d searches", name, searches - searches_before));
     if (whole)
       check(busy_fall - busy_rise == CALIBRATION,
@@ -317,31 +332,67 @@ module controller_bench;
     calibrations++;
   endtask
 
-  // shift every bit out and once round again
-  task automatic read_port(input string name);
+  // bit i of the frame: the search words MSB first, then the replaced index MSB first and fail
+  function automatic logic frame_bit(input int i);
     logic [8:0] word;
-    int         bit_index;
-    int         index;
-    for (int i = 0; i < WORD_BITS + 9; i++) begin
-      index = sample * 19 + (i / 9) % 19;
-      word = expected_w[index][8:0];
-      bit_index = 8 - i % 9;
-      check(sdo === word[bit_index],
-            $sformatf("%s: serial bit %0d is %b, model %b", name, i, sdo, word[bit_index]));
+    logic [5:0] status;
+    int         position;
+    position = i % FRAME_BITS;
+    if (position < CELLS * 9) begin
+      word = expected_w[sample * CELLS + position / 9][8:0];
+      return word[8 - position % 9];
+    end
+    status = {expected_replaced[sample][4:0], expected_fail[sample][0]};
+    return status[5 - (position - CELLS * 9)];
+  endfunction
+
+  // shift every bit out and once round again into the first word
+  task automatic read_port(input string name);
+    for (int i = 0; i < FRAME_BITS + 9; i++) begin
+      check(sdo === frame_bit(i),
+            $sformatf("%s: serial bit %0d is %b, model %b", name, i, sdo, frame_bit(i)));
       sclk = 1'b1;
       cycles(3);
       sclk = 1'b0;
-      if (i < WORD_BITS + 8) begin
+      if (i < FRAME_BITS + 8) begin
         // the next bit from SDO_DELAY after the rise until the next rise
         cycles(1);
-        index = sample * 19 + ((i + 1) / 9) % 19;
-        word = expected_w[index][8:0];
-        check(sdo === word[8 - (i + 1) % 9], $sformatf("%s: bit %0d late", name, i + 1));
+        check(sdo === frame_bit(i + 1), $sformatf("%s: bit %0d late", name, i + 1));
         cycles(2);
       end else begin
         cycles(3);
       end
     end
+  endtask
+
+  // A rising test while calibration sample first runs, at cell index (the sums at SUMS_CELL),
+  // extra cycles in: the calibration starts again on the currents of sample next.
+  task automatic restart_by_test(input string name, input int first, input int next, input int index,
+                                 input int extra);
+    realtime started;
+    int      earlier;
+    sample = first;
+    test = 1'b1;
+    cycles(4);
+    test = 1'b0;
+    wait_for_cell(index, extra);
+    check(busy === 1'b1 && (index != SUMS_CELL || dut.sums.running === 1'b1),
+          $sformatf("%s: no calibration to interrupt", name));
+    sample = next;
+    test = 1'b1;
+    started = $realtime;
+    searches = 0;
+    cycles(4);
+    check(busy === 1'b1 && dut.search_cell == 0 && dut.sums.running === 1'b0 && l_a[2] === 1'b1 &&
+          eq === 1'b1, $sformatf("%s: a rising test did not park the first cell again", name));
+    earlier = comparisons;
+    finish_calibration(name, 0, earlier, TEST_TO_FIRST_COMPARISON, started, 1'b0);
+    check(busy_fall - started > CALIBRATION - 1000.0 && busy_fall - started < CALIBRATION + 4000.0,
+          $sformatf("%s: calibration ended %0.1f us after the rise", name,
+                    (busy_fall - started) / 1000.0));
+    sweep_codes(name);
+    test = 1'b0;
+    cycles(4);
   endtask
 
   initial begin
@@ -394,29 +445,7 @@ module controller_bench;
 
     // rising test during a calibration: the new currents stand from the new rise, so every word
     // shows whether its cell was searched again
-    sample = 2;
-    test = 1'b1;
-    cycles(4);
-    test = 1'b0;
-    wait_for_cell(9, 20);
-    check(busy === 1'b1, "no calibration to interrupt");
-    sample = 3;
-    test = 1'b1;
-    started = $realtime;
-    searches = 0;
-    searches_before = 0;
-    cycles(4);
-    check(busy === 1'b1 && dut.search_cell == 0 && l_a[2] === 1'b1 && eq === 1'b1,
-          "a rising test did not park the first cell again");
-    earlier = comparisons;
-    finish_calibration("restarted", searches_before, earlier,
-                       TEST_TO_FIRST_COMPARISON, started, 1'b0);
-    check(busy_fall - started > CALIBRATION - 1000.0 && busy_fall - started < CALIBRATION + 4000.0,
-          $sformatf("restarted calibration ended %0.1f us after the rise",
-                    (busy_fall - started) / 1000.0));
-    sweep_codes("restarted");
-    test = 1'b0;
-    cycles(4);
+    restart_by_test("restarted", 2, 3, 9, 20);
 
     // reset during a calibration clears the words, and the calibration runs again
     sample = 4;
@@ -441,28 +470,7 @@ module controller_bench;
     sweep_codes("after reset");
 
     // rising test in the sums: the sums stop and the calibration runs again on new currents
-    sample = 0;
-    test = 1'b1;
-    cycles(4);
-    test = 1'b0;
-    wait_for_sums(20);
-    sample = 2;
-    test = 1'b1;
-    started = $realtime;
-    searches = 0;
-    searches_before = 0;
-    cycles(4);
-    check(busy === 1'b1 && dut.search_cell == 0 && dut.sums.running === 1'b0 && eq === 1'b1,
-          "a rising test in the sums did not start again");
-    earlier = comparisons;
-    finish_calibration("restarted in the sums", searches_before, earlier,
-                       TEST_TO_FIRST_COMPARISON, started, 1'b0);
-    check(busy_fall - started > CALIBRATION - 1000.0 && busy_fall - started < CALIBRATION + 4000.0,
-          $sformatf("calibration restarted in the sums ended %0.1f us after the rise",
-                    (busy_fall - started) / 1000.0));
-    sweep_codes("restarted in the sums");
-    test = 1'b0;
-    cycles(4);
+    restart_by_test("restarted in the sums", 0, 2, SUMS_CELL, 20);
 
     // reset in the sums clears the words, and the calibration runs again
     sample = 1;
@@ -484,6 +492,23 @@ module controller_bench;
     finish_calibration("after reset in the sums", searches_before, earlier,
                        RELEASE_TO_FIRST_COMPARISON, started, 1'b1);
     sweep_codes("after reset in the sums");
+
+    // repair: each defect sample from a rising test, its codes over the serving cells and its frame
+    for (int s = FIRST_REPAIR; s < SAMPLES; s++) begin
+      string name;
+      name = $sformatf("repair sample %0d", s);
+      sample = s;
+      test = 1'b1;
+      started = $realtime;
+      searches_before = searches;
+      earlier = comparisons;
+      finish_calibration(name, searches_before, earlier, TEST_TO_FIRST_COMPARISON, started, 1'b1);
+      cycles(2);
+      read_port(name);
+      sweep_codes(name);
+      test = 1'b0;
+      cycles(4);
+    end
 
     $display("calibrations = %0d", calibrations);
     $display("checks = %0d", checks);

@@ -19,8 +19,8 @@ module controller_reset_bench;
   logic        swap;
   logic        eq;
   logic        cmp_clk;
-  logic [15:1] u_o;
-  logic [15:1] u_a;
+  logic [16:1] u_o;
+  logic [16:1] u_a;
   logic [5:0]  l_o;
   logic [5:2]  l_a;
   logic [5:0]  l_b;
@@ -114,15 +114,15 @@ module controller_reset_bench;
     reset_and_release("in a search");
     cycles(400);
     reset_and_release("late in a calibration");
-    // the sums run from 747 to 808 cycles after a release
-    cycles(770);
+    // the sums run from 784 to 860 cycles after a release
+    cycles(815);
     sample("in the sums");
     reset_and_release("in the sums");
 
     // reset in test mode while the port shifts
     for (int count = 0; busy === 1'b1 && count < 1000; count++) cycles(1);
     test = 1'b1;
-    cycles(800);
+    cycles(870);
     sample("after a test calibration");
     repeat (12) begin
       sclk = 1'b1;

@@ -2,12 +2,12 @@
 
 // Raises one input bit at a time and prints which line it reaches
 module line_pack_bench;
-  logic [15:1] u_o, u_a;
+  logic [16:1] u_o, u_a;
   logic [5:0]  l_o, l_b;
   logic [5:2]  l_a;
   logic        dm_b;
   logic [6:0]  c_o, c_a, c_b;
-  logic [67:0] lines;
+  logic [69:0] lines;
 
   line_pack pack (.u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b, .lines);
 
@@ -18,7 +18,7 @@ module line_pack_bench;
 
   initial begin
     {u_o, u_a, l_o, l_b, l_a, dm_b, c_o, c_a, c_b} = '0;
-    for (int n = 1; n <= 15; n++) begin
+    for (int n = 1; n <= 16; n++) begin
       u_o[n] = 1; show($sformatf("u%0d_o", n));
       u_a[n] = 1; show($sformatf("u%0d_a", n));
     end

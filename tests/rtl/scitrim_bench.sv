@@ -31,24 +31,29 @@ module scitrim_bench;
   logic signed [8:0] d1;
   logic signed [8:0] d2;
   logic signed [8:0] w;
+  logic              at_limit;
   logic              done;
   logic              busy;
 
   scitrim_search engine (
     .clk, .rst_n, .start, .stop(1'b0), .wake, .keep_awake, .cmp,
-    .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .done, .busy
+    .pd, .swap, .eq, .cmp_clk, .cdac_a, .cdac_b, .d1, .d2, .w, .at_limit, .done, .busy
   );
 
-  // sums unit, reading the search words in w_in
-  logic [19*9-1:0]   w_in;
+  // sums unit, reading the search words in w_in and their limit flags in limit_in
+  logic [20*9-1:0]   w_in;
+  logic [19:0]       limit_in;
   logic              sums_start;
   logic [4:0]        word_index;
+  logic [4:0]        replaced_out;
+  logic              fail_out;
   logic [4*16-1:0]   l_words_out;
   logic [15*16-1:0]  prefix_out;
   logic              sums_done;
 
   scitrim_sums sums (
-    .clk, .rst_n, .start(sums_start), .stop(1'b0), .word(w_in[9*word_index +: 9]), .word_index,
+    .clk, .rst_n, .start(sums_start), .stop(1'b0), .word(w_in[9*word_index +: 9]),
+    .limit(limit_in[word_index]), .word_index, .replaced(replaced_out), .fail(fail_out),
     .l_words(l_words_out), .prefix(prefix_out), .done(sums_done)
   );
 
@@ -56,14 +61,15 @@ module scitrim_bench;
   logic [9:0]       code;
   logic [4*16-1:0]  l_words_in;
   logic [15*16-1:0] prefix_in;
+  logic [4:0]       replaced_in;
   logic             cal;
   logic [4:0]       search_cell;
   logic             use_engine;
   logic [6:0]       set_a;
   logic [6:0]       set_b;
   logic [6:0]       correction;
-  logic [15:1]      u_o;
-  logic [15:1]      u_a;
+  logic [16:1]      u_o;
+  logic [16:1]      u_a;
   logic [5:0]       l_o;
   logic [5:2]       l_a;
   logic [5:0]       l_b;
@@ -73,12 +79,13 @@ module scitrim_bench;
   logic [6:0]       c_b;
 
   scitrim_lines lines (
-    .clk, .rst_n, .code, .prefix(prefix_in), .l_words(l_words_in), .cal, .search_cell,
+    .clk, .rst_n, .code, .prefix(prefix_in), .l_words(l_words_in), .replaced(replaced_in), .cal,
+    .search_cell,
     .cdac_a(use_engine ? cdac_a : set_a), .cdac_b(use_engine ? cdac_b : set_b),
     .correction, .u_o, .u_a, .l_o, .l_a, .l_b, .dm_b, .c_o, .c_a, .c_b
   );
 
-  logic [15:0] stored [0:19*MAX_SETS-1];
+  logic [15:0] stored [0:20*MAX_SETS-1];
 
   task automatic check(input logic condition, input string message);
     checks++;
@@ -89,12 +96,12 @@ module scitrim_bench;
     end
   endtask
 
-  function automatic logic [67:0] packed_lines();
-    logic [67:0] value;
+  function automatic logic [69:0] packed_lines();
+    logic [69:0] value;
     int i;
     value = '0;
-    i = 67;
-    for (int n = 1; n <= 15; n++) begin
+    i = 69;
+    for (int n = 1; n <= 16; n++) begin
       value[i] = u_o[n]; value[i-1] = u_a[n]; i -= 2;
     end
     for (int k = 0; k < 2; k++) begin
@@ -113,7 +120,7 @@ module scitrim_bench;
   function automatic logic two_lines_high();
     logic found;
     found = 1'b0;
-    for (int n = 1; n <= 15; n++) found |= u_o[n] & u_a[n];
+    for (int n = 1; n <= 16; n++) found |= u_o[n] & u_a[n];
     for (int k = 0; k < 2; k++) found |= l_o[k] & l_b[k];
     for (int k = 2; k < 6; k++)
       found |= (l_o[k] & l_a[k]) | (l_o[k] & l_b[k]) | (l_a[k] & l_b[k]);
@@ -125,29 +132,42 @@ module scitrim_bench;
   function automatic int unknown_count();
     int count;
     count = 0;
-    if ((^{pd, swap, eq, cmp_clk, cdac_a, cdac_b, d1, d2, w, done, busy}) === 1'bx) count++;
+    if ((^{pd, swap, eq, cmp_clk, cdac_a, cdac_b, d1, d2, w, at_limit, done, busy}) === 1'bx) count++;
     if ((^{correction, u_o, u_a, l_o, l_a, l_b, dm_b, c_o, c_a, c_b}) === 1'bx) count++;
-    if ((^{l_words_out, prefix_out, sums_done}) === 1'bx) count++;
+    if ((^{l_words_out, prefix_out, replaced_out, fail_out, sums_done}) === 1'bx) count++;
     return count;
   endfunction
 
-  // L-bit words and the prefix sums of the unary words from one set of stored words
-  task automatic load_set(input int set_index);
+  // the cell left out of the thermometer, u16 with none replaced
+  function automatic int skipped(input int replaced);
+    return replaced == 0 ? 16 : replaced;
+  endfunction
+
+  // L-bit words and the prefix sums of the serving cells' words from one set of stored words
+  task automatic load_set(input int set_index, input int replaced);
     logic [15:0] running;
+    int          height;
     running = '0;
-    for (int i = 0; i < 4; i++) l_words_in[16*i +: 16] = stored[19*set_index + i];
-    for (int n = 0; n < 15; n++) begin
-      running = running + stored[19*set_index + 4 + n];
-      prefix_in[16*n +: 16] = running;
-    end
+    height = 0;
+    for (int i = 0; i < 4; i++) l_words_in[16*i +: 16] = stored[20*set_index + i];
+    for (int n = 1; n <= 16; n++)
+      if (n != skipped(replaced)) begin
+        running = running + stored[20*set_index + 3 + n];
+        prefix_in[16*height +: 16] = running;
+        height++;
+      end
+    replaced_in = 5'(replaced);
   endtask
 
-  // runs the sums unit on w_in and compares its words with the model's stored words
-  logic [15:0] expected [0:18];
+  // runs the sums unit on w_in and limit_in and compares its status and words with the model's
+  logic [15:0] expected [0:19];
+  int          expected_replaced;
+  int          expected_fail;
 
   task automatic check_sums(input string name);
     int cycles;
     int running;
+    int height;
     @(posedge clk);
     #1;
     sums_start = 1'b1;
@@ -160,20 +180,24 @@ module scitrim_bench;
       #1;
       cycles++;
     end
-    check(sums_done === 1'b1 && cycles == 60, $sformatf("%s: sums done after %0d cycles", name, cycles));
+    check(sums_done === 1'b1 && cycles == 76, $sformatf("%s: sums done after %0d cycles", name, cycles));
+    check(replaced_out == expected_replaced && fail_out == expected_fail,
+          $sformatf("%s: replaced %0d fail %0d, model %0d %0d", name, replaced_out, fail_out,
+                    expected_replaced, expected_fail));
     running = 0;
-    for (int i = 0; i < 19; i++) begin
-      if (i < 4) begin
-        check(l_words_out[16*i +: 16] === expected[i],
-              $sformatf("%s, word %0d is %0d, model %0d", name, i,
-                        $signed(l_words_out[16*i +: 16]), $signed(expected[i])));
-      end else begin
-        running += $signed(expected[i]);
-        check($signed(prefix_out[16*(i-4) +: 16]) == running,
-              $sformatf("%s, prefix sum of %0d unary words is %0d, model %0d", name, i - 3,
-                        $signed(prefix_out[16*(i-4) +: 16]), running));
+    height = 0;
+    for (int i = 0; i < 4; i++)
+      check(l_words_out[16*i +: 16] === expected[i],
+            $sformatf("%s, word %0d is %0d, model %0d", name, i,
+                      $signed(l_words_out[16*i +: 16]), $signed(expected[i])));
+    for (int n = 1; n <= 16; n++)
+      if (n != skipped(expected_replaced)) begin
+        running += $signed(expected[3 + n]);
+        check($signed(prefix_out[16*height +: 16]) == running,
+              $sformatf("%s, prefix sum of %0d serving words is %0d, model %0d", name, height + 1,
+                        $signed(prefix_out[16*height +: 16]), running));
+        height++;
       end
-    end
   endtask
 
   // Behavioural comparator on the bus currents. Its sums run in the model's
@@ -278,6 +302,7 @@ module scitrim_bench;
     code = 'x;
     l_words_in = 'x;
     prefix_in = 'x;
+    replaced_in = 'x;
     sums_start = 1'b0;
     cal = 1'b0;
     search_cell = 'x;
@@ -285,6 +310,7 @@ module scitrim_bench;
     set_a = 'x;
     set_b = 'x;
     w_in = '0;
+    limit_in = '0;
     #2200;
     unknown_outputs += unknown_count();
     check(pd === 1'b1 && eq === 1'b1 && busy === 1'b0 && cmp_clk === 1'b0, "reset state");
@@ -294,6 +320,7 @@ module scitrim_bench;
     code = '0;
     l_words_in = '0;
     prefix_in = '0;
+    replaced_in = '0;
     repeat (4) begin
       @(posedge clk);
       #1;
@@ -311,11 +338,16 @@ module scitrim_bench;
     if (fd == 0) $fatal(1, "no rtl_words.txt");
     r = $fscanf(fd, "%d", count);
     for (int c = 0; c < count; c++) begin
-      for (int i = 0; i < 19; i++) begin
+      for (int i = 0; i < 20; i++) begin
         r = $fscanf(fd, "%d", value);
         w_in[9*i +: 9] = value[8:0];
       end
-      for (int i = 0; i < 19; i++) begin
+      for (int i = 0; i < 20; i++) begin
+        r = $fscanf(fd, "%d", value);
+        limit_in[i] = value[0];
+      end
+      r = $fscanf(fd, "%d %d", expected_replaced, expected_fail);
+      for (int i = 0; i < 20; i++) begin
         r = $fscanf(fd, "%d", value);
         check(r == 1, $sformatf("unreadable word case %0d", c));
         expected[i] = value[15:0];
@@ -333,22 +365,23 @@ module scitrim_bench;
     int         r;
     int         set_index;
     int         cal_value;
+    int         replaced_value;
     logic [9:0] code_value;
     logic [4:0] cell_value;
     logic [6:0] a_value;
     logic [6:0] b_value;
     logic [6:0] expected_correction;
-    logic [67:0] expected_lines;
+    logic [69:0] expected_lines;
     fd = $fopen({cases, "rtl_lines.txt"}, "r");
     if (fd == 0) $fatal(1, "no rtl_lines.txt");
     r = $fscanf(fd, "%d %d", count, sets);
     if (sets > MAX_SETS) $fatal(1, "more word sets than the bench holds");
-    $readmemh({cases, "rtl_stored_words.hex"}, stored, 0, 19 * sets - 1);
+    $readmemh({cases, "rtl_stored_words.hex"}, stored, 0, 20 * sets - 1);
     for (int c = 0; c < count; c++) begin
-      r = $fscanf(fd, "%d %h %d %h %h %h %h %h", set_index, code_value, cal_value, cell_value,
-                  a_value, b_value, expected_correction, expected_lines);
-      check(r == 8, "unreadable line case");
-      load_set(set_index);
+      r = $fscanf(fd, "%d %h %d %h %h %h %d %h %h", set_index, code_value, cal_value, cell_value,
+                  a_value, b_value, replaced_value, expected_correction, expected_lines);
+      check(r == 9, "unreadable line case");
+      load_set(set_index, replaced_value);
       code = code_value;
       cal = cal_value[0];
       search_cell = cell_value;
@@ -360,8 +393,8 @@ module scitrim_bench;
         @(posedge clk);
         #1;
         check(correction === expected_correction,
-              $sformatf("line case %0d, set %0d code %0d: correction %0d, model %0d", c,
-                        set_index, code_value, correction, expected_correction));
+              $sformatf("line case %0d, set %0d code %0d replaced %0d: correction %0d, model %0d",
+                        c, set_index, code_value, replaced_value, correction, expected_correction));
       end
       check(packed_lines() === expected_lines,
             $sformatf("line case %0d: lines %h, model %h", c, packed_lines(), expected_lines));
@@ -383,9 +416,13 @@ module scitrim_bench;
     int         expected_d1;
     int         expected_d2;
     int         expected_w;
+    int         expected_limit;
+    int         status_replaced;
+    int         status_fail;
     int         cycles;
     realtime    started;
-    logic [8:0] chain [0:18];
+    logic [8:0] chain [0:19];
+    logic       chain_limit [0:19];
 
     fd = $fopen({cases, "rtl_search.txt"}, "r");
     if (fd == 0) $fatal(1, "no rtl_search.txt");
@@ -394,7 +431,8 @@ module scitrim_bench;
       r = $fscanf(fd, "%d %d %d %d %f %f %f %f", set_index, slot, wake_value, keep_value,
                   i_a, i_b, gain, offset);
       for (int k = 0; k < 7; k++) r = $fscanf(fd, "%f", cdac_current[k]);
-      r = $fscanf(fd, "%d %d %d", expected_d1, expected_d2, expected_w);
+      r = $fscanf(fd, "%d %d %d %d %d %d", expected_d1, expected_d2, expected_w, expected_limit,
+                  status_replaced, status_fail);
       for (int j = 0; j < 16; j++)
         r = $fscanf(fd, "%d %h %h %d", expected_swap[j], expected_a[j], expected_b[j],
                     expected_cmp[j]);
@@ -433,17 +471,23 @@ module scitrim_bench;
       check(d1 == expected_d1 && d2 == expected_d2 && w == expected_w,
             $sformatf("search case %0d: d1 %0d d2 %0d w %0d, model %0d %0d %0d (half, half, unit)",
                       c, d1, d2, w, expected_d1, expected_d2, expected_w));
+      check(at_limit == expected_limit[0],
+            $sformatf("search case %0d: at_limit %0d, model %0d", c, at_limit, expected_limit));
       check(busy === 1'b0 && swap === 1'b0 && eq === 1'b1, "state after a search");
       check(pd === !keep_value[0], "pd after a search");
 
       // a whole calibration goes on through the sums unit
       if (set_index >= 0) begin
         chain[slot] = w;
-        if (slot == 18) begin
-          for (int i = 0; i < 19; i++) begin
+        chain_limit[slot] = at_limit;
+        if (slot == 19) begin
+          for (int i = 0; i < 20; i++) begin
             w_in[9*i +: 9] = chain[i];
-            expected[i] = stored[19*set_index + i];
+            limit_in[i] = chain_limit[i];
+            expected[i] = stored[20*set_index + i];
           end
+          expected_replaced = status_replaced;
+          expected_fail = status_fail;
           check_sums($sformatf("calibration %0d", set_index));
         end
       end
