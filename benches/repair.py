@@ -15,6 +15,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import calibration
 import cells
 import measure
@@ -224,6 +226,7 @@ def linearity_main(corner):
 # The search engine's timing, as in benches/search.py, for two cells
 RELEASE_US = 1.5
 SEARCHED_CELLS = (SHORTED, SPARE)
+LIMIT = re.compile(r"(?m)^limit (\d+) = (\d+)\s*$")
 
 
 def bench_indices(path):
@@ -232,6 +235,19 @@ def bench_indices(path):
     if not found:
         raise ValueError(f"{path} names no SEARCHED cells")
     return [int(value) for value in found.group(1).split(",")]
+
+
+def engine_limits(log):
+    """The engine's own at-limit flag of each word index that the wrapper printed."""
+    found = {}
+    for index, flag in LIMIT.findall(log):
+        index, flag = int(index), int(flag)
+        if index in found:
+            raise ValueError(f"word {index} has two limit flags")
+        if flag not in (0, 1):
+            raise ValueError(f"word {index} has the limit flag {flag}, neither 0 nor 1")
+        found[index] = flag
+    return found
 
 
 def search_main(corner):
@@ -244,7 +260,7 @@ def search_main(corner):
     text = Path(corner.netlist).read_text()
     shorted = defective_copy(corner, "short", SHORTED, text)
     measured = calibration.measure(shorted)
-    expected = {cell: calibration.search(measured, cell) for cell in SEARCHED_CELLS}
+    expected = {cell: calibration.search(measured, cell) for cell in model.WORD_NAMES}
     library = cosim.build(shorted, "repair_bench", SEARCH_SOURCES)
     last_word = RELEASE_US + search.WAKE_CYCLES - 1 + len(SEARCHED_CELLS) * search.CELL_CYCLES - 1
     stop = last_word + 1
@@ -257,19 +273,34 @@ def search_main(corner):
     log = spicedeck.run(shorted, "search", spicedeck.deck(shorted, "searches of the shorted cell and the spare", body))
     try:
         found = cosim.engine_words(log)
+        flags = engine_limits(log)
     except ValueError as error:
         raise SystemExit(str(error)) from None
+    mismatched = 0
     for cell, index in zip(SEARCHED_CELLS, indices):
-        if index not in found:
-            raise SystemExit(f"the engine returned no word for {cell}")
+        if index not in found or index not in flags:
+            raise SystemExit(f"the engine returned no word or no limit flag for {cell}")
         for source, (d1, d2, w) in (("transistors", found[index]), ("model", expected[cell])):
-            limit = model.search_at_limit(d1) or model.search_at_limit(d2)
-            print(f"{cell} {source}: d1 = {d1:+.1f} d2 = {d2:+.1f} w = {w:+d} at limit {int(limit)}")
+            limit = int(model.search_at_limit(d1) or model.search_at_limit(d2))
+            print(f"{cell} {source}: d1 = {d1:+.1f} d2 = {d2:+.1f} w = {w:+d} at limit {limit}")
+        d1, d2, _ = found[index]
+        mismatched += int(flags[index] != int(model.search_at_limit(d1) or model.search_at_limit(d2)))
         spicedeck.print_number(f"{cell}_word_error_codes", measure.word_error(found[index][2], expected[cell][2]))
-    d1, d2, _ = found[indices[0]]
-    spicedeck.print_number("shorted_at_limit", int(model.search_at_limit(d1) or model.search_at_limit(d2)))
-    d1, d2, _ = found[indices[1]]
-    spicedeck.print_number("spare_at_limit", int(model.search_at_limit(d1) or model.search_at_limit(d2)))
+        spicedeck.print_number(f"{cell}_at_limit", flags[index])
+    # the engine's flag against the rule on its own halves
+    spicedeck.print_number("limit_flag_mismatches", mismatched)
+
+    # the status with the transistor words of these two cells among the model's words of the others
+    searches = dict(expected)
+    for cell, index in zip(SEARCHED_CELLS, indices):
+        searches[cell] = found[index]
+    w = [int(searches[name][2]) for name in model.WORD_NAMES]
+    at_limit = [model.search_at_limit(searches[name][0]) or model.search_at_limit(searches[name][1])
+                for name in model.WORD_NAMES]
+    replaced, fail = model.repair_status(np.array(w, dtype=np.int64), at_limit)
+    print(f"status with the transistor words of {' and '.join(SEARCHED_CELLS)}: replaced cell {replaced}, fail {fail}")
+    spicedeck.print_number("replaced", replaced)
+    spicedeck.print_number("fail", fail)
 
 
 def main(argv):

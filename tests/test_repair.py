@@ -209,3 +209,21 @@ def test_merged_points_refuse_a_checked_cell_that_moved():
 def test_merged_points_need_the_checked_cell_in_both_decks():
     with pytest.raises(KeyError):
         repair.merged_points(points(1.0, ["u2", "u4"]), points(1.0, ["u4"]), ["u4"])
+
+
+# the engine's limit flags in make repair's log
+
+def test_limit_flags_are_read_per_word():
+    log = "chatter\nword 7 = -255 d1 = -255 d2 = -255\nlimit 7 = 1\nword 19 = 3 d1 = 1 d2 = 5\nlimit 19 = 0\n"
+    assert repair.engine_limits(log) == {7: 1, 19: 0}
+
+
+@pytest.mark.parametrize("garbled", ["limit 7 = 1\nlimit 7 = 1\n", "limit 7 = 2\n"])
+def test_garbled_limit_flags_fail(garbled):
+    with pytest.raises(ValueError):
+        repair.engine_limits(garbled)
+
+
+def test_wrapper_searches_the_shorted_cell_and_the_spare():
+    indices = repair.bench_indices(Path(repair.spicedeck.ROOT) / repair.SEARCH_SOURCES[-1])
+    assert indices == [model.WORD_NAMES.index(repair.SHORTED), model.WORD_NAMES.index("u16")]
