@@ -14,8 +14,8 @@ from calibration import model
 
 BENCH_SOURCES = ["benches/line_pack.sv", "benches/calibrate_bench.sv"]
 RELEASE_US = 1.5
-# busy lasts 808 cycles, the sums included, after the reset synchroniser lets go
-STOP_US = 850
+# busy lasts 860 cycles, the sums included, after the reset synchroniser lets go
+STOP_US = 900
 
 
 def transistor_words(log):

@@ -22,7 +22,10 @@ STEP_BITS = [f"step{bit}" for bit in range(3, -1, -1)]
 def main():
     corner = spicedeck.Corner()
     measured = calibration.measure(corner)
-    w, words, _ = calibration.words(measured)
+    w, words, status = calibration.words(measured)
+    # the wrapper's correction path runs over the serving cells of a DAC that replaced no cell
+    if tuple(status) != (0, 0):
+        raise SystemExit(f"a healthy sample came out with replaced cell {status[0]} and fail {status[1]}")
     model.write_words_hex(corner.folder / "words.hex", words)
     library = cosim.build(corner, "convert_bench", BENCH_SOURCES)
 
