@@ -1,0 +1,60 @@
+# Repair on transistors
+
+The repair bench (`benches/repair.py`, rows repair_inl, repair_dnl and repair_flag in
+`signoff/scitrim.toml`) writes two copies of the extracted netlist into its run folder, each with one
+manufacturing defect, and lets the model search every cell of each copy on that copy's transistor
+cell currents. This folder holds what the bench's design rests on and the transistor searches that
+`make repair` records outside CI.
+
+## The defects
+
+| Copy | Cell | Edit to the extracted array | What the cell then carries |
+|---|---|---|---|
+| short | u4 | 10 Ohm from `xu4_x` to `vss`: a unit source shorted drain to source | the cascode's current with its source at ground, about 38 uA at tt |
+| open | u11 | the cascode's drain lifted from `xu11_d` onto `xu11_d_open` | a few pA of leakage |
+
+Both cells sit away from the cells whose searches set the reference deck's levels (u15 and L bit 2)
+and from the mirror's loads (l2, l5, u15, c5, c6), which the reference deck keeps on the dump, and
+away from u1 and u16, the ends of the thermometer. The repair of u4 moves 12 serving cells up a
+place and that of u11 five, so each copy's repaired DAC has serving cells on both sides of the
+replaced one.
+
+## Why one reference deck and a short second deck
+
+A defective cell on the dump sends its current from `vdd`, an ideal source, to `vss`, and draws no
+DC current from `vbn` or `vcn`, so it should move no other cell's current. We checked it on tt
+sample 1 (`signoff sim signoff/scitrim.toml repair --corner tt --samples 2 -j 2` before the merge of
+u16, then `ngspice -b` on that run's reference and cells decks with the open copy's netlist in place
+of the short copy's):
+
+| Figure | short copy | open copy |
+|---|---|---|
+| ref while u15 is searched | 0.765927 V | 0.765927 V |
+| ref while L bit 2 is searched | 0.85759 V | 0.85759 V |
+| mirror into hz, swap 0, two loads | 1.6964279026e-07, 3.2564296971e-06 A | 1.6964279004e-07, 3.2564296971e-06 A |
+| mirror into hz, swap 1, two loads | 1.6962207572e-07, 2.2944174393e-06 A | 1.6962207572e-07, 2.2944174394e-06 A |
+| largest difference of any other cell's current, out at both voltages and bus | | 5.3e-14 A |
+| u4 on the bus | 38.01 uA | 2.571 uA |
+| u11 on the bus | 2.560 uA | 2.3 pA |
+
+So the bench runs the reference deck once, the full cell-current deck on the short copy, and on the
+open copy a deck of u4, u11 and u1 alone. The open copy takes u4 and u11 from its own deck and every
+other cell from the short copy's; u1, measured by both, must agree within a held point's settling
+(30 pA) or the bench stops.
+
+## Cost
+
+Each deck's CPU as the bench prints it (`cost of deck NAME`), from `signoff sim signoff/scitrim.toml
+repair --corner tt --samples 2 -j 2` with u16 in the array, the two samples side by side beside the
+other helpers' runs:
+
+| Deck | sample 1, s | sample 2, s |
+|---|---|---|
+| reference, shared | 52.6 | 62.8 |
+| cells, short copy, every cell | 101.4 | 96.7 |
+| cells, open copy, u4, u11 and u1 | 47.6 | 46.5 |
+| run | 201.7 | 206.2 |
+
+A run costs about 3.4 core-minutes, over the 3 we aimed for. Most of the open copy's deck is the
+parse and expansion of the whole top, which every deck pays. Measuring every cell of the open copy
+as well would take a second full deck, about 100 s more by the short copy's figure.
