@@ -227,3 +227,22 @@ def test_garbled_limit_flags_fail(garbled):
 def test_wrapper_searches_the_shorted_cell_and_the_spare():
     indices = repair.bench_indices(Path(repair.spicedeck.ROOT) / repair.SEARCH_SOURCES[-1])
     assert indices == [model.WORD_NAMES.index(repair.SHORTED), model.WORD_NAMES.index("u16")]
+
+
+# the sweep's thermometer over the serving cells
+
+def test_sweep_turns_on_the_serving_cells_in_order():
+    import sweep
+    corrections = [64] * sweep.CODES
+    healthy = sweep.code_steps(corrections)
+    assert {line for line in healthy[3 * 64] if line.startswith("u")} == {"u1_o", "u2_o", "u3_o"}
+    assert not any("u16_o" in step for step in healthy)
+    repaired = sweep.code_steps(corrections, replaced=4)
+    assert {line for line in repaired[3 * 64] if line.startswith("u")} == {"u1_o", "u2_o", "u3_o"}
+    assert {line for line in repaired[4 * 64] if line.startswith("u")} == {"u1_o", "u2_o", "u3_o", "u5_o"}
+    assert {line for line in repaired[1023] if line.startswith("u")} == {f"u{n}_o" for n in range(1, 17) if n != 4}
+    # the L bits and the C-DAC word are those of the healthy sweep
+    assert {line for line in repaired[1023] if not line.startswith("u")} == \
+        {line for line in healthy[1023] if not line.startswith("u")}
+    with pytest.raises(ValueError):
+        sweep.code_steps(corrections, replaced=17)
