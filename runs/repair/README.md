@@ -58,3 +58,32 @@ other helpers' runs:
 A run costs about 3.4 core-minutes, over the 3 we aimed for. Most of the open copy's deck is the
 parse and expansion of the whole top, which every deck pays. Measuring every cell of the open copy
 as well would take a second full deck, about 100 s more by the short copy's figure.
+
+## Transistor searches (make repair)
+
+`make repair` runs `runs/repair/repair.toml`, which adds the command `python3 benches/repair.py
+search` to the sign-off configuration, at tt, ss_cold and ff_hot with two mismatch samples each. Each
+run writes the short copy as the repair bench does, measures its DC cell currents for the model's
+words, and then releases `rst_n` with the search engine and the correction path in d_cosim
+(`repair_bench.sv`, Verilator): the 64-cycle wake-up, then both swapped searches of u4, the shorted
+cell, and straight after them those of u16, the spare, on transistors. u16 follows the largest bus
+current that a calibration can meet, so its search also shows that the sense path recovers from it.
+The bench prints each word on transistors and from the model, the engine's own at-limit flag, and
+the status that the model's rule gives with the transistor words of u4 and u16 among the model's
+words of the other cells. `CORNER.txt` holds signoff's summary and each sample's record.
+
+| Corner, sample | u4 on transistors, d1 d2 w | u4 at limit | u16 on transistors | u16 model | Status | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, 1 | -127.5 -127.5 -255 | 1 | +15.5 -11.5 +4 | +3 | replaced 4, fail 0 | 506 |
+| tt, 2 | -127.5 -127.5 -255 | 1 | -0.5 +3.5 +3 | +4 | replaced 4, fail 0 | 529 |
+| ss_cold, 1 | -127.5 -127.5 -255 | 1 | +16.5 -12.5 +4 | +3 | replaced 4, fail 0 | 547 |
+| ss_cold, 2 | -127.5 -127.5 -255 | 1 | -0.5 +3.5 +3 | +3 | replaced 4, fail 0 | 538 |
+| ff_hot, 1 | -127.5 -127.5 -255 | 1 | +13.5 -9.5 +4 | +3 | replaced 4, fail 0 | 612 |
+| ff_hot, 2 | -127.5 -127.5 -255 | 1 | +0.5 +3.5 +4 | +4 | replaced 4, fail 0 | 592 |
+
+Both searches of the shorted cell end at the C-DAC's limit on transistors in every run, the engine
+raises its flag, and the model agrees. The spare's word is within one code of the model's in all six,
+and no engine flag differs from the rule on its own halves. Of a run's CPU the search transient takes
+350 to 415 s, the reference and cell-current decks the rest. The three corners ran one after another,
+the two samples of each side by side, in 36 minutes (`time make repair`: 62 minutes of user CPU).
+No run failed.
