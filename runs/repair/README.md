@@ -66,8 +66,8 @@ search` to the sign-off configuration, at tt, ss_cold and ff_hot with two mismat
 run writes the short copy as the repair bench does, measures its DC cell currents for the model's
 words, and then releases `rst_n` with the search engine and the correction path in d_cosim
 (`repair_bench.sv`, Verilator): the 64-cycle wake-up, then both swapped searches of u4, the shorted
-cell, and straight after them those of u16, the spare, on transistors. u16 follows the largest bus
-current that a calibration can meet, so its search also shows that the sense path recovers from it.
+cell, and straight after them those of u16, the spare, on transistors. u16 follows a bus current of
+about 38 uA, 15 times a unary cell's, so its search also shows that the sense path recovers from it.
 The bench prints each word on transistors and from the model, the engine's own at-limit flag, and
 the status that the model's rule gives with the transistor words of u4 and u16 among the model's
 words of the other cells. `CORNER.txt` holds signoff's summary and each sample's record.
