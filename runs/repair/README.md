@@ -19,6 +19,25 @@ away from u1 and u16, the ends of the thermometer. The repair of u4 moves 12 ser
 place and that of u11 five, so each copy's repaired DAC has serving cells on both sides of the
 replaced one.
 
+## Figures
+
+From `signoff sim signoff/scitrim.toml repair --corner tt --samples 2 -j 2` and `signoff sim
+signoff/scitrim.toml repair --corner ss_cold,ff_hot --samples 2 -j 2`, with u16 in the array. INL and
+DNL are the worse of the two copies, from the model on each copy's output-side currents, repaired by
+its own status:
+
+| Corner, sample | short copy: replaced, fail | open copy: replaced, fail | repair_inl (LSB) | repair_dnl (LSB) | repair_flag | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, 1 | 4, 0 | 11, 0 | 0.317 | 0.269 | 0 | 202 |
+| tt, 2 | 4, 0 | 11, 0 | 0.382 | 0.304 | 0 | 206 |
+| ss_cold, 1 | 4, 0 | 11, 0 | 0.308 | 0.252 | 0 | 184 |
+| ss_cold, 2 | 4, 0 | 11, 0 | 0.283 | 0.308 | 0 | 186 |
+| ff_hot, 1 | 4, 0 | 11, 0 | 0.282 | 0.340 | 0 | 212 |
+| ff_hot, 2 | 4, 0 | 11, 0 | 0.299 | 0.316 | 0 | 217 |
+
+Every defective cell's two searches end at the C-DAC's limit (word -255 for the short, +255 for the
+open), no healthy cell fails the rule, and the fail bit stays low.
+
 ## Why one reference deck and a short second deck
 
 A defective cell on the dump sends its current from `vdd`, an ideal source, to `vss`, and draws no
@@ -55,7 +74,8 @@ other helpers' runs:
 | cells, open copy, u4, u11 and u1 | 47.6 | 46.5 |
 | run | 201.7 | 206.2 |
 
-A run costs about 3.4 core-minutes, over the 3 we aimed for. Most of the open copy's deck is the
+At ss_cold and ff_hot the runs took 184 to 217 s. A run costs 3.1 to 3.6 core-minutes, over the 3 we
+aimed for, and the six runs of the rows about 20. Most of the open copy's deck is the
 parse and expansion of the whole top, which every deck pays. Measuring every cell of the open copy
 as well would take a second full deck, about 100 s more by the short copy's figure.
 
