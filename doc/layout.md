@@ -6,18 +6,22 @@
 
 ## Source array
 
-Every current source is the unit device, an nfet_01v8 of W=2 L=12 drawn with its channel length along x. A unit tile is 13.0 um by 4.8 um and holds the device, a substrate tap under a metal1 vss rail below it, and two metal2 gate lines (vbn and vbq) above it. We draw 20 columns by 60 rows of tiles and a ring of dummy tiles around them, 22 by 62 tiles in all. A dummy has its gate, source and drain on the vss rail, so LVS drops it.
+Every current source is the unit device, an nfet_01v8 of W=2 L=12 drawn with its channel length along x. A unit tile is 13.0 um by 4.8 um and holds the device, a substrate tap under a metal1 vss rail below it, and two metal2 gate lines (vbn and vbq) above it. We draw 20 columns by 64 rows of tiles and a ring of dummy tiles around them, 22 by 66 tiles in all. A dummy has its gate, source and drain on the vss rail, so LVS drops it.
 
 | Region | Tiles | Contents |
 |---|---|---|
-| columns 0-7 and 12-19 | 960 | unary cells 1 to 15, 64 units each, filled column by column from the left |
-| columns 8-11, rows 6-53 | 192 | L bits 0-5, the dummy and C-DAC bits 0-6, 191 units and one dummy |
-| columns 8-11, rows 0-5 and 54-59 | 48 | dummies |
-| ring | 164 | dummies |
+| columns 0-7 and 12-19 | 1024 | unary cells 1 to 16, 64 units each, one column a cell: u1 to u8 from the left, u9 to u16 in columns 12-19 |
+| columns 8-11, rows 8-55 | 192 | L bits 0-5, the dummy and C-DAC bits 0-6, 191 units and one dummy |
+| columns 8-11, rows 0-7 and 56-63 | 64 | dummies |
+| ring | 172 | dummies |
 
 The binary units sit in pairs that are point-symmetric about the array centre, so every L bit and C-DAC bit of two or more units has its centroid exactly at the centre. The pairs are spread over the distance from the centre, so each bit also samples the middle and the edge of its region. The three single units (L bit 0, the dummy and C-DAC bit 0) and one dummy take the four tiles next to the centre, with L bit 0 and the dummy on opposite corners. The unary cells are not common-centroid, because calibration takes out their errors, gradients included.
 
 Each cell's unit drains (node x) join on a metal3 track of their own in every column that holds the cell. The tracks leave the array downward for unary cells and upward for binary cells, and meet on one metal4 line per cell in the channel between the array and the periphery. The gate lines run along every row beside the vss rail and are joined by metal3 spines, vbn on the left ring and vbq in column 9.
+
+## The spare cell
+
+The spare unary cell u16 is drawn like u1 to u15. We made the source array 64 rows tall instead of 60, so the 16 unary columns hold 1,024 units and each column is exactly one cell, u16 in column 19 beside the right ring as u1 is beside the left one. The binary region keeps its 48 rows and its arrangement and moves up by two rows, to rows 8 to 55, with 8 rows of dummies above and below it, so it is again centred and every L bit and C-DAC bit of two or more units has its centroid exactly at the array centre. The cascodes, switches and drivers of u16 take the slot that was free in the fourth unary row of the periphery, and its drain line is a 16th line in the channel below the array. The array grows by 20 um in height, four tile rows and one channel line.
 
 ## Periphery
 
@@ -27,24 +31,26 @@ The supplies and the shared lines (vss, vdd, vcn, out, busa, busb) run as metal3
 
 ## Results
 
+From `make extracted` and `signoff run signoff/scitrim_array.toml`, which ended with SIGNOFF PASS and caught the planted layout fault in LVS:
+
 | Figure | Value |
 |---|---|
-| bounding box | 310 x 513 um |
-| area | 1.588e5 um2 |
+| bounding box | 310 x 533 um |
+| area | 1.650e5 um2 |
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS | 686 merged devices and 76 ports match |
-| wiring capacitance (pex, capacitance only) | 1.407e4 fF |
-| compliance, extracted array, ss_cold | 0.070 LSB |
+| LVS | 707 merged devices and 78 ports match |
+| wiring capacitance (pex, capacitance only) | 1.436e4 fF |
+| compliance, extracted array, ss_cold | 0.069 LSB |
 
 Extracted wiring capacitance of the lines that the schematic used to estimate, each net's total to all other nets:
 
 | Net | Total (fF) | To vss (fF) |
 |---|---|---|
-| out | 453 | 64 |
-| busa | 434 | 63 |
-| busb | 218 | 59 |
-| vbn | 5976 | 4746 |
-| vbq | 1206 | 671 |
-| vcn | 842 | 502 |
+| out | 474 | 67 |
+| busa | 454 | 66 |
+| busb | 222 | 60 |
+| vbn | 6255 | 5058 |
+| vbq | 1207 | 670 |
+| vcn | 873 | 515 |
 
-The wiring of vbn is its 60 per-row metal2 lines and the gate contact of every unit on it. Its 6 pF is small beside the gate capacitance of those units, of the order of 100 pF.
+The wiring of vbn is its 64 per-row metal2 lines and the gate contact of every unit on it. Its 6 pF is small beside the gate capacitance of those units, of the order of 100 pF.
