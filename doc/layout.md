@@ -54,3 +54,7 @@ Extracted wiring capacitance of the lines that the schematic used to estimate, e
 | vcn | 873 | 515 |
 
 The wiring of vbn is its 64 per-row metal2 lines and the gate contact of every unit on it. Its 6 pF is small beside the gate capacitance of those units, of the order of 100 pF.
+
+## Start-up and supply with the spare cell
+
+u16 adds 64 units to the gate load of `vbn`, and 2.56 uA to the dump at every code, because one unary cell, u16 or the one it replaces, always sits on the dump. We checked both on the extracted array. The startup bench (`signoff sim signoff/scitrim.toml startup --corner tt`, then `--corner ss_cold`) gave 22.20 us at tt and 23.60 us at ss_cold against 22.15 and 23.48 us in the last CI run without u16, and against the row's 32 us. The plan had expected about 24.7 us at ss_cold. An operating point of the analog top at full scale at tt, with the LED stand-in on `out` and the C-DAC at mid-code, drew 56.71 uA from `vdd` with u16 and 54.18 uA with the extracted array before u16, 2.53 uA more, with the same 41.13 uA into `out`. That deck is not a bench; the supply row stays with the convert bench.
