@@ -321,8 +321,8 @@ With the spare cell and the repair the controller has 4,085 routed cells (1,050 
 against 3,798, and the flow (``NUM_CORES=2 signoff sim signoff/scitrim.toml flow --corner tt``, at
 40% and 0.5 as before) took 75.1 core-minutes by the sum of its step logs, against 29.5 on one
 thread before. Global routing took 8.2 of them and detailed routing 63.7 (33.5 minutes on two
-threads). Detailed routing was down to 5 violations after its fifth iteration, but one met1 short
-then held through nine more iterations, each of them slow, before it cleared; the antenna repair
+threads). Detailed routing was down to 5 violations after its fifth iteration, but one or two, in
+the end one met1 short, then held through nine more iterations before they cleared; the antenna repair
 then added two diodes, and the route after them took four more iterations. The row is met (no
 violation, 0.1027 ns of hold slack at the fast corner), but the flow now misses its aim of 10
 core-minutes by more than seven times, and the routed controller draws 10.06 uA against the aim of
