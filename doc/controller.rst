@@ -236,10 +236,10 @@ whose prefix sums reach the ends of 16 bits, each with no cell, u1, u16 and one 
 ======================================================== ===============================
 Run                                                      Result
 ======================================================== ===============================
-``signoff sim signoff/scitrim.toml rtl --corner tt``     67,515 checks, 0 failures
-the same, reset test                                     166 samples, 0 unknown outputs
-module bench, ``python3 -m pytest tests/test_rtl.py``    160,653 checks, 0 failures
-controller bench built by Verilator 5.046 (``--binary``) 67,515 checks, 0 failures
+``signoff sim signoff/scitrim.toml rtl --corner tt``     211,163 checks, 0 failures
+the same, reset test                                     173 samples, 0 unknown outputs
+module bench, ``python3 -m pytest tests/test_rtl.py``    204,279 checks, 0 failures
+controller bench built by Verilator 5.046 (``--binary``) 211,163 checks, 0 failures
 ======================================================== ===============================
 
 Flow
