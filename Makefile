@@ -8,7 +8,7 @@ TOOLS := ngspice iverilog vvp verilator yosys sta signoff
 
 CORES := $(shell nproc)
 
-.PHONY: all benches tools setup check test signoff clean layout extracted picture plots calibrate repair repair_bench $(BENCHES)
+.PHONY: all benches tools setup check test signoff clean layout extracted picture plots calibrate repair repair_bench repair_calibrate $(BENCHES)
 
 # The benches run side by side, one process each, on the machine's cores
 all: setup extracted
@@ -92,6 +92,19 @@ repair_at_%: setup extracted
 	status=$$?; \
 	{ cat build/repair/$*.log; for run in build/repair/$*/spec/repair_search/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/repair/$*.txt; \
 	tail -n 12 runs/repair/$*.txt; exit $$status
+
+# The whole power-up calibration of the short copy, sequencer and all, outside CI: about 40 to 65
+# core-minutes a run, so by default at tt alone (REPAIR_CALIBRATE_CORNERS="tt ss_cold ff_hot" for all)
+REPAIR_CALIBRATE_CORNERS ?= tt
+
+repair_calibrate: $(addprefix repair_calibrate_at_,$(REPAIR_CALIBRATE_CORNERS))
+
+repair_calibrate_at_%: setup extracted
+	mkdir -p build/repair_calibrate
+	signoff sim runs/repair/repair.toml repair_calibrate --corner $* --samples 2 -j 2 --out build/repair_calibrate/$* > build/repair_calibrate/$*.log 2>&1; \
+	status=$$?; \
+	{ cat build/repair_calibrate/$*.log; for run in build/repair_calibrate/$*/spec/repair_calibrate/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/repair/calibrate_$*.txt; \
+	tail -n 12 runs/repair/calibrate_$*.txt; exit $$status
 
 # The datasheet's curves, from the last whole sign-off run (make test or make signoff)
 plots: setup

@@ -19,14 +19,29 @@ STOP_US = 900
 
 
 def transistor_words(log):
-    """The 19 swap-summed words in the engine's order, from the wrapper's lines; each must appear once."""
+    """The 20 swap-summed words in the engine's order, from the wrapper's lines; each must appear once."""
     found = {index: word for index, (_, _, word) in cosim.engine_words(log).items()}
     missing = [model.WORD_NAMES[index] for index in range(model.WORD_COUNT) if index not in found]
     if missing or len(found) != model.WORD_COUNT:
         raise ValueError(f"no word for {', '.join(missing) or 'an unknown cell'}")
-    if not re.search(r"(?m)^calibration done\s*$", log):
-        raise ValueError("busy never fell")
+    controller_status(log)
     return np.array([found[index] for index in range(model.WORD_COUNT)], dtype=np.int64)
+
+
+DONE = re.compile(r"(?m)^calibration done status replaced = (\d+) fail = (\d+)\s*$")
+
+
+def controller_status(log):
+    """The controller's own status (replaced cell, fail bit), printed once as busy falls."""
+    found = DONE.findall(log)
+    if not found:
+        raise ValueError("busy never fell")
+    if len(found) != 1:
+        raise ValueError(f"busy fell {len(found)} times")
+    replaced, fail = (int(value) for value in found[0])
+    if not 0 <= replaced <= model.UNARY_CELLS or fail not in (0, 1):
+        raise ValueError(f"the controller's status {replaced}, {fail} is out of range")
+    return replaced, fail
 
 
 def transistor_status(log):
@@ -38,8 +53,8 @@ def transistor_status(log):
     return model.repair_status(w, at_limit)
 
 
-def main():
-    corner = spicedeck.Corner()
+def run(corner):
+    """The whole calibration on the corner's netlist, with the words, the status and the INL they give."""
     measured = calibration.measure(corner)
     expected, _, expected_status = calibration.words(measured)
     library = cosim.build(corner, "calibrate_bench", BENCH_SOURCES)
@@ -61,9 +76,12 @@ def main():
     spicedeck.print_number("worst_word_error_codes", max(errors))
     spicedeck.print_number("words_off_by_more_than_one", sum(error > 1 for error in errors))
 
-    for source, (replaced, fail) in (("transistor", status), ("model", expected_status)):
+    # the controller's status against the model's rule on the transistor words and on the DC words
+    controller = controller_status(log)
+    for source, (replaced, fail) in (("controller", controller), ("transistor", status), ("model", expected_status)):
         print(f"{source} status: replaced cell {replaced}, fail {fail}")
-    spicedeck.print_number("status_mismatch", int(tuple(status) != tuple(expected_status)))
+    spicedeck.print_number("status_mismatch", int(tuple(status) != tuple(expected_status))
+                           + int(tuple(controller) != tuple(status)))
 
     voltages = calibration.code_voltages(measured)
     for source, words, (replaced, _) in (("transistor", found, status), ("model", expected, expected_status)):
@@ -74,6 +92,10 @@ def main():
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     spicedeck.print_number("cpu_s", used.ru_utime + used.ru_stime)
+
+
+def main():
+    run(spicedeck.Corner())
 
 
 if __name__ == "__main__":

@@ -29,7 +29,7 @@ module calibrate_bench (
 
   assign {first_part, second_part, third_part} = {pd, swap, eq, cmp_clk, lines};
 
-  // each word as the engine finishes it, and the end of the calibration
+  // each word as the engine finishes it, and the end of the calibration with the status
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy_last <= 1'b0;
@@ -38,7 +38,8 @@ module calibrate_bench (
       if (controller.done)
         $display("word %0d = %0d d1 = %0d d2 = %0d", controller.search_cell, controller.w,
                  controller.d1, controller.d2);
-      if (busy_last && !busy) $display("calibration done");
+      if (busy_last && !busy)
+        $display("calibration done status replaced = %0d fail = %0d", controller.replaced, controller.fail);
     end
   end
 

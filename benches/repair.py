@@ -6,7 +6,8 @@ at vss, or the cascode of OPENED opened, its drain lifted onto a node of its own
 stimulus of this bench alone; the product's netlists never change. On each copy's transistor cell
 currents the model searches every cell, applies the failure rule and gives the calibrated INL and DNL
 of the repaired DAC. With the argument search, the bench instead runs the transistor searches of the
-shorted cell and of the spare with the search engine in d_cosim (make repair, outside CI).
+shorted cell and of the spare with the search engine in d_cosim (make repair, outside CI), and with
+calibrate the whole power-up calibration of the short copy with the controller in d_cosim.
 """
 
 import copy
@@ -303,14 +304,23 @@ def search_main(corner):
     spicedeck.print_number("fail", fail)
 
 
+def calibrate_main(corner):
+    """The whole power-up calibration, sequencer and all, on the short copy."""
+    import calibrate
+
+    calibrate.run(defective_copy(corner, "short", SHORTED, Path(corner.netlist).read_text()))
+
+
 def main(argv):
     corner = spicedeck.Corner()
     if argv == ["search"]:
         search_main(corner)
+    elif argv == ["calibrate"]:
+        calibrate_main(corner)
     elif not argv:
         linearity_main(corner)
     else:
-        raise SystemExit(f"usage: repair.py [search], not {' '.join(argv)}")
+        raise SystemExit(f"usage: repair.py [search | calibrate], not {' '.join(argv)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cost of run: {used.ru_utime + used.ru_stime:.1f} s CPU")
 

@@ -19,7 +19,7 @@ def log_of(words, done=True, order=None):
         first = 2 * (words[index] // 2) + 1
         lines.append(f"word {index} = {words[index]} d1 = {first} d2 = {2 * words[index] - first}")
     if done:
-        lines.append("calibration done")
+        lines.append("calibration done status replaced = 0 fail = 0")
     return "\n".join(lines) + "\n"
 
 
@@ -67,3 +67,20 @@ def test_code_voltages_run_from_zero_to_full_scale():
     assert voltages[0] == pytest.approx(1.3)
     assert voltages[-1] == pytest.approx(0.9)
     assert np.all(np.diff(voltages) < 0)
+
+
+def test_controller_status_as_busy_falls():
+    text = log_of(WORDS).replace("replaced = 0 fail = 0", "replaced = 4 fail = 1")
+    assert calibrate.controller_status(text) == (4, 1)
+
+
+def test_controller_status_missing_twice_or_out_of_range_fails():
+    with pytest.raises(ValueError, match="busy never fell"):
+        calibrate.controller_status(log_of(WORDS, done=False))
+    twice = log_of(WORDS) + "calibration done status replaced = 0 fail = 0\n"
+    with pytest.raises(ValueError, match="2 times"):
+        calibrate.controller_status(twice)
+    with pytest.raises(ValueError, match="out of range"):
+        calibrate.controller_status(log_of(WORDS).replace("replaced = 0", "replaced = 17"))
+    with pytest.raises(ValueError, match="busy never fell"):
+        calibrate.controller_status(log_of(WORDS).replace("fail = 0", "fail = x"))
