@@ -6,14 +6,15 @@ Scitrim is a 10-bit current-steering DAC that sinks the LED current of a wearabl
 small, so their raw matching is far from 10 bits. At power-up, and when a tester raises ``test``,
 the IP weighs each cell against the others with a 7-bit calibration DAC (C-DAC) of 10 nA units and a
 current comparator, stores one word a cell, and from then on adds a correction current to every code.
-A tester can read the words back through a serial port.
+A spare unary cell takes the place of one that a defect has put beyond the correction's reach. A
+tester can read the words and the repair status back through a serial port.
 
 Block diagram
 -------------
 
 .. code-block:: text
 
-    iref -> bias --vbn,vcn--------------> array (15 unary, 6 binary, dummy, 7 C-DAC) --out--> LED driver
+    iref -> bias --vbn,vcn--------------> array (16 unary, 6 binary, dummy, 7 C-DAC) --out--> LED driver
                  --vbq (quarter)-------->   |dump -> vdd      |busa   |busb
                  --vcp,vbc,pd----.          v                 v       v
                                   '------> sense: crossbar, cascoded PMOS mirror, equalise, bus park
@@ -21,7 +22,7 @@ Block diagram
                                                  v    v
                                             comparator (preamp + StrongARM) --cmp-->.
     clk rst_n code[9:0] test sclk --> controller (scitrim_controller) <------------'
-                                        |-> 68 select lines, pd, swap, eq, cmp_clk
+                                        |-> 70 select lines, pd, swap, eq, cmp_clk
                                         '-> sdo, busy
 
 The analog top (``spice/scitrim.sp``) holds the bias, the array with its C-DAC, the sense path and
@@ -42,7 +43,7 @@ rst_n      in        active-low reset; its release starts the power-up calibrati
 code[9:0]  in        DAC code, straight binary
 test       in        a rising edge starts a calibration; while high, ``sclk`` shifts the words out
 sclk       in        tester shift clock
-sdo        out       serial search words
+sdo        out       serial search words and repair status
 busy       out       high while a calibration runs
 ========== ========= ==============================================================
 
@@ -100,7 +101,7 @@ Comparator offset sigma              9.8     10.1    10.5            mV   cells 
 Unit device sigma                    1.45    1.61    1.72            %    cells bench, schematic cells
 Unary cell sigma                     0.205   0.228   0.244           %    cells bench, schematic cells
 Unary to binary ratio                -0.956  -0.94   -0.915          %    cells bench, schematic cells
-Calibration time                             808                     us   RTL, 808 cycles at 1 MHz
+Calibration time                             860                     us   RTL, 860 cycles at 1 MHz
 Controller setup slack, slow corner                  296    0 min    ns   routed controller, OpenSTA, 5% derate
 Controller hold slack, fast corner                   0.101  0 min    ns   routed controller, OpenSTA, 5% derate
 ==================================== ======= ======= ====== ======== ==== =============================================
@@ -115,15 +116,15 @@ Calibration
 
 A calibration runs after the release of ``rst_n`` and after every rising edge of ``test``. It
 weighs L bits 2 to 5, each against the bits below it plus a one-LSB dummy, and then unary cells 1
-to 15, each against the whole L-DAC plus the dummy. The two sides meet at a cascoded PMOS mirror,
+to 16, each against the whole L-DAC plus the dummy. The two sides meet at a cascoded PMOS mirror,
 and the comparator reads the sign of their difference after ``hz`` has integrated it for 0.5 us.
 Each cell is searched twice with the mirror's sides swapped, eight comparisons a search, and the sum
-of the two results is the cell's word. After the last search a sums unit forms, one addition a
-cycle, one stored correction a cell, with their common part taken out as a gain change, and the
-prefix sums P_h of the stored words of unary cells 1 to h. In normal operation the C-DAC adds 64
-units plus P_h of the code's height plus the stored words of its set L bits 2 to 5, rounded to a
-unit, so the output carries a constant 16 LSB that the endpoint fit removes. ``busy`` stays high
-until the last sum is written.
+of the two results is the cell's word. After the last search a sums unit applies the repair rule
+below and forms, one addition a cycle, one stored correction a cell, with their common part taken
+out as a gain change, and the prefix sums P_h of the stored words of the first h serving unary
+cells. In normal operation the C-DAC adds 64 units plus P_h of the code's height plus the stored
+words of its set L bits 2 to 5, rounded to a unit, so the output carries a constant 16 LSB that the
+endpoint fit removes. ``busy`` stays high until the last sum is written.
 
 ============================================ ================ =====================================
 Step                                         Clock cycles     Note
@@ -132,25 +133,65 @@ reset synchroniser after ``rst_n`` rises     2
 wake-up, first cells parked, equalise closed 64               ``pd`` low, buses at their working level
 one comparison                               2                equalise, then integrate and latch
 one cell                                     about 36         two searches of 8 comparisons
-sums, after the last search                  61               stored words and prefix sums
-whole calibration (``busy`` high)            808              808 us at 1 MHz
+sums, after the last search                  77               repair status, stored words, prefix sums
+whole calibration (``busy`` high)            860              860 us at 1 MHz
 ============================================ ================ =====================================
 
 The first comparison comes 69.3 us after the release of ``rst_n`` or the rise of ``test``, which
 leaves the bias 37 us beyond the 32 us in which it settles. While ``busy`` is high the DAC output is
 not valid, because the cells are steered to the sense buses, and a change of ``code`` is taken when
 ``busy`` falls. A rising ``test`` during a calibration starts it again from the wake-up, and a reset
-clears the words and starts a new calibration after its release. ``doc/controller.rst`` gives the
-controller's registers and every case.
+clears the words and the status and starts a new calibration after its release.
+``doc/controller.rst`` gives the controller's registers and every case.
+
+Repair
+------
+
+Calibration takes out mismatch, not a defect. A shorted unit source leaves its cell's source node at
+ground, so the cascode alone sets a current many LSB too high, and an open cascode leaves the cell
+near zero. The C-DAC covers about 16 LSB either side of mid-code, so such a cell cannot be
+corrected. Scitrim therefore has a sixteenth unary cell, u16, drawn like the others, and every
+calibration searches it.
+
+A unary cell fails when either of its two searches ends at the C-DAC's limit (code 127), or when
+its correction before centring lies outside +-40 C-DAC units (10 LSB). Mismatch and the systematic
+unary-to-binary ratio need about 10 units at 4 sigma, so the rule is far from a healthy cell. The
+lowest-numbered failed cell is steered to the dump for good, and code height h turns on the first h
+of the other 15 cells in the order 1 to 16. With no failed cell u16 stays on the dump, and its word
+is still read out. The mean that becomes the gain change is taken over the 15 serving cells and the
+L-DAC. Two or more failed cells, or an L-bit search at the limit, raise the fail bit: the part is
+then to be rejected, although the lowest failed cell is still taken out.
+
+====================== ===== ======================================================================
+Status                 Bits  Meaning
+====================== ===== ======================================================================
+replaced cell          5     the unary cell taken out, 1 to 16; 0 when no cell failed
+fail                   1     two or more unary cells failed, or an L-bit search ended at the limit
+====================== ===== ======================================================================
+
+The repair sees what the search sees: a defect in a cell's source, cascode or bus path. An open
+out switch or a dead driver leaves the cell's bus current as it was, so the search does not find it
+and the repair cannot replace the cell; such a part shows a missing code step at test. A defect in
+L bit 0 or 1 or in the dummy moves every unary cell's correction by about 16 LSB, so every unary
+cell fails and the fail bit reports it.
 
 Test mode
 ---------
 
 While ``test`` is high and no calibration runs, each rising edge of ``sclk`` moves ``sdo`` to the
-next bit of the 19 search words, L bit 2 first, then L bits 3 to 5 and unary cells 1 to 15. Each word
-is 9 bits of two's complement, MSB first, and one count is half a C-DAC unit (5 nA). After 171 bits
-the port starts again at the first bit. ``sclk`` is sampled by ``clk`` through a synchroniser, so
-the tester's clock must be slow against ``clk``.
+next bit of a frame of 186 bits: the 20 search words, L bit 2 first, then L bits 3 to 5 and unary
+cells 1 to 16, and then the repair status. Each word is 9 bits of two's complement, MSB first, and
+one count is half a C-DAC unit (5 nA). After the 186th bit the port starts again at the first bit.
+``sclk`` is sampled by ``clk`` through a synchroniser, so the tester's clock must be slow against
+``clk``.
+
+=========== ====== ===========================================================================
+Frame bits  Count  Content
+=========== ====== ===========================================================================
+0 to 179    180    search words of L bits 2 to 5 and unary cells 1 to 16, 9 bits each, MSB first
+180 to 184  5      replaced cell, MSB first, 0 for none
+185         1      fail
+=========== ====== ===========================================================================
 
 ======================================= ============ ===========================================
 Parameter                               Clock cycles Note
@@ -162,8 +203,8 @@ first bit valid after ``busy`` falls    1
 next bit valid after a rising ``sclk``  4            held until the next rising ``sclk``
 ======================================= ============ ===========================================
 
-A tester raises ``test``, waits for ``busy`` to fall (808 us), and reads ``sdo`` just before each
-rising edge of ``sclk``. A whole read at the fastest ``sclk`` takes about 1 ms. With ``test`` low
+A tester raises ``test``, waits for ``busy`` to fall (860 us), and reads ``sdo`` just before each
+rising edge of ``sclk``. A whole read at the fastest ``sclk`` takes about 1.1 ms. With ``test`` low
 or ``busy`` high, ``sdo`` is low.
 
 Curves

@@ -204,3 +204,24 @@ RTL. Its cases are numbered on from the tables above. Standby is not built yet, 
      - ``busy`` stays high until the last sum is written.
      - ``rtl_bench`` checks the correction on the first cycle after ``busy`` falls, after a reset and
        after a ``test`` edge.
+
+The same review worked the spare cell's cases by hand and found them sound: centring over the 15
+serving cells and the L-DAC; a defective cell's C-DAC range held by the 40-unit rule (64 + 44 + 16 =
+124 of 127); a dead or shorted unary cell ending both searches at 127; a defect in L bits 0 or 1 or
+in the dummy failing every unary cell, so that the status reports it; two defects, and a defect at
+u1, u15 or u16; start-up with 64 more units on ``vbn``; 2.56 uA more supply with u16 on the dump;
+the 186-bit frame. With the spare built, these runs cover them:
+
+============================================== ==========================================================
+Case                                           Covered by
+============================================== ==========================================================
+repair rule, centring, defects at u1, u8, u15, ``tests/test_model.py`` and ``rtl_bench``, known answers of
+u16, cells 9 and 11 LSB off, two defects, a    the model and the RTL bit for bit, with a reset and a
+dead L bit 0                                   ``test`` edge during the sums
+shorted and open unary cells on transistors    the repair bench (``repair_inl``, ``repair_dnl``,
+                                               ``repair_flag``) on two defective copies of the extracted
+                                               array at every corner; ``make repair`` for the
+                                               transistor searches (``runs/repair``)
+start-up and supply with u16                   the startup and convert rows of the CI run in the README
+186-bit frame                                  ``rtl_bench``, which reads the frame after each calibration
+============================================== ==========================================================

@@ -326,7 +326,29 @@ the end one met1 short, then held through nine more iterations before they clear
 then added two diodes, and the route after them took four more iterations. The row is met (no
 violation, 0.1027 ns of hold slack at the fast corner), but the flow now misses its aim of 10
 core-minutes by more than seven times, and the routed controller draws 10.06 uA against the aim of
-10 uA. No fix is in place yet; the next trial is a placement that leaves the router more room.
+10 uA.
+
+We then ran three trials side by side, each ``NUM_CORES=2 signoff sim signoff/scitrim.toml flow
+--corner tt`` on a copy with one change to ``flow/config.mk``:
+
+============================================ ============= ========= ============ ==========================
+Change                                       CPU (time -v) Cells     Current      Detailed routing
+============================================ ============= ========= ============ ==========================
+``OR_SEED = 2``                              78.0 min      4,085     10.06 uA     the same layout as seed 1;
+                                                                                  one violation held for
+                                                                                  seven iterations
+30% utilisation, placement density 0.4       52.1 min      4,448     10.60 uA     1,555 violations after the
+                                                                                  first pass, cleared in
+                                                                                  about ten iterations
+``MIN_ROUTING_LAYER = met2``                 stopped       \         \            6,014 violations in the
+                                                                                  first pass
+============================================ ============= ========= ============ ==========================
+
+The flow now runs at 30% and 0.4, which saves about 25 core-minutes of CI and as many minutes of its
+wall time, since signoff runs the flow on one thread. It costs 363 more cells, nearly all well taps
+on the larger die, and 0.5 uA more of routed current (an upper bound from OpenSTA), so the controller
+still misses its aims of 2,500 cells, 10 uA and 10 core-minutes. Pin access alone takes about 7
+CPU-minutes, and the antenna repair's two diodes make the router run it a second time.
 
 Search bench too slow for CI
 ----------------------------

@@ -21,12 +21,13 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0
 
 # At 65% utilisation and a placement density of 0.75 the router still had 1,380 violations after
-# 18 CPU-minutes of detailed routing; the cells are spread more thinly instead.
-export CORE_UTILIZATION = 40
+# 18 CPU-minutes of detailed routing. At 40% and 0.5 the controller with the spare cell held one
+# short for nine iterations (75 to 78 core-minutes); at 30% and 0.4 the flow took 52.
+export CORE_UTILIZATION = 30
 # Pins stay on the top and bottom edges (met2). Pins on met3 at the side edges met the VDD grid's met3
 # shapes there and left 14 spacing faults that the router could not clear.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
-export PLACE_DENSITY = 0.5
+export PLACE_DENSITY = 0.4
 # the controller's ports drive the array's lines inside the IP, not pads
 export DONT_BUFFER_PORTS = 1
 export TNS_END_PERCENT = 100

@@ -4,14 +4,15 @@ Scitrim is a 10-bit self-calibrating current-steering DAC for the LED current of
 oximeter, on SKY130 at 1.62 to 1.98 V and 0 to 70 C. It sinks 0 to 40.92 uA into `out` in 40 nA
 steps. Its current cells are small, so their raw matching is far from 10 bits; at power-up, or when a
 tester raises `test`, it weighs each cell against the others with a 7-bit calibration DAC (C-DAC) and a
-current comparator, and from then on adds a correction current to every code.
+current comparator, and from then on adds a correction current to every code. A spare unary cell
+takes the place of one that a defect has put beyond the correction's reach.
 
 Every analog block is in transistors, the current-cell array with its C-DAC is drawn in Magic and
 simulated from its extraction in every bench, and the controller is SystemVerilog taken through the
 kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ```
- iref -> bias --vbn,vcn--------------> array (15 unary, 6 binary, dummy, 7 C-DAC) --out--> LED driver
+ iref -> bias --vbn,vcn--------------> array (16 unary, 6 binary, dummy, 7 C-DAC) --out--> LED driver
               --vbq (quarter)-------->   |dump -> vdd      |busa   |busb
               --vcp,vbc,pd----.          v                 v       v
                                '------> sense: crossbar, cascoded PMOS mirror, equalise, bus park
@@ -19,7 +20,7 @@ kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
                                               v    v
                                          comparator (preamp + StrongARM) --cmp-->.
  clk rst_n code[9:0] test sclk --> controller (rtl/) <--------------------------'
-                                     |-> 68 select lines, pd, swap, eq, cmp_clk
+                                     |-> 70 select lines, pd, swap, eq, cmp_clk
                                      '-> sdo, busy
 ```
 
@@ -134,16 +135,28 @@ centre of its final bracket, so the word is not biased toward zero. The word ari
 the model, `model/scitrim_model.py`, and matches the RTL bit for bit.
 
 The controller runs a calibration after the release of `rst_n` and after each rising edge of `test`:
-L bits 2 to 5, then unary cells 1 to 15, then the sums, 808 cycles in all (808 us at 1 MHz). Every
+L bits 2 to 5, then unary cells 1 to 16, then the sums, 860 cycles in all (860 us at 1 MHz). Every
 calibration starts with a 64-cycle wake-up with the first cells parked on the buses and the equalise
 closed, and while `pd` is high the buses are held at a replica of `ref`. After the last search a
-sums unit makes, one addition a cycle, the stored words of L bits 2 to 5 and the prefix sums P_h of
-the centred words of unary cells 1 to h (61 cycles). A code's correction is then 64 plus P_h plus the
+sums unit applies the repair rule and makes, one addition a cycle, the stored words of L bits 2 to
+5 and the prefix sums P_h of the centred words of the first h serving unary cells (77 cycles). A code's correction is then 64 plus P_h plus the
 words of its set L bits 2 to 5, and it reaches the array one clock after a code change. `busy` is high
 until the last sum is written, so the first code after a calibration gets its full correction, and
 a code change waits until then. The registers that only a calibration writes are clocked through the
-kit's clock gate, so in normal operation only the code and correction registers see the clock. While `test` is high the tester reads the 19 words out of `sdo` with
-`sclk`, L bits first.
+kit's clock gate, so in normal operation only the code and correction registers see the clock.
+While `test` is high the tester reads the 20 words and the repair status out of `sdo` with `sclk`,
+L bits first, 186 bits in all.
+
+Calibration takes out mismatch, not a defect: a shorted unit source or an open cascode leaves a unary
+cell far beyond the 16 LSB that the C-DAC reaches either side of mid-code. Every calibration
+therefore also searches a spare, u16, drawn like the other unary cells. A unary cell fails when
+either of its searches ends at the C-DAC's limit or its correction before centring lies outside
++-40 C-DAC units (10 LSB, where mismatch needs about 2.5). The lowest failed cell goes to the dump
+for good, code height h turns on the first h of the remaining cells in the order 1 to 16, and the
+mean is taken over the 15 serving cells and the L-DAC; with no failed cell u16 stays on the dump. Two
+failed cells, or an L-bit search at the limit, raise a fail bit. The frame ends with the replaced
+cell's index and that bit. An open out switch or a dead driver leaves the bus current as it was, so
+the search cannot see it, and the datasheet says so.
 
 Every current source is the one unit device, an nfet_01v8 of W=2 L=12 at 40 nA. A unary cell is 64
 units, an L bit 2^k units, and a C-DAC bit 2^k units at a quarter of the density on `vbq`. The kit's
@@ -162,15 +175,15 @@ PMOS mirror on; once the branch takes `iref` the device is off.
 ![Drawn array](doc/layout.png)
 
 `layout/scitrim_array.tcl` draws `scitrim_array` with Magic's device generators and painted wires,
-and `make layout` writes it to `build/layout`. The array is 310 by 513 um (0.159 mm2), of which the
-source array with its ring of dummy units is 286 by 298 um. Unary cells fill the outer columns. The L
+and `make layout` writes it to `build/layout`. The array is 310 by 533 um (0.165 mm2), of which the
+source array with its ring of dummy units is 286 by 317 um. Unary cells fill the outer columns. The L
 bits, the dummy and the C-DAC bits sit in the four middle columns in pairs placed point-symmetric about
 the centre, and cascodes, switches and local drivers are in bands above and below. `doc/layout.md`
 describes the floorplan and gives the extracted wiring capacitance of each line.
 
-Magic's extraction has one line for each of the 2,243 drawn devices. `make extracted` merges the units
+Magic's extraction has one line for each of the 2,354 drawn devices. `make extracted` merges the units
 of each cell, which are exactly in parallel, into one line with `mult=N m=N` and drops the shorted
-dummies, which leaves 686 devices and all of the extracted capacitance. signoff matches that netlist
+dummies, which leaves 707 devices and all of the extracted capacitance. signoff matches that netlist
 against the schematic, and `signoff/scitrim.toml` simulates it in every bench. The kit scales a device's
 mismatch by 1/sqrt(mult), so a merged cell draws the same spread as its units one by one.
 `signoff/scitrim_array.toml` signs off DRC, LVS, the extraction and the compliance row on Magic's own
@@ -188,9 +201,9 @@ netlist.
 | code[9:0] | in | DAC code, straight binary |
 | test | in | a rising edge starts a calibration; while high, `sclk` shifts the words out of `sdo` |
 | sclk | in | tester shift clock, at most clk/6 |
-| sdo, busy | out | serial search words; high while a calibration runs |
+| sdo, busy | out | serial search words and repair status; high while a calibration runs |
 
-The analog top, `spice/scitrim.sp`, takes the controller's 68 select lines and `pd`, `swap`, `eq` and
+The analog top, `spice/scitrim.sp`, takes the controller's 70 select lines and `pd`, `swap`, `eq` and
 `cmp_clk`, and returns `cmp`. Its leaf blocks are `spice/scitrim_bias.sp`, `spice/scitrim_array.sp`,
 `spice/scitrim_sense.sp` and `spice/scitrim_cmp.sp`. `doc/controller.rst` describes the controller,
 its registers, the serial timing and what happens on a code change, a `test` edge or a reset during a
