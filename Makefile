@@ -67,17 +67,14 @@ extracted: layout
 	$(PYTHON) layout/merge_units.py build/extracted/scitrim_array.spice build/extracted/scitrim_array.merged.spice
 
 # Full power-up calibration on transistors at each corner, outside CI; the printed records land in
-# runs/calibrate. signoff runs two mismatch samples at least, so each corner gets seeds 1 and 2.
+# runs/calibrate. signoff runs two mismatch samples at least, so each corner gets seeds 1 and 2
+# (runs/record.sh).
 CALIBRATE_CORNERS := tt ss_cold ff_hot
 
 calibrate: $(addprefix calibrate_,$(CALIBRATE_CORNERS))
 
 calibrate_%: setup extracted
-	mkdir -p build/calibrate
-	signoff sim runs/calibrate/calibrate.toml calibrate --corner $* --samples 2 -j 2 --out build/calibrate/$* > build/calibrate/$*.log 2>&1; \
-	status=$$?; \
-	{ cat build/calibrate/$*.log; for run in build/calibrate/$*/spec/calibrate/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/calibrate/$*.txt; \
-	tail -n 12 runs/calibrate/$*.txt; exit $$status
+	runs/record.sh runs/calibrate/calibrate.toml calibrate $* build/calibrate runs/calibrate/$*.txt
 
 # Transistor searches of the shorted cell and of the spare on the repair bench's shorted copy, with the
 # search engine in d_cosim, at each corner outside CI; the printed records land in runs/repair, failed
@@ -87,11 +84,7 @@ REPAIR_CORNERS := tt ss_cold ff_hot
 repair: $(addprefix repair_at_,$(REPAIR_CORNERS))
 
 repair_at_%: setup extracted
-	mkdir -p build/repair
-	signoff sim runs/repair/repair.toml repair_search --corner $* --samples 2 -j 2 --out build/repair/$* > build/repair/$*.log 2>&1; \
-	status=$$?; \
-	{ cat build/repair/$*.log; for run in build/repair/$*/spec/repair_search/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/repair/$*.txt; \
-	tail -n 12 runs/repair/$*.txt; exit $$status
+	runs/record.sh runs/repair/repair.toml repair_search $* build/repair runs/repair/$*.txt
 
 # The whole power-up calibration of the short copy, sequencer and all, outside CI: about 40 to 65
 # core-minutes a run, so by default at tt alone (REPAIR_CALIBRATE_CORNERS="tt ss_cold ff_hot" for all)
@@ -100,11 +93,7 @@ REPAIR_CALIBRATE_CORNERS ?= tt
 repair_calibrate: $(addprefix repair_calibrate_at_,$(REPAIR_CALIBRATE_CORNERS))
 
 repair_calibrate_at_%: setup extracted
-	mkdir -p build/repair_calibrate
-	signoff sim runs/repair/repair.toml repair_calibrate --corner $* --samples 2 -j 2 --out build/repair_calibrate/$* > build/repair_calibrate/$*.log 2>&1; \
-	status=$$?; \
-	{ cat build/repair_calibrate/$*.log; for run in build/repair_calibrate/$*/spec/repair_calibrate/*/; do echo; basename $$run; cat $$run/command.log; done; } > runs/repair/calibrate_$*.txt; \
-	tail -n 12 runs/repair/calibrate_$*.txt; exit $$status
+	runs/record.sh runs/repair/repair.toml repair_calibrate $* build/repair_calibrate runs/repair/calibrate_$*.txt
 
 # The datasheet's curves, from the last whole sign-off run (make test or make signoff)
 plots: setup
