@@ -50,15 +50,15 @@ busy       out       high while a calibration runs
 Operating conditions
 --------------------
 
-========================= ============= =============================================
-Parameter                 Range         Note
-========================= ============= =============================================
+========================= ============== =============================================
+Parameter                 Range          Note
+========================= ============== =============================================
 Supply                    1.62 to 1.98 V
-Temperature               0 to 70 C     the words serve 20 C from where they were taken
-Reference current         1.00 uA       into ``iref``; full scale follows it
-Output voltage            0.6 to 1.2 V  into the LED driver's PMOS diode mirror
+Temperature               0 to 70 C      the words serve 20 C from where they were taken
+Reference current         1.00 uA        into ``iref``; full scale follows it
+Output voltage            0.6 to 1.2 V   into the LED driver's PMOS diode mirror
 Clock                     1 MHz
-========================= ============= =============================================
+========================= ============== =============================================
 
 Electrical characteristics
 --------------------------
@@ -67,7 +67,7 @@ Every figure comes from the clean-clone CI run (``.ci/run``, which runs ``signof
 signoff/scitrim.toml``) named in the README, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (1.98 V, 70 C, low). Min and Max are the lowest and highest of the three
 corners' figures and Typ is the tt figure, each the worst over the row's fixed-seed mismatch samples
-(5 for linearity, 2 for the search and cells benches; for the unary-to-binary ratio the most
+(5 for linearity, 2 for the search, cells and repair benches; for the unary-to-binary ratio the most
 negative). In every transistor bench the array is its
 layout's extraction and the bias, sense path and comparator are schematics with junction areas. A
 blank means the row is taken at fewer corners.
@@ -75,35 +75,38 @@ blank means the row is taken at fewer corners.
 ==================================== ======= ======= ====== ======== ==== =============================================
 Parameter                            Min     Typ     Max    Limit    Unit Source
 ==================================== ======= ======= ====== ======== ==== =============================================
-LSB                                  40.2    40.3    40.4            nA   convert, code 1023 against code 0
+LSB                                  40.2    40.2    40.4            nA   convert, code 1023 against code 0
 Full-scale output current            41.7    41.8    42              uA   convert, code 1023, C-DAC correction included
-Calibrated INL                       0.383   0.383   0.423  0.75     LSB  linearity, transistor sweep
-Calibrated DNL                       0.347   0.386   0.386  0.5      LSB  linearity, transistor sweep
-Raw INL (model)                      0.707   0.72    0.722           LSB  model on linearity's cell currents
-Calibrated INL 20 C from calibration 0.392   0.392   0.426  0.75     LSB  model on linearity's cell currents
-Calibrated DNL 20 C from calibration 0.345   0.379   0.379  0.5      LSB  model on linearity's cell currents
-Unit current from 40 nA at 1 uA      0.919   0.931   1.1    2        %    linearity
-Model against transistors, INL       0.00285 0.00919 0.0107 0.15     LSB  linearity
+Calibrated INL                       0.328   0.384   0.384  0.75     LSB  linearity, transistor sweep
+Calibrated DNL                       0.284   0.284   0.357  0.5      LSB  linearity, transistor sweep
+Raw INL (model)                      0.652   0.677   0.695           LSB  model on linearity's cell currents
+Calibrated INL 20 C from calibration 0.304   0.367   0.367  0.75     LSB  model on linearity's cell currents
+Calibrated DNL 20 C from calibration 0.283   0.283   0.349  0.5      LSB  model on linearity's cell currents
+Unit current from 40 nA at 1 uA      0.965   0.98    1.03   2        %    linearity
+Model against transistors, INL       0.0032  0.00895 0.0105 0.15     LSB  linearity
 Search word error                    1       1       1      1        code search, transistors against the model
-Search word error, L bit 2           0       1       1      1        code search, transistors against the model
+Search word error, L bit 2           1       1       1      1        code search, transistors against the model
 Full-scale shift, 0.6 to 1.2 V       0.0694          0.0694 1        LSB  compliance
-Settling, zero to full scale         0.497   0.825   0.993  5        us   convert, to 0.5 LSB
-Code error of visited codes          0.0545  0.0545  0.107  0.75     LSB  convert, whole circuit with the RTL
-Supply plus output current           59.9    59.9    59.9   120      uA   convert plus its own synthesis, full scale
-Controller current                   9.45    9.45    9.45            uA   OpenSTA on the routed controller, 1 MHz
-Bias start-up                        21.8    22.1    23.5   32       us   startup, to 0.5%
-Model yield                          99.93   99.97   99.97  99.9 min %    model, 10,000 samples a run
-Model INL, 99.9th percentile         0.605   0.617   0.617           LSB  model, 10,000 samples a run
-Model DNL, 99.9th percentile         0.474   0.474   0.484           LSB  model, 10,000 samples a run
-C-DAC margin at 4 sigma              47.8    48.7    49.6   0 min    unit model on the cells bench's spreads
-Comparator noise at a decision       0.243   0.243   0.255  0.5      nA   estimate from .noise, cells bench
+Settling, zero to full scale         0.496   0.825   0.992  5        us   convert, to 0.5 LSB
+Code error of visited codes          0.0669  0.0697  0.107  0.75     LSB  convert, whole circuit with the RTL
+Supply plus output current           62.8    62.8    62.8   120      uA   convert plus its own synthesis, full scale
+Controller current                   10.6    10.6    10.6            uA   OpenSTA on the routed controller, 1 MHz
+Bias start-up                        21.9    22.2    23.6   32       us   startup, to 0.5%
+Model yield                          99.93   99.96   99.97  99.9 min %    model, 10,000 samples a run
+Model INL, 99.9th percentile         0.598   0.617   0.619           LSB  model, 10,000 samples a run
+Model DNL, 99.9th percentile         0.471   0.474   0.487           LSB  model, 10,000 samples a run
+C-DAC margin at 4 sigma              48.3    49.2    50.1   0 min    unit model on the cells bench's spreads
+Comparator noise at a decision       0.24    0.24    0.253  0.5      nA   estimate from .noise, cells bench
 Comparator offset sigma              9.8     10.1    10.5            mV   cells bench, 16 comparators, schematic
 Unit device sigma                    1.45    1.61    1.72            %    cells bench, schematic cells
 Unary cell sigma                     0.205   0.228   0.244           %    cells bench, schematic cells
 Unary to binary ratio                -0.956  -0.94   -0.915          %    cells bench, schematic cells
 Calibration time                             860                     us   RTL, 860 cycles at 1 MHz
 Controller setup slack, slow corner                  296    0 min    ns   routed controller, OpenSTA, 5% derate
-Controller hold slack, fast corner                   0.101  0 min    ns   routed controller, OpenSTA, 5% derate
+Controller hold slack, fast corner                   0.118  0 min    ns   routed controller, OpenSTA, 5% derate
+Repaired DAC, calibrated INL         0.299   0.382   0.382  0.75     LSB  repair, model on a defective copy's currents
+Repaired DAC, calibrated DNL         0.304   0.304   0.34   0.5      LSB  repair, model on a defective copy's currents
+Repair misses, a count               0       0       0      0             repair, defects not taken out plus cells taken wrongly
 ==================================== ======= ======= ====== ======== ==== =============================================
 
 The calibration time and the serial timing come from the RTL (``doc/controller.rst``). The
@@ -236,6 +239,6 @@ Electrical characteristics.
 
 .. figure:: layout.png
 
-   The drawn array, 310 by 513 um: unary cells in the outer columns, L bits, dummy and C-DAC
+   The drawn array, 310 by 533 um: unary cells in the outer columns, L bits, dummy and C-DAC
    common-centroid in the middle columns, cascodes, switches and drivers above and below, and a ring
    of dummy units.

@@ -518,3 +518,30 @@ sources, Gray order, looser tolerances and bypass each failed the settling check
 core-minutes, about 55 time points at each of the 215 clock edges of the searches. A budget of 150
 needs the sweep's cost per code cut by about three times, or fewer codes swept on transistors, which
 the locked rows do not allow.
+
+CI cost with the spare cell
+---------------------------
+
+The clean-clone run with the spare cell and the repair bench (``.ci/run`` at 2455a59, 8 cores)
+printed ``CI time: 6517 s wall, 29201 s CPU (user plus system), 487 core-minutes``, against 385
+before. For its first 45 minutes two runs of ``make repair_calibrate`` shared the machine.
+``python3 doc/cost.py build`` on that run:
+
+===========================  ============  ===============
+bench, decks and flow steps  core-minutes  run before
+===========================  ============  ===============
+linearity                    247.4         197.0
+search                       77.3          64.6
+flow steps                   39.2          33.1
+cells                        28.2          24.4
+repair (new)                 19.8
+cells (faults)               19.1          20.5
+convert                      16.1          13.2
+rest of the main sign-off    21.5          20.2
+===========================  ============  ===============
+
+The sweep's deck took 761 s a run against 614, and every other transistor deck a fifth to a third
+more. The array has one more unary cell, its drivers and 64 more units of junction and wiring, and
+two runs beyond CI's own shared the machine for the first 45 minutes, so the two causes cannot be
+told apart from this run. The flow runs at 30% utilisation (see "Router cost with the spare cell");
+at 40% the trials took about 25 core-minutes more.

@@ -22,6 +22,9 @@ SOURCE = {
     "rtl_reset": "RTL in Icarus",
     "flow_slack": "routed controller, OpenSTA",
     "flow_violations": "routed controller",
+    "repair_inl": "model on extracted-array currents with one defect",
+    "repair_dnl": "model on extracted-array currents with one defect",
+    "repair_flag": "model's rule on extracted-array currents with one defect",
 }
 
 

@@ -31,74 +31,91 @@ under "Running it" (`signoff run signoff/scitrim.toml`). In every transistor ben
 layout's extraction, with each cell's parallel units merged, and the bias, sense path and comparator
 are their schematics with junction areas; signoff's own tables call such a run "schematic", because
 three of the four blocks are. The linearity rows take 5 fixed-seed mismatch samples at each corner,
-the search and cells rows 2. A blank cell is a corner the row does not cover. `doc/results.py`
+the search, cells and repair rows 2. A blank cell is a corner the row does not cover. `doc/results.py`
 writes the table from the run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| inl | at most 0.75 LSB | 0.3827 | 0.4233 | 0.3926 | extracted array |
-| dnl | at most 0.5 LSB | 0.3865 | 0.3467 | 0.3705 | extracted array |
-| inl_stretch (stretch) | at most 0.4 LSB | 0.3827 | 0.4233 | 0.3926 | extracted array |
-| model_agreement | at most 0.15 LSB | 0.009189 |  |  | model against extracted array |
+| inl | at most 0.75 LSB | 0.3836 | 0.3275 | 0.3546 | extracted array |
+| dnl | at most 0.5 LSB | 0.2838 | 0.3098 | 0.357 | extracted array |
+| inl_stretch (stretch) | at most 0.4 LSB | 0.3836 | 0.3275 | 0.3546 | extracted array |
+| model_agreement | at most 0.15 LSB | 0.008949 |  |  | model against extracted array |
 | search_words | at most 1 code | 1 | 1 | 1 | extracted array |
-| compliance | at most 1 LSB |  | 0.06938 |  | extracted array |
-| settling | at most 5 us | 0.825 | 0.993 | 0.4975 | extracted array |
-| supply | at most 120 uA | 59.89 |  |  | extracted array plus OpenSTA on the controller's own synthesis |
-| function_tt | at most 0.75 LSB | 0.05449 |  |  | extracted array |
-| function | at most 0.75 LSB | 0.05449 | 0.1068 | 0.06694 | extracted array |
-| startup | at most 32 us | 22.15 | 23.48 | 21.83 | extracted array |
+| compliance | at most 1 LSB |  | 0.06939 |  | extracted array |
+| settling | at most 5 us | 0.825 | 0.9923 | 0.4955 | extracted array |
+| supply | at most 120 uA | 62.76 |  |  | extracted array plus OpenSTA on the controller's own synthesis |
+| function_tt | at most 0.75 LSB | 0.06974 |  |  | extracted array |
+| function | at most 0.75 LSB | 0.06974 | 0.1073 | 0.06694 | extracted array |
+| startup | at most 32 us | 22.2 | 23.6 | 21.91 | extracted array |
 | rtl_bench | at most 0 count | 0 |  |  | RTL in Icarus |
 | rtl_reset | at most 0 count | 0 |  |  | RTL in Icarus |
-| flow_slack | at least 0 ns | 0.1008 |  |  | routed controller, OpenSTA |
+| flow_slack | at least 0 ns | 0.1183 |  |  | routed controller, OpenSTA |
 | flow_violations | at most 0 count | 0 |  |  | routed controller |
-| search_l2 | at most 1 code | 1 | 0 | 1 | extracted array |
-| drift_inl | at most 0.75 LSB | 0.3922 | 0.4257 | 0.3958 | model on extracted-array currents |
-| drift_dnl | at most 0.5 LSB | 0.379 | 0.3449 | 0.3774 | model on extracted-array currents |
-| unit_current | at most 2 % | 0.9312 | 1.097 | 0.9193 | extracted array |
-| model_yield | at least 99.9 % | 99.97 | 99.93 | 99.97 | model on the cells bench's figures |
-| cdac_margin | at least 0 C-DAC unit | 48.67 | 47.8 | 49.57 | model on the cells bench's figures |
-| comparator_noise | at most 0.5 nA | 0.243 | 0.2441 | 0.2548 | estimate from .noise, schematic comparator |
+| search_l2 | at most 1 code | 1 | 1 | 1 | extracted array |
+| drift_inl | at most 0.75 LSB | 0.3671 | 0.3036 | 0.3586 | model on extracted-array currents |
+| drift_dnl | at most 0.5 LSB | 0.2826 | 0.3071 | 0.3493 | model on extracted-array currents |
+| unit_current | at most 2 % | 0.9795 | 1.031 | 0.965 | extracted array |
+| model_yield | at least 99.9 % | 99.96 | 99.93 | 99.97 | model on the cells bench's figures |
+| cdac_margin | at least 0 C-DAC unit | 49.19 | 48.34 | 50.05 | model on the cells bench's figures |
+| comparator_noise | at most 0.5 nA | 0.2396 | 0.2419 | 0.2533 | estimate from .noise, schematic comparator |
+| repair_inl | at most 0.75 LSB | 0.3819 | 0.3081 | 0.2992 | model on extracted-array currents with one defect |
+| repair_dnl | at most 0.5 LSB | 0.3037 | 0.3084 | 0.3396 | model on extracted-array currents with one defect |
+| repair_flag | at most 0 count | 0 | 0 | 0 | model's rule on extracted-array currents with one defect |
 
 The supply figure is the ngspice current at full scale plus the controller's power from OpenSTA on
 the convert bench's own synthesis of the controller, without clock tree, at tt and 1 MHz with the
-full-scale code held. At tt it is 56.2 uA from ngspice (41.8 uA of it the output) plus 3.7 uA for the
-synthesised controller, 59.9 uA in all. The flow bench gives the routed controller 9.45 uA at the
-same activity, which would make 65.6 uA. The raw INL of the same samples, from the
-model on each run's cell currents, was up to 0.72 LSB at each corner. The drift rows take the words
+full-scale code held. At tt it is 58.7 uA from ngspice (41.8 uA of it the output) plus 4.0 uA for the
+synthesised controller, 62.8 uA in all; the spare cell on the dump adds 2.55 uA to the analog part.
+The flow bench gives the routed controller 10.6 uA at the same activity, which would make 69.4 uA. The raw INL of the same samples, from the
+model on each run's cell currents, was up to 0.69 LSB, and the raw DNL up to 0.80 LSB. The drift rows take the words
 at the corner's temperature and the cells 20 C toward the middle of the range (47 C at tt, 20 C at
 ss_cold, 50 C at ff_hot). The unit current is scaled to the 1 uA that its row names from the current
-that the bench's source drives into `iref` (1.010 to 1.015 uA). The stretch goal of 0.4 LSB is
-missed in 1 of 15 samples (0.423 LSB at ss_cold); it gates nothing.
+that the bench's source drives into `iref` (1.010 to 1.015 uA). The stretch goal of 0.4 LSB is met
+in all 15 samples (0.384 LSB at worst, at tt); it gates nothing. No healthy sample of the linearity or
+cells benches replaced a cell or raised the fail bit.
 
 The cells bench measures, in one deck a sample, 64 unary cells, 128 unit cells and 128 C-DAC units
 cut to their source, cascode and out switch, and 16 comparators, each instance with its own
 mismatch draw. The model then calibrates 10,000 fixed-seed samples drawn with that corner's spreads,
 comparator offset and noise estimate, and gives model_yield, the 99.9th percentiles of INL and DNL,
-and the C-DAC range that the corrections need at 4 sigma. The yield is at least 99.93% at every corner, the
-99.9th percentiles are at most 0.62 LSB of INL and 0.48 LSB of DNL, and at least 47.8 C-DAC units are
-left on either side at 4 sigma. The DNL percentile sits close to its 0.5 LSB limit, so the yield has
-little margin. The comparator's offset sigma came out at 9.8 to 10.5 mV over 16 instances, twice the
+and the C-DAC range that the corrections need at 4 sigma. The model's samples include the spare with
+its own mismatch draw, and a sample that raises the fail bit counts as lost. The yield is at least
+99.93% at every corner, the 99.9th percentiles are at most 0.62 LSB of INL and 0.49 LSB of DNL, and at
+least 48.3 C-DAC units are left on either side at 4 sigma. The DNL percentile sits close to its 0.5 LSB limit, so the yield has
+little margin. The comparator's offset sigma came out at 7.9 to 10.5 mV over 16 instances, twice the
 review's figure from a single sample; the swapped searches cancel it to first order, and the model
 draws each sample's offset from it.
 
-The controller rows come from the RTL in Icarus and from the kit's stock OpenROAD flow at its slow
-and fast corners with a 5% derate. It has 0.101 ns of hold slack at the fast corner and 296 ns of
-setup slack at the slow one, with no routing or antenna violation. Its self-checking bench made no
-failure in 67,515 checks, among them the correction on the first cycle after `busy` falls after a
-reset and after a `test` edge, and its reset test found no unknown output. The routed controller
-against the aims of the plan, from the same run's flow bench:
+The repair rows come from the repair bench, which writes two copies of the extracted array for each
+run: in one a unit source of u4 is shorted drain to source, in the other the cascode of u11 is
+opened. The model searches each copy's transistor cell currents and applies the repair rule. In every
+sample both searches of the defective cell ended at the C-DAC's limit, the copy's status named that
+cell with the fail bit low, and no healthy cell was taken out. The rows give the calibrated INL and
+DNL of the repaired DAC from the model on each copy's output-side currents, the worse of the two
+copies. `runs/repair/README.md` says why these two cells and why one reference deck serves both
+copies.
 
-| Figure | Aim | Routed | Before the sums unit |
-|---|---|---|---|
-| cells, well taps included | at most 2,500 | 3,798 (969 taps) | 7,701 |
-| cell area, die | | 36,546 um2, 277 by 277 um (0.077 mm2) | 63,620 um2, 0.146 mm2 |
-| current at 1 MHz, code held, OpenSTA at tt | at most 10 uA | 9.45 uA | 28.2 uA |
-| flow CPU | at most 10 core-minutes | 33.1 core-minutes | about 43 |
+The controller rows come from the RTL in Icarus and from the kit's stock OpenROAD flow at its slow
+and fast corners with a 5% derate. It has 0.118 ns of hold slack at the fast corner and 296 ns of
+setup slack at the slow one, with no routing or antenna violation. Its self-checking bench made no
+failure in 211,163 checks, among them the repair's known-answer cases, the correction on the first
+cycle after `busy` falls after a reset and after a `test` edge, and a reset and a `test` edge during
+the sums; its reset test found no unknown output. The routed controller against the aims of the
+plan, from the same run's flow bench:
+
+| Figure | Aim | Routed, with the spare cell | Before the spare cell | Before the sums unit |
+|---|---|---|---|---|
+| cells, well taps included | at most 2,500 | 4,448 (1,403 taps) | 3,798 (969 taps) | 7,701 |
+| cell area, die | | 39,568 um2, 330 by 330 um (0.109 mm2) | 36,546 um2, 0.077 mm2 | 63,620 um2, 0.146 mm2 |
+| current at 1 MHz, code held, OpenSTA at tt | at most 10 uA | 10.6 uA | 9.45 uA | 28.2 uA |
+| flow CPU | at most 10 core-minutes | 39.2 core-minutes | 33.1 core-minutes | about 43 |
 
 The current is an upper bound, because OpenSTA opens the clock gates for part of the cycles. The
-cell count misses its aim by about 1,300 cells: logic is about 2,600 cells after synthesis, and clock
-tree synthesis adds buffers to each of the 44 gated clock nets. The flow misses its aim by three
-times, most of it in detailed routing on one thread (`doc/controller.rst`).
+repair's limit flags, status and serving-cell sums added about 210 logic cells. The flow now runs
+at 30% utilisation instead of 40%, because at 40% the router held one short for nine iterations and
+took 75 core-minutes (`doc/failures.rst`, "Router cost with the spare cell"); the larger die holds
+1,403 well taps against 1,050 at 40%, and the routed current rose by 0.5 uA. All three aims are
+missed.
 
 ![Calibrated INL and DNL at the three corners](doc/inl.png)
 
@@ -116,7 +133,17 @@ Newton's tolerance there. The idle cells' bus switches take 8 to 19 pA more from
 `busb` at the locked corners and 14 pA at the crossing, mostly ngspice's gmin, and the model's mirror
 offsets already hold it. The full power-up calibration on transistors,
 `make -j3 calibrate`, is recorded in `runs/calibrate/`: in all six samples, two at each corner,
-every word was within one code of the model's word from the same run's DC currents.
+every word was within one code of the model's word from the same run's DC currents. Those records
+predate the spare cell and were not run again with it.
+
+The repair on transistors, run outside CI, is in `runs/repair/`. `make -j3 repair` runs the search
+engine in d_cosim on the repair bench's short copy (u4 with a unit source shorted), with the wake-up
+and then the searches of u4 and of the spare: in all six samples, two at each corner, both searches
+of u4 ended at the C-DAC's limit, the engine raised its flag, and the spare's word was within one
+code of the model's. `make repair_calibrate` runs the whole calibration of the same copy with the
+controller in d_cosim; at tt, in both samples, all 20 words were within one code of the model's and
+the controller took out u4 with the fail bit low, as the model did. It costs about 64
+core-minutes a run, so ss_cold and ff_hot were not run.
 
 ## How it works
 
@@ -221,7 +248,7 @@ calibration.
 | `flow/` | the controller's configuration and constraints for the kit's stock OpenROAD flow |
 | `tests/` | tests of the model, the RTL against the model, and the benches' measurements; the planted faults |
 | `signoff/` | the sign-off configurations, the locked rows and the pending list |
-| `runs/` | the crossed corners and the full calibration on transistors, run outside CI, and the attempts at rows once missed |
+| `runs/` | the crossed corners, the full calibration and the repair on transistors, run outside CI, and the attempts at rows once missed |
 | `doc/` | the datasheet, the controller, the design review, the crossed corners, the layout and the design failures |
 
 ## Running it
@@ -242,33 +269,32 @@ failed is on the pending list.
 | `make picture` | redraws `doc/layout.png` |
 | `make plots` | redraws the datasheet's curves from the last `make test` or `make signoff` run |
 | `make -j3 calibrate` | the full power-up calibration on transistors at the three corners, outside CI (`runs/calibrate/`) |
+| `make -j3 repair` | the transistor searches of the shorted cell and of the spare on the repair bench's short copy at the three corners, outside CI (`runs/repair/`) |
+| `make repair_calibrate` | the whole power-up calibration of the short copy, controller and all, at tt, outside CI (`runs/repair/`) |
 
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at the
-commit before the README took its figures. It ended with SIGNOFF PASS for both `signoff/scitrim.toml`
-(21 of 21 rows, 3 of 3 planted faults) and `signoff/scitrim_array.toml`, and 338 tests passed. It
-printed `CI time: 5024 s wall, 23080 s CPU (user plus system), 385 core-minutes`. Its last 30 minutes
-ran beside a low-priority `make` on the same machine. The landing before printed 3285 s and 347
+The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at commit
+2455a59, before the README took its figures; the commits after it change the outside-CI make targets
+and the documents. It ended with SIGNOFF PASS for both `signoff/scitrim.toml` (24 of 24 rows, 4 of 4
+planted faults) and `signoff/scitrim_array.toml`, and 436 tests passed. It printed `CI time: 6517 s
+wall, 29201 s CPU (user plus system), 487 core-minutes`. For its first 45 minutes two runs of `make
+repair_calibrate` shared the machine with it. The landing before printed 5024 s and 385
 core-minutes.
 
-CI is 235 core-minutes over its budget of 150, which a 2-core machine needs to finish within a
+CI is 337 core-minutes over its budget of 150, which a 2-core machine needs to finish within a
 landing's 120 minutes; on 8 cores it fits. `python3 doc/cost.py build` tabulates a run's CPU from
-its own logs, and `doc/failures.rst` ("CI cost") has this run's table with the costs before the cut.
-The fifteen 1024-code sweeps that the linearity rows ask for take 153 core-minutes, more than the
-whole budget: each code is a held transient step of about 19 time points, and on this machine a
-sweep's CPU rises from about 390 s alone to about 610 s with seven others beside it. The six search
-transients take 50 core-minutes, the controller's flow 33 on the one thread that signoff gives each
-bench, and the cells bench and its planted fault 45. Three recorded attempts (`runs/attempts/`,
-ci_core_minutes) cut what they could without easing a check: the linearity bench's operating points
-now run in two decks instead of six (half their CPU), the search bench drives its clock digitally and
-stops one cycle after its last word, and the smaller controller shortened the flow. Holds of 20 us
-instead of 200 us failed the sweep's settling check. The budget needs the sweep's cost a code cut
-about three times. The budget stands open in `signoff/pending` as `ci_core_minutes`.
+its own logs, and `doc/failures.rst` ("CI cost") has the tables. The fifteen 1024-code sweeps that
+the linearity rows ask for took 190 core-minutes in this run, more than the whole budget: each code
+is a held transient step of about 19 time points, and a sweep's CPU rose from about 610 s in the run
+before to 760 s, with the spare cell's devices in the array and two more runs on the machine. The six
+search transients took 59 core-minutes, the controller's flow 39 on the one thread that signoff gives
+each bench, the cells bench and its planted fault 47, and the new repair bench 20. Four recorded
+attempts (`runs/attempts/`, ci_core_minutes) cut what they could without easing a check; the budget
+needs the sweep's cost a code cut about three times, and stands open in `signoff/pending` as
+`ci_core_minutes`.
 
-`make` ran on a clean clone with an empty HOME in 39 minutes on 8 cores, 37 of them for the benches,
-which it runs side by side and which printed every row met at tt. It ran at low priority beside the
-last 30 minutes of the CI run above. The controller's flow sets its time: signoff gives each bench
-one thread, and the flow takes about 35 minutes on it. The last time before, `make` took 44 minutes
-with the benches one after another.
+`make` ran on a clean clone with an empty HOME in 39 minutes on 8 cores before the spare cell, 37 of
+them for the benches, which it runs side by side. It was not run again with the spare cell and the
+repair bench. The controller's flow sets its time: signoff gives each bench one thread.

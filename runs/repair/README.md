@@ -107,3 +107,23 @@ and no engine flag differs from the rule on its own halves. Of a run's CPU the s
 350 to 415 s, the reference and cell-current decks the rest. The three corners ran one after another,
 the two samples of each side by side, in 36 minutes (`time make repair`: 62 minutes of user CPU).
 No run failed.
+
+## Whole calibration of the short copy (make repair_calibrate)
+
+`make repair_calibrate` runs `python3 benches/repair.py calibrate` through `runs/repair/repair.toml`:
+the short copy as above, then the power-up calibration of `benches/calibrate.py` on it, with the
+whole controller, sequencer, sums unit and all, in d_cosim. The wrapper prints each word as the
+engine finishes it and the controller's own status as `busy` falls. The bench compares the words with
+the model's from the same copy's DC currents, and the controller's status with the model's rule on
+the transistor words and on the DC words. It ran at tt with seeds 1 and 2 side by side
+(`calibrate_tt.txt`), beside the CI run of the README, at commit e145a39:
+
+| Sample | u4 on transistors | u16 on transistors, model | worst word error | controller, transistor-word and model status | INL, DNL with the transistor words (LSB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, 1 | -255 | +3, +3 | 1 code | replaced 4, fail 0 (all three) | 0.313, 0.200 | 3911 |
+| tt, 2 | -255 | +3, +4 | 1 code | replaced 4, fail 0 (all three) | 0.263, 0.234 | 3811 |
+
+Every word of the 20 was within one code of the model's, and the controller took u4 out as the model
+did. The INL and DNL are the model's on the copy's output-side currents with the transistor words and
+the controller's status. A run costs about 64 core-minutes, so the target runs at tt alone by default;
+ss_cold and ff_hot were not run.
