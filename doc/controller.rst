@@ -246,8 +246,8 @@ Flow
 ----
 
 ``flow/config.mk`` takes the RTL without the gate's model through the kit's stock OpenROAD flow on
-``nproc`` threads (``NUM_CORES`` may be set lower), at 40% utilisation with a placement density of
-0.5, without port buffers, and without dummy loads in the clock trees; each gated group gets its
+``nproc`` threads (``NUM_CORES`` may be set lower), at 30% utilisation with a placement density of
+0.4, without port buffers, and without dummy loads in the clock trees; each gated group gets its
 own small tree. The flow bench prints its two rows and, beside them, the routed cells, the well taps
 among them, the cell and die area, and the routed controller's current from OpenSTA at tt with the
 full-scale code held. OpenSTA gives a held input a level only when told, and it opens a clock gate
@@ -257,18 +257,20 @@ current is an upper bound.
 The controller before the spare cell was routed by ``NUM_CORES=1 /usr/bin/time -v signoff sim
 signoff/scitrim.toml flow --corner tt``, and the controller with the spare cell and the repair by
 ``NUM_CORES=2 signoff sim signoff/scitrim.toml flow --corner tt``, each on this machine while other
-runs loaded it. The CPU time with the repair is the sum of the flow's own step logs:
+runs loaded it. The CPU time with the repair is the sum of the flow's own step logs. The last column is the flow
+bench of the clean-clone CI run named in the README, at 30% utilisation and a placement density of
+0.4 on one thread:
 
-=============================================== ================ =========================== ===========================
-Figure                                          Aim              Before the spare            With the spare and repair
-=============================================== ================ =========================== ===========================
-cells, well taps included                       at most 2,500    3,798 (969 taps)            4,085 (1,050 taps)
-cell area, die                                                   36,546 um2, 277 by 277 um   39,004 um2, 286 by 286 um
-current at 1 MHz, code held, OpenSTA at tt      at most 10 uA    9.45 uA                     10.06 uA
-worst slack, slow and fast, 5% derate           at least 0 ns    0.1008 ns (hold, fast)      0.1027 ns (hold, fast)
-routing and antenna violations                  0                0                           0
-CPU time of the bench                           at most 10 min   29.5 core-minutes           75.1 core-minutes
-=============================================== ================ =========================== ===========================
+=============================================== ================ =========================== =========================== ===========================
+Figure                                          Aim              Before the spare            With the spare, 40%, 0.5    With the spare, 30%, 0.4
+=============================================== ================ =========================== =========================== ===========================
+cells, well taps included                       at most 2,500    3,798 (969 taps)            4,085 (1,050 taps)          4,448 (1,403 taps)
+cell area, die                                                   36,546 um2, 277 by 277 um   39,004 um2, 286 by 286 um   39,568 um2, 330 by 330 um
+current at 1 MHz, code held, OpenSTA at tt      at most 10 uA    9.45 uA                     10.06 uA                    10.60 uA
+worst slack, slow and fast, 5% derate           at least 0 ns    0.1008 ns (hold, fast)      0.1027 ns (hold, fast)      0.1183 ns (hold, fast)
+routing and antenna violations                  0                0                           0                           0
+CPU time of the bench                           at most 10 min   29.5 core-minutes           75.1 core-minutes           39.2 core-minutes
+=============================================== ================ =========================== =========================== ===========================
 
 The first controller, flattened adder tree and all, had 7,701 cells on 0.146 mm2, drew 28.2 uA and
 cost about 43 core-minutes. For the supply row the convert bench synthesises the controller with
