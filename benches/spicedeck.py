@@ -191,38 +191,53 @@ def normal_levels(code, correction):
     return levels
 
 
-def held_sources(steps, vdd):
+def held_ends(count, holds=None):
+    """End time of each held step: HOLD each, or the lengths in holds."""
+    holds = [HOLD] * count if holds is None else list(holds)
+    if len(holds) != count or not all(RISE < hold <= HOLD for hold in holds):
+        raise SystemExit(f"{count} held steps need {count} holds longer than the ramp and at most {HOLD:g} s")
+    ends, time = [], 0.0
+    for hold in holds:
+        time += hold
+        ends.append(time)
+    return ends
+
+
+def held_sources(steps, vdd, holds=None):
     """Select lines as PWL sources through the line resistance, one held step for each set in steps.
 
     Each set names the lines raised during that step; a line that changes ramps over RISE at the
-    step's start, and step i ends at (i + 1) * HOLD.
+    step's start. Step i lasts HOLD, or holds[i] when given.
     """
     if not steps:
         raise SystemExit("a held sweep needs at least one step")
     cards = []
     for line in LINES:
-        cards.append(f"v_{line} {line}_drive 0 " + held_value([vdd if line in raised else 0.0 for raised in steps]))
+        levels = [vdd if line in raised else 0.0 for raised in steps]
+        cards.append(f"v_{line} {line}_drive 0 " + held_value(levels, holds))
         cards.append(f"r_{line} {line}_drive {line} {LINE_RESISTANCE}")
     return "\n".join(cards)
 
 
-def held_value(levels):
+def held_value(levels, holds=None):
     """A source's value that takes levels[i] during held step i, ramping over RISE where it changes."""
+    ends = held_ends(len(levels), holds)
     corners = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            corners += [(index * HOLD, levels[index - 1]), (index * HOLD + RISE, levels[index])]
+            start = ends[index - 1]
+            corners += [(start, levels[index - 1]), (start + RISE, levels[index])]
     if len(corners) == 1:
         return f"{levels[0]:g}"
     return "pwl(" + " ".join(f"{time:.10g} {level:g}" for time, level in corners) + ")"
 
 
-def held_analysis(count):
+def held_analysis(count, holds=None):
     """The transient that runs count held steps; tstep sets only the first time step."""
-    return f"tran {HOLD / 100:g} {count * HOLD:.10g} 0 {HOLD / 2:g}"
+    return f"tran {HOLD / 100:g} {held_ends(count, holds)[-1]:.10g} 0 {HOLD / 2:g}"
 
 
-def held_points(path, count, settled=(0,)):
+def held_points(path, count, settled=(0,), holds=None):
     """Every column at the end of each held step, from wrdata's output of a held transient.
 
     The end of each step is a breakpoint, so ngspice lands on it. A step fails the bench unless the
@@ -232,15 +247,16 @@ def held_points(path, count, settled=(0,)):
     if not rows or any(len(row) != len(rows[0]) for row in rows):
         raise SystemExit(f"{path} is empty or ragged")
     times = [row[0] for row in rows]
+    ends = held_ends(count, holds)
     picked = []
     index = 0
-    for step in range(count):
-        end = (step + 1) * HOLD
+    for step, end in enumerate(ends):
+        start = ends[step - 1] if step else 0.0
         while index < len(rows) and times[index] < end - 1e-6 * HOLD:
             index += 1
         if index >= len(rows) or abs(times[index] - end) > 1e-6 * HOLD:
             raise SystemExit(f"{path}: no time point at the end of held step {step}")
-        if times[index - 1] < end - HOLD + RISE:
+        if times[index - 1] < start + RISE:
             raise SystemExit(f"{path}: held step {step} has no time point after its ramp")
         for column in settled:
             moved = rows[index][column + 1] - rows[index - 1][column + 1]

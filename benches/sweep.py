@@ -9,6 +9,32 @@ import spicedeck
 from calibration import model
 
 CODES = 1024
+# Most of a code's time points regrow the time step after its ramp, one doubling at a time, so a
+# shorter hold saves a few of them. Steps that move 16 LSB at most hold this long; the worst code of
+# a tt sample then moved by 0.7 pA over its last time step (doc/failures.rst, "Sweep order and holds").
+SHORT_HOLD = 50e-6
+
+
+def visiting_order():
+    """Codes in the order the sweep visits them, each step moving one L bit or one unary cell.
+
+    The L bits run in Gray order within each unary height, reversed at every other height.
+    """
+    order = []
+    for height in range(CODES >> 6):
+        low = [index ^ (index >> 1) for index in range(64)]
+        if height % 2:
+            low.reverse()
+        order += [height << 6 | code for code in low]
+    return order
+
+
+def hold_lengths(order):
+    """HOLD for the first step and for each step that moves a unary cell or L bit 5, else SHORT_HOLD."""
+    lengths = [spicedeck.HOLD]
+    for before, code in zip(order, order[1:]):
+        lengths.append(spicedeck.HOLD if (before ^ code) >> 5 else SHORT_HOLD)
+    return lengths
 
 
 def code_steps(corrections, replaced=0):
@@ -30,14 +56,20 @@ def output_currents(corner, name, corrections, replaced=0):
     """Current that out sinks from the LED stand-in at each code, and the voltage at out."""
     if len(corrections) != CODES or not all(0 <= word <= 127 for word in corrections):
         raise SystemExit("the correction table needs 1024 words of 0 to 127")
+    steps = code_steps(corrections, replaced)
+    order = visiting_order()
+    holds = hold_lengths(order)
     body = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\niref vdd iref_source 1u\nriref vdd iref_source 100meg\n"
             "vref_meter iref_source iref 0\nvpd pd 0 {vdd}\nvswap swap 0 0\nveq eq 0 0\nvclk cmp_clk 0 0\n"
-            + spicedeck.held_sources(code_steps(corrections, replaced), corner.vdd) + "\n"
+            + spicedeck.held_sources([steps[code] for code in order], corner.vdd, holds) + "\n"
             + spicedeck.top_instance(nodes={"out": "out"}) + "\n"
             "vout_meter led_side out 0\nxled vled led_side led_mirror\n"
             + spicedeck.HELD_OPTIONS + "\n"
-            ".control\nset num_threads=1\nset wr_singlescale\n" + spicedeck.held_analysis(CODES) + "\n"
+            ".control\nset num_threads=1\nset wr_singlescale\n" + spicedeck.held_analysis(CODES, holds) + "\n"
             f"wrdata {name}.txt i(vout_meter) v(out)\n.endc\n")
     spicedeck.run(corner, name, spicedeck.deck(corner, f"static sweep {name}", body))
-    currents, voltages = spicedeck.held_points(corner.folder / f"{name}.txt", CODES)
+    visited = spicedeck.held_points(corner.folder / f"{name}.txt", CODES, holds=holds)
+    currents, voltages = [0.0] * CODES, [0.0] * CODES
+    for step, code in enumerate(order):
+        currents[code], voltages[code] = visited[0][step], visited[1][step]
     return currents, voltages

@@ -183,6 +183,33 @@ at both corners, apart from model_gap_lsb by at most 1.7e-7 LSB and drift_inl_ls
 by 1e-6 LSB in one ss_cold sample. The sweep, still about 75 Newton iterations a
 code, is now about three quarters of a run.
 
+Sweep order and holds
+---------------------
+
+A code of the sweep costs about 19 time points, and 15 of them regrow the time step after the ramp,
+one doubling at a time from about 11 ns to the 200 us hold. The sweep therefore visits the codes so
+that each step moves one line of the code: within each unary height the L bits run in Gray order,
+reversed at every other height, so a new height turns on one unary cell with the L bits at 32. A step
+that moves a unary cell or L bit 5 still holds for 200 us; the others, which move 16 LSB at most,
+hold for 50 us. We ran each sweep deck of ``signoff sim signoff/scitrim.toml linearity`` again by
+hand with ``rusage all``, rewritten to the new order, and compared every code with the deck as it
+was:
+
+=================================  ==========  ===========  =========================  ===========
+deck                               iterations  time points  largest last-step move     worst code
+=================================  ==========  ===========  =========================  ===========
+tt sample 4, 200 us every code     76,641      19,453       0.04 pA                    (reference)
+same, new order, 50 us             68,214      17,471       0.65 pA                    4.6 pA
+same, new order, 20 us             64,353      15,492       57 pA                      128 pA
+ss_cold sample 1, 200 us           73,231      19,453       (not read)                 (reference)
+same, new order, 50 us             63,227      17,471       1.3 pA                     6.1 pA
+=================================  ==========  ===========  =========================  ===========
+
+Holds of 20 us fail the settling test at the codes that move L bit 3 near full scale, as before. A
+plain Gray order over all ten bits moves up to eight unary cells at once when the top bits change,
+and with 50 us holds that step still moved by 50 pA. The new order takes 11% to 14% fewer iterations
+a sweep.
+
 Sense path lost a small comparison after a large one
 ----------------------------------------------------
 

@@ -151,6 +151,58 @@ def test_code_steps_follow_the_code_and_the_word():
     assert steps[1023] == {f"u{n}_o" for n in range(1, 16)} | {f"l{k}_o" for k in range(6)} | {"c0_o", "c2_o"}
 
 
+def test_held_sources_take_each_step_its_own_hold():
+    hold, rise, short = spicedeck.HOLD, spicedeck.RISE, 50e-6
+    cards = spicedeck.held_sources([set(), {"l0_o"}, set()], 1.8, [hold, short, short]).split("\n")
+    l0 = next(card for card in cards if card.startswith("v_l0_o "))
+    corners = [float(word) for word in l0.split("pwl(")[1].rstrip(")").split()]
+    assert corners == pytest.approx([0, 0, hold, 0, hold + rise, 1.8, hold + short, 1.8, hold + short + rise, 0])
+    assert spicedeck.held_analysis(3, [hold, short, short]).split()[2] == f"{hold + 2 * short:.10g}"
+
+
+def test_held_steps_refuse_holds_that_do_not_fit():
+    for holds in ([spicedeck.HOLD], [spicedeck.HOLD, 2 * spicedeck.HOLD], [spicedeck.HOLD, spicedeck.RISE / 2]):
+        with pytest.raises(SystemExit, match="held steps need"):
+            spicedeck.held_value([0.0, 1.8], holds)
+
+
+def test_sweep_visits_every_code_once_moving_one_line_a_step():
+    order = sweep.visiting_order()
+    assert sorted(order) == list(range(sweep.CODES))
+    assert order[:4] == [0, 1, 3, 2]
+    # the height rises with L bit 5 high and the L bits run back down
+    assert order[63:66] == [32, 96, 97]
+    assert order[-1] == 15 * 64
+    for before, code in zip(order, order[1:]):
+        moved = before ^ code
+        assert moved & (moved - 1) == 0 or (before >> 6) + 1 == code >> 6 and before & 63 == code & 63
+
+
+def test_sweep_holds_long_where_a_unary_cell_or_l5_moves():
+    order = sweep.visiting_order()
+    holds = sweep.hold_lengths(order)
+    long_steps = [step for step, hold in enumerate(holds) if hold == spicedeck.HOLD]
+    # the first code, 16 flips of L bit 5 and 15 new heights
+    assert len(long_steps) == 1 + 16 + 15
+    assert holds[1] == sweep.SHORT_HOLD and holds[32] == spicedeck.HOLD and holds[64] == spicedeck.HOLD
+    assert set(holds) == {spicedeck.HOLD, sweep.SHORT_HOLD}
+
+
+def test_held_points_follow_unequal_holds(tmp_path):
+    holds = [spicedeck.HOLD, 50e-6, spicedeck.HOLD]
+    ends = spicedeck.held_ends(3, holds)
+    lines = ["0 0 1"]
+    for step, end in enumerate(ends):
+        lines.append(f"{end - 0.5 * holds[step]:.12g} {step + 1:.12g} 1")
+        lines.append(f"{end:.12g} {step + 1:.12g} {step}")
+    (tmp_path / "held.txt").write_text("\n".join(lines) + "\n")
+    currents, volts = spicedeck.held_points(tmp_path / "held.txt", 3, holds=holds)
+    assert currents == [1, 2, 3] and volts == [0, 1, 2]
+    # read with equal holds, the second step's end is missing
+    with pytest.raises(SystemExit, match="no time point|did not settle"):
+        spicedeck.held_points(tmp_path / "held.txt", 3)
+
+
 def held_file(tmp_path, ends, last_move=0.0):
     """wrdata rows of a held transient: a ramp point, a settling point and the end of each step."""
     hold = spicedeck.HOLD

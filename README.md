@@ -132,9 +132,9 @@ pA, which four recorded attempts show to be below what the transient resolves: t
 Newton's tolerance there. The idle cells' bus switches take 8 to 19 pA more from `busa` than from
 `busb` at the locked corners and 14 pA at the crossing, mostly ngspice's gmin, and the model's mirror
 offsets already hold it. The full power-up calibration on transistors,
-`make -j3 calibrate`, is recorded in `runs/calibrate/`: in all six samples, two at each corner,
-every word was within one code of the model's word from the same run's DC currents. Those records
-predate the spare cell and were not run again with it.
+`make -j3 calibrate`, is recorded in `runs/calibrate/`: with the spare cell, in all six samples,
+two at each corner, all 20 words were within one code of the model's words from the same run's DC
+currents, and the controller replaced no cell and kept the fail bit low, as the model did.
 
 The repair on transistors, run outside CI, is in `runs/repair/`. `make -j3 repair` runs the search
 engine in d_cosim on the repair bench's short copy (u4 with a unit source shorted), with the wake-up
