@@ -256,7 +256,7 @@ def held_points(path, count, settled=(0,), holds=None):
             index += 1
         if index >= len(rows) or abs(times[index] - end) > 1e-6 * HOLD:
             raise SystemExit(f"{path}: no time point at the end of held step {step}")
-        if times[index - 1] < start + RISE:
+        if index == 0 or times[index - 1] < start + RISE:
             raise SystemExit(f"{path}: held step {step} has no time point after its ramp")
         for column in settled:
             moved = rows[index][column + 1] - rows[index - 1][column + 1]

@@ -68,7 +68,13 @@ def output_currents(corner, name, corrections, replaced=0):
             ".control\nset num_threads=1\nset wr_singlescale\n" + spicedeck.held_analysis(CODES, holds) + "\n"
             f"wrdata {name}.txt i(vout_meter) v(out)\n.endc\n")
     spicedeck.run(corner, name, spicedeck.deck(corner, f"static sweep {name}", body))
-    visited = spicedeck.held_points(corner.folder / f"{name}.txt", CODES, holds=holds)
+    return swept_points(corner.folder / f"{name}.txt")
+
+
+def swept_points(path):
+    """Current into out and its voltage at each code, in code order, from a sweep's wrdata file."""
+    order = visiting_order()
+    visited = spicedeck.held_points(path, CODES, holds=hold_lengths(order))
     currents, voltages = [0.0] * CODES, [0.0] * CODES
     for step, code in enumerate(order):
         currents[code], voltages[code] = visited[0][step], visited[1][step]

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from model import scitrim_model as model  # noqa: E402
-import spicedeck  # noqa: E402
+import sweep  # noqa: E402
 
 
 def inl_plot(spec, corners, target):
@@ -27,7 +27,7 @@ def inl_plot(spec, corners, target):
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in corners:
         run = spec / "linearity" / f"{corner}_sample_1"
-        currents, _ = spicedeck.held_points(run / "calibrated.txt", 1024)
+        currents, _ = sweep.swept_points(run / "calibrated.txt")
         inl, dnl = model.endpoint_fit(np.array(currents))
         axes[0].plot(codes, inl, linewidth=0.7, label=corner)
         axes[1].plot(codes[1:], dnl, linewidth=0.7, label=corner)

@@ -203,6 +203,26 @@ def test_held_points_follow_unequal_holds(tmp_path):
         spicedeck.held_points(tmp_path / "held.txt", 3)
 
 
+def test_swept_points_come_back_in_code_order(tmp_path):
+    order = sweep.visiting_order()
+    holds = sweep.hold_lengths(order)
+    lines = ["0 0 0"]
+    for step, end in enumerate(spicedeck.held_ends(sweep.CODES, holds)):
+        code = order[step]
+        current, volts = 40e-9 * code, 1.2 - 1e-4 * code
+        lines.append(f"{end - holds[step] / 2:.12g} {current:.12g} {volts:.12g}")
+        lines.append(f"{end:.12g} {current:.12g} {volts:.12g}")
+    (tmp_path / "sweep.txt").write_text("\n".join(lines) + "\n")
+    currents, voltages = sweep.swept_points(tmp_path / "sweep.txt")
+    assert currents == pytest.approx([40e-9 * code for code in range(sweep.CODES)])
+    assert voltages[1023] == pytest.approx(1.2 - 0.1023)
+    # a sweep written in code order with equal holds is refused
+    (tmp_path / "plain.txt").write_text("".join(f"{(code + 1) * spicedeck.HOLD:.12g} {code} 1\n"
+                                                for code in range(sweep.CODES)))
+    with pytest.raises(SystemExit):
+        sweep.swept_points(tmp_path / "plain.txt")
+
+
 def held_file(tmp_path, ends, last_move=0.0):
     """wrdata rows of a held transient: a ramp point, a settling point and the end of each step."""
     hold = spicedeck.HOLD

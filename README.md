@@ -36,10 +36,10 @@ writes the table from the run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| inl | at most 0.75 LSB | 0.3836 | 0.3275 | 0.3546 | extracted array |
+| inl | at most 0.75 LSB | 0.3836 | 0.3275 | 0.3545 | extracted array |
 | dnl | at most 0.5 LSB | 0.2838 | 0.3098 | 0.357 | extracted array |
-| inl_stretch (stretch) | at most 0.4 LSB | 0.3836 | 0.3275 | 0.3546 | extracted array |
-| model_agreement | at most 0.15 LSB | 0.008949 |  |  | model against extracted array |
+| inl_stretch (stretch) | at most 0.4 LSB | 0.3836 | 0.3275 | 0.3545 | extracted array |
+| model_agreement | at most 0.15 LSB | 0.008947 |  |  | model against extracted array |
 | search_words | at most 1 code | 1 | 1 | 1 | extracted array |
 | compliance | at most 1 LSB |  | 0.06939 |  | extracted array |
 | settling | at most 5 us | 0.825 | 0.9923 | 0.4955 | extracted array |
