@@ -210,6 +210,24 @@ plain Gray order over all ten bits moves up to eight unary cells at once when th
 and with 50 us holds that step still moved by 50 pA. The new order takes 11% to 14% fewer iterations
 a sweep.
 
+The ramp sets the rest. On the first 128 codes of tt sample 1 (the same hand-run decks, with holds of
+200 us unless named), a slower ramp takes fewer time points but more Newton iterations each, because
+the drivers then switch inside longer steps, and a ramp shorter than ngspice's smallest breakpoint
+gap restarts each step from a far smaller time step:
+
+==============================  ==========  ===========
+deck, 128 codes                 iterations  time points
+==============================  ==========  ===========
+ramp of 200 ns, as the bench    9,806       2,429
+ramp of 50 ns                   9,916       2,683
+ramp of 4 ns                    10,441      3,127
+ramp of 1 ns                    12,030      3,513
+ramp of 2 us                    12,416      2,018
+ramp of 20 us                   17,695      1,825
+Gray order over all ten bits    9,218       2,429
+holds of 10 us                  8,518       1,794
+==============================  ==========  ===========
+
 Sense path lost a small comparison after a large one
 ----------------------------------------------------
 
@@ -572,3 +590,33 @@ more. The array has one more unary cell, its drivers and 64 more units of juncti
 two runs beyond CI's own shared the machine for the first 45 minutes, so the two causes cannot be
 told apart from this run. The flow runs at 30% utilisation (see "Router cost with the spare cell");
 at 40% the trials took about 25 core-minutes more.
+
+The next clean-clone run, at ad7c643 with the sweep's new order and holds (see "Sweep order and
+holds"), had the machine to itself and printed ``CI time: 3444 s wall, 14696 s CPU (user plus
+system), 245 core-minutes``:
+
+===========================  ============  ===============
+bench, decks and flow steps  core-minutes  run at 2455a59
+===========================  ============  ===============
+linearity                    123.3         247.4
+search                       36.7          77.3
+flow steps                   24.1          39.2
+cells                        11.7          28.2
+cells (faults)               11.6          19.1
+convert                      7.7           16.1
+repair                       7.7           19.8
+rest of the main sign-off    13.1          21.5
+===========================  ============  ===============
+
+Every deck took about half its CPU at 2455a59, the decks we did not touch too: the search's
+transient 280 s a run against 500 and the comparator offsets 68 s against 154. The sweep's new order
+saves 11% to 14% of its Newton iterations, so most of the fall is the machine. CPU time on this kind
+of machine follows its load: the same 128-code sweep deck took 31.7 and 48.6 s of analysis, run twice
+one after the other on an idle machine. We therefore judge a change to a deck by its Newton
+iterations and time points, and CI's core-minutes by more than one run.
+
+The last clean-clone run, at 1b51a31 with the same benches, printed ``CI time: 2963 s wall, 13315 s
+CPU (user plus system), 222 core-minutes``: linearity 111.2 (the sweeps 84.8, 339 s a run), search
+31.7, flow steps 22.2, cells 12.8, repair 11.1, cells (faults) 9.1, convert 6.5 and the rest of the
+main sign-off 10.0, with 5.5 for the array's sign-off and 0.9 for the tests. The sweeps alone take
+more than half the budget.

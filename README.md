@@ -108,7 +108,7 @@ plan, from the same run's flow bench:
 | cells, well taps included | at most 2,500 | 4,448 (1,403 taps) | 3,798 (969 taps) | 7,701 |
 | cell area, die | | 39,568 um2, 330 by 330 um (0.109 mm2) | 36,546 um2, 0.077 mm2 | 63,620 um2, 0.146 mm2 |
 | current at 1 MHz, code held, OpenSTA at tt | at most 10 uA | 10.6 uA | 9.45 uA | 28.2 uA |
-| flow CPU | at most 10 core-minutes | 39.2 core-minutes | 33.1 core-minutes | about 43 |
+| flow CPU | at most 10 core-minutes | 22.2 core-minutes | 33.1 core-minutes | about 43 |
 
 The current is an upper bound, because OpenSTA opens the clock gates for part of the cycles. The
 repair's limit flags, status and serving-cell sums added about 210 logic cells. The flow now runs
@@ -275,25 +275,26 @@ failed is on the pending list.
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
-The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, ran at commit
-2455a59, before the README took its figures; the commits after it change the outside-CI make targets
-and the documents. It ended with SIGNOFF PASS for both `signoff/scitrim.toml` (24 of 24 rows, 4 of 4
-planted faults) and `signoff/scitrim_array.toml`, and 436 tests passed. It printed `CI time: 6517 s
-wall, 29201 s CPU (user plus system), 487 core-minutes`. For its first 45 minutes two runs of `make
-repair_calibrate` shared the machine with it. The landing before printed 5024 s and 385
-core-minutes.
+The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, beside
+`../shared` so that signoff compared the lock, ran at commit 1b51a31, before the README took its
+figures; the commits after it change only documents and records. It ended with SIGNOFF PASS for both
+`signoff/scitrim.toml` (24 of 24 rows, 4 of 4 planted faults, the lock) and
+`signoff/scitrim_array.toml`, and 442 tests passed. It printed `CI time: 2963 s wall, 13315 s CPU
+(user plus system), 222 core-minutes`. The run before it, at ad7c643, printed 3444 s and 245
+core-minutes, and the one before that, at 2455a59 with two more runs on the machine, 6517 s and 487.
 
-CI is 337 core-minutes over its budget of 150, which a 2-core machine needs to finish within a
+CI is 72 core-minutes over its budget of 150, which a 2-core machine needs to finish within a
 landing's 120 minutes; on 8 cores it fits. `python3 doc/cost.py build` tabulates a run's CPU from
-its own logs, and `doc/failures.rst` ("CI cost") has the tables. The fifteen 1024-code sweeps that
-the linearity rows ask for took 190 core-minutes in this run, more than the whole budget: each code
-is a held transient step of about 19 time points, and a sweep's CPU rose from about 610 s in the run
-before to 760 s, with the spare cell's devices in the array and two more runs on the machine. The six
-search transients took 59 core-minutes, the controller's flow 39 on the one thread that signoff gives
-each bench, the cells bench and its planted fault 47, and the new repair bench 20. Four recorded
-attempts (`runs/attempts/`, ci_core_minutes) cut what they could without easing a check; the budget
-needs the sweep's cost a code cut about three times, and stands open in `signoff/pending` as
-`ci_core_minutes`.
+its own logs, and `doc/failures.rst` ("CI cost" and "CI cost with the spare cell") has the tables.
+The fifteen 1024-code sweeps that the linearity rows ask for took 85 core-minutes in the last run and
+their operating points 26; the six search transients 24, the controller's flow 22 on the one thread
+that signoff gives each bench, the cells bench and its planted fault 22, and the repair bench 11.
+The sweep now visits the codes one line at a time and holds shorter where a step moves 16 LSB at
+most, which saves 11% to 14% of its Newton iterations; most of the fall from 487 core-minutes is the
+machine, since this kind of machine moves a deck's CPU by up to half from run to run. Each code still
+costs about 17 time points, most of them the time step regrowing after the ramp. Five recorded
+attempts (`runs/attempts/`, ci_core_minutes) cut what they could without easing a check, and the
+budget stands open in `signoff/pending` as `ci_core_minutes`.
 
 `make` ran on a clean clone with an empty HOME in 39 minutes on 8 cores before the spare cell, 37 of
 them for the benches, which it runs side by side. It was not run again with the spare cell and the

@@ -17,3 +17,8 @@ Commands: `ngspice -b` with `rusage all` on `calibrated.sp` from `signoff sim si
 linearity --corner tt` and `--corner ss_cold --samples 2`, against the same deck rewritten; then
 `signoff sim signoff/scitrim.toml linearity --corner tt --samples 2` and `--corner ff_hot --samples
 2` on the new bench (doc/failures.rst, "Sweep order and holds").
+
+In CI: the clean-clone runs at ad7c643 and 1b51a31 printed 245 and 222 core-minutes, the sweeps
+taking 91.3 and 84.8 of them (365 and 339 s a run), against 487 and 190 at 2455a59. Every other deck
+fell by about half as well, so most of that fall is the machine's load, not this change
+(doc/failures.rst, "CI cost with the spare cell"). The budget of 150 is still missed.
