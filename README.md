@@ -296,6 +296,6 @@ costs about 17 time points, most of them the time step regrowing after the ramp.
 attempts (`runs/attempts/`, ci_core_minutes) cut what they could without easing a check, and the
 budget stands open in `signoff/pending` as `ci_core_minutes`.
 
-`make` ran on a clean clone with an empty HOME in 39 minutes on 8 cores before the spare cell, 37 of
-them for the benches, which it runs side by side. It was not run again with the spare cell and the
-repair bench. The controller's flow sets its time: signoff gives each bench one thread.
+`make` ran on a clean clone of 1b51a31 with an empty HOME in 30 minutes on 8 cores, 29 of them for
+the benches, which it runs side by side, and 100 minutes of CPU; every row it printed at tt was met.
+The controller's flow sets its time: signoff gives each bench one thread.
