@@ -141,9 +141,8 @@ engine in d_cosim on the repair bench's short copy (u4 with a unit source shorte
 and then the searches of u4 and of the spare: in all six samples, two at each corner, both searches
 of u4 ended at the C-DAC's limit, the engine raised its flag, and the spare's word was within one
 code of the model's. `make repair_calibrate` runs the whole calibration of the same copy with the
-controller in d_cosim; at tt, in both samples, all 20 words were within one code of the model's and
-the controller took out u4 with the fail bit low, as the model did. It costs about 64
-core-minutes a run, so ss_cold and ff_hot were not run.
+controller in d_cosim; at all three corners, in both samples, all 20 words were within one code of
+the model's and the controller took out u4 with the fail bit low, as the model did.
 
 ## How it works
 
@@ -270,7 +269,7 @@ failed is on the pending list.
 | `make plots` | redraws the datasheet's curves from the last `make test` or `make signoff` run |
 | `make -j3 calibrate` | the full power-up calibration on transistors at the three corners, outside CI (`runs/calibrate/`) |
 | `make -j3 repair` | the transistor searches of the shorted cell and of the spare on the repair bench's short copy at the three corners, outside CI (`runs/repair/`) |
-| `make repair_calibrate` | the whole power-up calibration of the short copy, controller and all, at tt, outside CI (`runs/repair/`) |
+| `make repair_calibrate` | the whole power-up calibration of the short copy, controller and all, at tt (set REPAIR_CALIBRATE_CORNERS for more), outside CI (`runs/repair/`) |
 
 The controller runs inside ngspice through d_cosim, built by Verilator. We use Verilator rather than
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).

@@ -116,14 +116,21 @@ whole controller, sequencer, sums unit and all, in d_cosim. The wrapper prints e
 engine finishes it and the controller's own status as `busy` falls. The bench compares the words with
 the model's from the same copy's DC currents, and the controller's status with the model's rule on
 the transistor words and on the DC words. It ran at tt with seeds 1 and 2 side by side
-(`calibrate_tt.txt`), beside the CI run of the README, at commit e145a39:
+(`calibrate_tt.txt`), beside the clean-clone CI run at 2455a59, at commit e145a39:
 
 | Sample | u4 on transistors | u16 on transistors, model | worst word error | controller, transistor-word and model status | INL, DNL with the transistor words (LSB) | CPU (s) |
 |---|---|---|---|---|---|---|
 | tt, 1 | -255 | +3, +3 | 1 code | replaced 4, fail 0 (all three) | 0.313, 0.200 | 3911 |
 | tt, 2 | -255 | +3, +4 | 1 code | replaced 4, fail 0 (all three) | 0.263, 0.234 | 3811 |
+| ss_cold, 1 | -255 | +3, +3 | 1 code | replaced 4, fail 0 (all three) | 0.382, 0.311 | 1690 |
+| ss_cold, 2 | -255 | +3, +3 | 1 code | replaced 4, fail 0 (all three) | 0.404, 0.262 | 1714 |
+| ff_hot, 1 | -255 | +4, +3 | 1 code | replaced 4, fail 0 (all three) | 0.254, 0.263 | 1795 |
+| ff_hot, 2 | -255 | +4, +4 | 1 code | replaced 4, fail 0 (all three) | 0.258, 0.310 | 1798 |
 
-Every word of the 20 was within one code of the model's, and the controller took u4 out as the model
-did. The INL and DNL are the model's on the copy's output-side currents with the transistor words and
-the controller's status. A run costs about 64 core-minutes, so the target runs at tt alone by default;
-ss_cold and ff_hot were not run.
+The ss_cold and ff_hot rows come from `make -j2 repair_calibrate REPAIR_CALIBRATE_CORNERS="ss_cold
+ff_hot"` at commit ee11c53, the four runs side by side with nothing else on the machine
+(`calibrate_ss_cold.txt`, `calibrate_ff_hot.txt`). In all six samples every word of the 20 was within
+one code of the model's, and the controller took u4 out as the model did. The INL and DNL are the
+model's on the copy's output-side currents with the transistor words and the controller's status. The
+tt runs shared the machine with a CI run and took about 64 minutes of CPU; the other four took 28 to
+30, so the target still runs at tt alone by default.
