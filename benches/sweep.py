@@ -10,8 +10,9 @@ from calibration import model
 
 CODES = 1024
 # Most of a code's time points regrow the time step after its ramp, one doubling at a time, so a
-# shorter hold saves a few of them. Steps that move 16 LSB at most hold this long; the worst code of
-# a tt sample then moved by 0.7 pA over its last time step (doc/failures.rst, "Sweep order and holds").
+# shorter hold saves a few of them. Steps that move only L bits 0 to 4 (and the C-DAC word) hold this
+# long; the worst code then moved by 1.3 pA over its last time step at tt and ss_cold, where 20 us
+# left 57 pA (doc/failures.rst, "Sweep order and holds").
 SHORT_HOLD = 50e-6
 
 
@@ -20,12 +21,10 @@ def visiting_order():
 
     The L bits run in Gray order within each unary height, reversed at every other height.
     """
+    gray = [index ^ (index >> 1) for index in range(64)]
     order = []
     for height in range(CODES >> 6):
-        low = [index ^ (index >> 1) for index in range(64)]
-        if height % 2:
-            low.reverse()
-        order += [height << 6 | code for code in low]
+        order += [height << 6 | code for code in (gray[::-1] if height % 2 else gray)]
     return order
 
 
@@ -35,6 +34,12 @@ def hold_lengths(order):
     for before, code in zip(order, order[1:]):
         lengths.append(spicedeck.HOLD if (before ^ code) >> 5 else SHORT_HOLD)
     return lengths
+
+
+def plan():
+    """The visiting order and each step's hold, shared by the deck and its reader."""
+    order = visiting_order()
+    return order, hold_lengths(order)
 
 
 def code_steps(corrections, replaced=0):
@@ -57,8 +62,7 @@ def output_currents(corner, name, corrections, replaced=0):
     if len(corrections) != CODES or not all(0 <= word <= 127 for word in corrections):
         raise SystemExit("the correction table needs 1024 words of 0 to 127")
     steps = code_steps(corrections, replaced)
-    order = visiting_order()
-    holds = hold_lengths(order)
+    order, holds = plan()
     body = ("vdd vdd 0 {vdd}\nvled vled 0 {vdd}\niref vdd iref_source 1u\nriref vdd iref_source 100meg\n"
             "vref_meter iref_source iref 0\nvpd pd 0 {vdd}\nvswap swap 0 0\nveq eq 0 0\nvclk cmp_clk 0 0\n"
             + spicedeck.held_sources([steps[code] for code in order], corner.vdd, holds) + "\n"
@@ -73,8 +77,8 @@ def output_currents(corner, name, corrections, replaced=0):
 
 def swept_points(path):
     """Current into out and its voltage at each code, in code order, from a sweep's wrdata file."""
-    order = visiting_order()
-    visited = spicedeck.held_points(path, CODES, holds=hold_lengths(order))
+    order, holds = plan()
+    visited = spicedeck.held_points(path, CODES, holds=holds)
     currents, voltages = [0.0] * CODES, [0.0] * CODES
     for step, code in enumerate(order):
         currents[code], voltages[code] = visited[0][step], visited[1][step]

@@ -199,7 +199,7 @@ def test_held_points_follow_unequal_holds(tmp_path):
     currents, volts = spicedeck.held_points(tmp_path / "held.txt", 3, holds=holds)
     assert currents == [1, 2, 3] and volts == [0, 1, 2]
     # read with equal holds, the second step's end is missing
-    with pytest.raises(SystemExit, match="no time point|did not settle"):
+    with pytest.raises(SystemExit, match="no time point at the end of held step 1"):
         spicedeck.held_points(tmp_path / "held.txt", 3)
 
 
@@ -216,11 +216,17 @@ def test_swept_points_come_back_in_code_order(tmp_path):
     currents, voltages = sweep.swept_points(tmp_path / "sweep.txt")
     assert currents == pytest.approx([40e-9 * code for code in range(sweep.CODES)])
     assert voltages[1023] == pytest.approx(1.2 - 0.1023)
-    # a sweep written in code order with equal holds is refused
-    (tmp_path / "plain.txt").write_text("".join(f"{(code + 1) * spicedeck.HOLD:.12g} {code} 1\n"
-                                                for code in range(sweep.CODES)))
-    with pytest.raises(SystemExit):
+    # a sweep written in code order with equal holds is refused at its second step
+    hold = spicedeck.HOLD
+    (tmp_path / "plain.txt").write_text("0 0 0\n" + "".join(f"{(code + 0.5) * hold:.12g} {code} 1\n"
+                                                          f"{(code + 1) * hold:.12g} {code} 1\n"
+                                                          for code in range(sweep.CODES)))
+    with pytest.raises(SystemExit, match="no time point at the end of held step 1"):
         sweep.swept_points(tmp_path / "plain.txt")
+    # a file whose first row is already a step's end is refused
+    (tmp_path / "late.txt").write_text(f"{spicedeck.HOLD:.12g} 0 1\n")
+    with pytest.raises(SystemExit, match="held step 0 has no time point after its ramp"):
+        spicedeck.held_points(tmp_path / "late.txt", 1)
 
 
 def held_file(tmp_path, ends, last_move=0.0):
