@@ -246,13 +246,22 @@ Flow
 ----
 
 ``flow/config.mk`` takes the RTL without the gate's model through the kit's stock OpenROAD flow on
-``nproc`` threads (``NUM_CORES`` may be set lower), at 30% utilisation with a placement density of
+four threads (``NUM_CORES`` sets another count), at 30% utilisation with a placement density of
 0.4, without port buffers, and without dummy loads in the clock trees; each gated group gets its
 own small tree. The flow bench prints its two rows and, beside them, the routed cells, the well taps
 among them, the cell and die area, and the routed controller's current from OpenSTA at tt with the
 full-scale code held. OpenSTA gives a held input a level only when told, and it opens a clock gate
 in proportion to the probability of its enable, which it cannot derive from the registers, so its
 current is an upper bound.
+
+The thread count does not change the layout. The flow used to take ``nproc`` threads, but signoff
+sets ``OMP_NUM_THREADS=1`` for its benches and ``nproc`` follows it, so in CI the flow ran on one
+thread and, starting after the linearity and search runs, finished alone about 18 minutes after the
+rest. With ``NUM_CORES`` set to 2 and to 4, ``signoff sim signoff/scitrim.toml flow --corner tt``
+wrote a final DEF and netlist byte for byte the same as the one-thread flow of the clean-clone CI
+run at 1b51a31, and printed the same figures. It took 558 and 391 s of wall time and about 16.5
+CPU-minutes each, side by side on an otherwise idle machine of 8 cores; global routing took 80 and 48 s and detailed routing
+395 and 263 s of it.
 
 The controller before the spare cell was routed by ``NUM_CORES=1 /usr/bin/time -v signoff sim
 signoff/scitrim.toml flow --corner tt``, and the controller with the spare cell and the repair by

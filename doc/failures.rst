@@ -228,6 +228,24 @@ Gray order over all ten bits    9,218       2,429
 holds of 10 us                  8,518       1,794
 ==============================  ==========  ===========
 
+Sweep as DC points with the buses held
+--------------------------------------
+
+Holding the parked buses had cut a toggle of ``l0`` to a few Newton iterations in the first DC trials
+(see "Code sweep stalled on the parked buses"), so we tried the whole sweep as DC points once more.
+A first operating point at code 0 found where the parked sense path leaves the buses, two sources
+took that voltage through 1 Ohm, and ``dc`` stepped an index node through the visiting order, each
+select line a behavioural source of the index. We ran it by hand on the sweep decks of the
+clean-clone CI run at 1b51a31 (``runs/attempts/ci_core_minutes_6.md``).
+
+At tt sample 1 the held sources carried under 1 fA at every code, and the DC sweep took 33,680
+iterations and 60 s of CPU against 68,426 and 117 s for the bench's transient. Newton's default
+reltol left two codes 74 pA off; at reltol 1e-4 every code of the transient was within 4.4 pA of the
+DC points, for the same iterations. At ss_cold sample 1, though, 30 of the first 64 codes ran past
+itl2 and fell back to gmin stepping, and still did with itl2 = 1000, gmin = 1e-10 or rshunt = 1e12,
+so no floating node is to blame. With bypass, ff_hot sample 4 and ss_cold sample 1 each landed on a
+false solution at some codes. The sweep stays a transient.
+
 Sense path lost a small comparison after a large one
 ----------------------------------------------------
 
@@ -471,6 +489,18 @@ Flow stopped under the project's make -j
 ``MAKEFLAGS`` then reached the flow's own make through signoff and the flow bench, so the flow ran its
 stages side by side and stopped on a floorplan file that no stage had written yet. The flow bench now
 starts the flow's make without the outer make's flags (``flow.flow_environment``).
+
+Flow ran on one thread in CI
+----------------------------
+
+``flow/config.mk`` gave the flow ``nproc`` threads, but signoff sets ``OMP_NUM_THREADS=1`` for every
+bench and ``nproc`` follows that variable, so under signoff the router ran on one thread. signoff
+starts the flow after the fifteen linearity and six search runs, and in the clean-clone CI run at
+1b51a31 it began 1,164 s into the main sign-off and took 1,401 s, ending about 18 minutes after every
+other run; the planted faults, which wait for it, took the last 337 s. Pin access alone ran three
+times (before global routing, before detailed routing and after the antenna diodes) at about 3
+minutes each. The flow now takes four threads on any machine. Its routed DEF came out byte for byte
+the same on one, two and four threads (``doc/controller.rst``, "Flow").
 
 CI cost
 -------

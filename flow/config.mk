@@ -36,6 +36,8 @@ export TNS_END_PERCENT = 100
 # and hold is repaired after the tree.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
-# every core the machine gives, unless the caller sets fewer
-export NUM_CORES ?= $(shell nproc)
+# Route on four threads whatever the machine, unless the caller sets another count. signoff sets
+# OMP_NUM_THREADS=1 for its benches and nproc follows it, so the flow ran on one thread and ended
+# CI alone; the routed DEF came out byte for byte the same on one, two and four threads.
+export NUM_CORES ?= 4
 export OR_SEED = 1

@@ -128,9 +128,10 @@ def make_variables(names, env=None):
     return dict(line.split("=", 1) for line in done.stdout.splitlines())
 
 
-def test_flow_cores_follow_the_machine():
+def test_flow_takes_four_threads_on_any_machine():
     env = {key: value for key, value in os.environ.items() if key != "NUM_CORES"}
-    assert make_variables(["NUM_CORES"], env)["NUM_CORES"] == str(len(os.sched_getaffinity(0)))
+    assert make_variables(["NUM_CORES"], env)["NUM_CORES"] == "4"
+    assert make_variables(["NUM_CORES"], dict(env, OMP_NUM_THREADS="1"))["NUM_CORES"] == "4"
     assert make_variables(["NUM_CORES"], dict(env, NUM_CORES="2"))["NUM_CORES"] == "2"
 
 

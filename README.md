@@ -297,4 +297,4 @@ budget stands open in `signoff/pending` as `ci_core_minutes`.
 
 `make` ran on a clean clone of 1b51a31 with an empty HOME in 30 minutes on 8 cores, 29 of them for
 the benches, which it runs side by side, and 100 minutes of CPU; every row it printed at tt was met.
-The controller's flow sets its time: signoff gives each bench one thread.
+The controller's flow set its time in that run, on the one thread that signoff gives each bench; it now takes four.
