@@ -268,8 +268,8 @@ signoff/scitrim.toml flow --corner tt``, and the controller with the spare cell 
 ``NUM_CORES=2 signoff sim signoff/scitrim.toml flow --corner tt``, each on this machine while other
 runs loaded it. The CPU time with the repair is the sum of the flow's own step logs. The last column is the flow
 bench of the clean-clone CI run named in the README, at 30% utilisation and a placement density of
-0.4 on one thread. Its CPU time was 39.2 core-minutes in the run at 2455a59, which shared the machine,
-and 24.1 and 22.2 in the two runs after it, with the same layout:
+0.4, on four threads. Its CPU time was 15.1 core-minutes there, and 39.2, 24.1 and 22.2 in the three
+runs before it on one thread (the first of them shared the machine), all with the same layout:
 
 =============================================== ================ =========================== =========================== ===========================
 Figure                                          Aim              Before the spare            With the spare, 40%, 0.5    With the spare, 30%, 0.4
@@ -279,7 +279,7 @@ cell area, die                                                   36,546 um2, 277
 current at 1 MHz, code held, OpenSTA at tt      at most 10 uA    9.45 uA                     10.06 uA                    10.60 uA
 worst slack, slow and fast, 5% derate           at least 0 ns    0.1008 ns (hold, fast)      0.1027 ns (hold, fast)      0.1183 ns (hold, fast)
 routing and antenna violations                  0                0                           0                           0
-CPU time of the bench                           at most 10 min   29.5 core-minutes           75.1 core-minutes           22.2 core-minutes
+CPU time of the bench                           at most 10 min   29.5 core-minutes           75.1 core-minutes           15.1 core-minutes
 =============================================== ================ =========================== =========================== ===========================
 
 The first controller, flattened adder tree and all, had 7,701 cells on 0.146 mm2, drew 28.2 uA and

@@ -650,3 +650,25 @@ CPU (user plus system), 222 core-minutes``: linearity 111.2 (the sweeps 84.8, 33
 31.7, flow steps 22.2, cells 12.8, repair 11.1, cells (faults) 9.1, convert 6.5 and the rest of the
 main sign-off 10.0, with 5.5 for the array's sign-off and 0.9 for the tests. The sweeps alone take
 more than half the budget.
+
+The clean-clone run at c964d25, whose only change to the benches was the flow's four threads (see
+"Flow ran on one thread in CI"), printed ``CI time: 1166 s wall, 6299 s CPU (user plus system), 105
+core-minutes``. ``python3 doc/cost.py build`` on that run, against the run at 1b51a31:
+
+===========================  ============  ===============
+bench, decks and flow steps  core-minutes  run at 1b51a31
+===========================  ============  ===============
+linearity                    46.2          111.2
+flow steps                   15.1          22.2
+search                       14.4          31.7
+cells                        5.5           12.8
+cells (faults)               5.3           9.1
+repair                       4.1           11.1
+convert                      3.0           6.5
+rest of the main sign-off    6.0           10.0
+===========================  ============  ===============
+
+Each sweep deck took 136 s of CPU against 339 s, the search transient 110 s against 235 s and the
+cells deck of the linearity runs 34 s against 75 s, for the same figures. The machine, not the
+benches, made the difference, so the budget holds on a host as fast as this run's and not on one as
+slow as the run at 1b51a31. The array's sign-off took 3.9 core-minutes and the tests 0.7.
