@@ -19,7 +19,11 @@ deck as the bench wrote it:
 The held sources carried under 1 fA at every code of tt, so holding the buses changes nothing there.
 At ss_cold, though, 30 of the first 64 points exceeded itl2 and fell back to gmin stepping. They
 still did with itl2 = 1000, gmin = 1e-10, and rshunt = 1e12 or 1e11, so no floating node is to
-blame; with out held by a source as well, 9 of 64 still did. A bench whose DC points fall back to
+blame; with out held by a source as well, 9 of 64 still did. Stepping each of the first 63 steps as
+its own two-point `dc` from a fresh operating point, 29 of them ran past itl2 and restarted from a
+new operating point (about 790 more iterations each). With the comparator or the sense path cut out
+of a copy of the netlist, 27 and 29 still did, and with vbn, vcn, vbq, vcp and vbc held as well, 22
+took over 1,100 iterations; abstol of 1e-11 or 1e-10 and vntol of 1e-5 changed no count. A bench whose DC points fall back to
 gmin stepping at one corner, and may land on a false solution, cannot stand in for the transient.
 
 Commands: `ngspice -b` with `rusage all` on each `calibrated.sp` rewritten as above, and
