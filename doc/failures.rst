@@ -243,7 +243,9 @@ iterations and 60 s of CPU against 68,426 and 117 s for the bench's transient. N
 reltol left two codes 74 pA off; at reltol 1e-4 every code of the transient was within 4.4 pA of the
 DC points, for the same iterations. At ss_cold sample 1, though, 30 of the first 64 codes ran past
 itl2 and fell back to gmin stepping, and still did with itl2 = 1000, gmin = 1e-10 or rshunt = 1e12,
-so no floating node is to blame. With bypass, ff_hot sample 4 and ss_cold sample 1 each landed on a
+so no floating node is to blame. Taking the comparator or the sense path out of a copy of the
+netlist, or holding the bias lines as well, still left about half of the first 63 steps restarting
+from a fresh operating point. With bypass, ff_hot sample 4 and ss_cold sample 1 each landed on a
 false solution at some codes. The sweep stays a transient.
 
 Sense path lost a small comparison after a large one
