@@ -674,3 +674,6 @@ Each sweep deck took 136 s of CPU against 339 s, the search transient 110 s agai
 cells deck of the linearity runs 34 s against 75 s, for the same figures. The machine, not the
 benches, made the difference, so the budget holds on a host as fast as this run's and not on one as
 slow as the run at 1b51a31. The array's sign-off took 3.9 core-minutes and the tests 0.7.
+
+A second clean-clone run of the same code, at 6ac47bf, printed ``CI time: 1208 s wall, 6461 s CPU
+(user plus system), 108 core-minutes``, with each sweep deck at 138 s of CPU.

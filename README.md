@@ -275,33 +275,34 @@ The controller runs inside ngspice through d_cosim, built by Verilator. We use V
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, beside
-`../shared` so that signoff compared the lock, ran at commit c964d25, before the README took its
-figures; the commits after it change only documents and records. It ended with SIGNOFF PASS for both
-`signoff/scitrim.toml` (24 of 24 rows, 4 of 4 planted faults, the lock) and
-`signoff/scitrim_array.toml`, and 442 tests passed. It printed `CI time: 1166 s wall, 6299 s CPU
-(user plus system), 105 core-minutes`. Every figure of the results table came out the same, to the
-digits shown, as in the run before it at 1b51a31, which printed 2963 s and 222 core-minutes.
+`../shared` so that signoff compared the lock, ran at commit 6ac47bf; the commits after it change
+only documents and records. It ended with SIGNOFF PASS for both `signoff/scitrim.toml` (24 of 24
+rows, 4 of 4 planted faults, the lock) and `signoff/scitrim_array.toml`, and 442 tests passed. It
+printed `CI time: 1208 s wall, 6461 s CPU (user plus system), 108 core-minutes`. The run before it,
+at c964d25 with the same code, printed 1166 s and 105 core-minutes, and the one before that, at
+1b51a31 with the flow on one thread, 2963 s and 222. Every figure of the results table came out the
+same, to the digits shown, in all three.
 
-That run is within the budget of 150 core-minutes, which a 2-core machine needs to finish within a
-landing's 120 minutes, and took under 20 minutes of wall time on 8 cores. The benches did the same
-work as at 1b51a31, apart from the flow's threads: each sweep deck took 136 s of CPU against 339 s
-then, and every other transistor deck 40% to 50% of its CPU then, so most of the fall is the
-machine. CPU time on this kind of machine follows the host, and a run as slow as the one at 1b51a31
-would again take about 220 core-minutes for the same work. `python3 doc/cost.py build` tabulates a
-run's CPU from its own logs, and `doc/failures.rst` ("CI cost" and "CI cost with the spare cell")
-has the tables. In the last run the fifteen 1024-code sweeps that the linearity rows ask for took 34
-core-minutes and their operating points 12, the six search transients 11, the controller's flow 15,
-the cells bench and its planted fault 11, and the repair bench 4. Each code of the sweep costs about
-17 time points, most of them the time step regrowing after the ramp; a DC sweep with the buses held
-took half the Newton iterations at tt but fell back to gmin stepping at ss_cold. Six recorded
-attempts (`runs/attempts/`, ci_core_minutes) cut what they could without easing a check, and
-`signoff/pending` keeps `ci_core_minutes` with both runs' figures.
+The last two runs are within the budget of 150 core-minutes, which a 2-core machine needs to finish
+within a landing's 120 minutes, and took under 20 minutes of wall time on 8 cores. The benches did
+the same work as at 1b51a31, apart from the flow's threads: each sweep deck took 136 and 138 s of
+CPU against 339 s then, and every other transistor deck 40% to 50% of its CPU then, so most of the
+fall is the machine. CPU time on this kind of machine follows the host, and a run as slow as the one
+at 1b51a31 would again take about 220 core-minutes for the same work. `python3 doc/cost.py build`
+tabulates a run's CPU from its own logs, and `doc/failures.rst` ("CI cost" and "CI cost with the
+spare cell") has the tables. In the run at c964d25 the fifteen 1024-code sweeps that the linearity
+rows ask for took 34 core-minutes and their operating points 12, the six search transients 11, the
+controller's flow 15, the cells bench and its planted fault 11, and the repair bench 4. Each code of
+the sweep costs about 17 time points, most of them the time step regrowing after the ramp; a DC
+sweep with the buses held took half the Newton iterations at tt but fell back to gmin stepping at
+ss_cold. Six recorded attempts (`runs/attempts/`, ci_core_minutes) cut what they could without
+easing a check, and `signoff/pending` keeps `ci_core_minutes` with these runs' figures.
 
 Until c964d25 the controller's flow set the wall time. signoff sets `OMP_NUM_THREADS=1` for its
 benches, which the flow's `nproc` followed, so the flow routed on one thread, started after the
 linearity and search runs and ended CI alone. It now takes four threads on any machine, which gives
-the same routed DEF byte for byte (`doc/controller.rst`, "Flow"); in the last run it began 528 s
-into the main sign-off and ended at 913 s, and the planted faults then took 204 s.
+the same routed DEF byte for byte (`doc/controller.rst`, "Flow"); in the run at c964d25 it began
+528 s into the main sign-off and ended at 913 s, and the planted faults then took 204 s.
 
 `make` ran on a clean clone of 1b51a31 with an empty HOME in 30 minutes on 8 cores, 29 of them for
 the benches, which it runs side by side, and 100 minutes of CPU; every row it printed at tt was met.
