@@ -284,7 +284,7 @@ at c964d25 with the same code, printed 1166 s and 105 core-minutes, and the one 
 same, to the digits shown, in all three.
 
 The last two runs are within the budget of 150 core-minutes, which a 2-core machine needs to finish
-within a landing's 120 minutes, and took under 20 minutes of wall time on 8 cores. The benches did
+within a landing's 120 minutes, and took about 20 minutes of wall time on 8 cores. The benches did
 the same work as at 1b51a31, apart from the flow's threads: each sweep deck took 136 and 138 s of
 CPU against 339 s then, and every other transistor deck 40% to 50% of its CPU then, so most of the
 fall is the machine. CPU time on this kind of machine follows the host, and a run as slow as the one
