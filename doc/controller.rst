@@ -267,9 +267,10 @@ The controller before the spare cell was routed by ``NUM_CORES=1 /usr/bin/time -
 signoff/scitrim.toml flow --corner tt``, and the controller with the spare cell and the repair by
 ``NUM_CORES=2 signoff sim signoff/scitrim.toml flow --corner tt``, each on this machine while other
 runs loaded it. The CPU time with the repair is the sum of the flow's own step logs. The last column is the flow
-bench of the clean-clone CI run named in the README, at 30% utilisation and a placement density of
-0.4, on four threads. Its CPU time was 15.1 core-minutes there, and 39.2, 24.1 and 22.2 in the three
-runs before it on one thread (the first of them shared the machine), all with the same layout:
+bench of the clean-clone CI run at c964d25, at 30% utilisation and a placement density of 0.4, on
+four threads. Its CPU time was 15.1 core-minutes there and 15.9 in the run named in the README, and
+39.2, 24.1 and 22.2 in the three runs before them on one thread (the first of them shared the
+machine), all with the same layout:
 
 =============================================== ================ =========================== =========================== ===========================
 Figure                                          Aim              Before the spare            With the spare, 40%, 0.5    With the spare, 30%, 0.4
