@@ -38,6 +38,7 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 
 # Route on four threads whatever the machine, unless the caller sets another count. signoff sets
 # OMP_NUM_THREADS=1 for its benches and nproc follows it, so the flow ran on one thread and ended
-# CI alone; the routed DEF came out byte for byte the same on one, two and four threads.
+# CI alone. This controller's routed DEF came out byte for byte the same on one, two and four
+# threads; a fixed count keeps it the same on any machine even where that does not hold.
 export NUM_CORES ?= 4
 export OR_SEED = 1

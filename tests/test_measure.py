@@ -223,10 +223,6 @@ def test_swept_points_come_back_in_code_order(tmp_path):
                                                           for code in range(sweep.CODES)))
     with pytest.raises(SystemExit, match="no time point at the end of held step 1"):
         sweep.swept_points(tmp_path / "plain.txt")
-    # a file whose first row is already a step's end is refused
-    (tmp_path / "late.txt").write_text(f"{spicedeck.HOLD:.12g} 0 1\n")
-    with pytest.raises(SystemExit, match="held step 0 has no time point after its ramp"):
-        spicedeck.held_points(tmp_path / "late.txt", 1)
 
 
 def held_file(tmp_path, ends, last_move=0.0):
@@ -256,6 +252,12 @@ def test_held_points_refuse_a_step_that_still_moves(tmp_path):
 def test_held_points_refuse_a_missing_step(tmp_path):
     with pytest.raises(SystemExit, match="no time point"):
         spicedeck.held_points(held_file(tmp_path, [1e-6, 2e-6]), 3)
+
+
+def test_held_points_refuse_a_file_whose_first_row_is_a_step_end(tmp_path):
+    (tmp_path / "late.txt").write_text(f"{spicedeck.HOLD:.12g} 0 1\n")
+    with pytest.raises(SystemExit, match="held step 0 has no time point after its ramp"):
+        spicedeck.held_points(tmp_path / "late.txt", 1)
 
 
 def test_held_points_refuse_a_run_past_the_last_step(tmp_path):
