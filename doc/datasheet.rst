@@ -72,47 +72,53 @@ negative). In every transistor bench the array is its
 layout's extraction and the bias, sense path and comparator are schematics with junction areas. A
 blank means the row is taken at fewer corners.
 
-==================================== ======= ======= ====== ======== ==== =============================================
-Parameter                            Min     Typ     Max    Limit    Unit Source
-==================================== ======= ======= ====== ======== ==== =============================================
-LSB                                  40.2    40.2    40.4            nA   convert, code 1023 against code 0
-Full-scale output current            41.7    41.8    42              uA   convert, code 1023, C-DAC correction included
-Calibrated INL                       0.328   0.384   0.384  0.75     LSB  linearity, transistor sweep
-Calibrated DNL                       0.284   0.284   0.357  0.5      LSB  linearity, transistor sweep
-Raw INL (model)                      0.652   0.677   0.695           LSB  model on linearity's cell currents
-Calibrated INL 20 C from calibration 0.304   0.367   0.367  0.75     LSB  model on linearity's cell currents
-Calibrated DNL 20 C from calibration 0.283   0.283   0.349  0.5      LSB  model on linearity's cell currents
-Unit current from 40 nA at 1 uA      0.965   0.98    1.03   2        %    linearity
-Model against transistors, INL       0.0032  0.00895 0.0105 0.15     LSB  linearity
-Search word error                    1       1       1      1        code search, transistors against the model
-Search word error, L bit 2           1       1       1      1        code search, transistors against the model
-Full-scale shift, 0.6 to 1.2 V       0.0694          0.0694 1        LSB  compliance
-Settling, zero to full scale         0.496   0.825   0.992  5        us   convert, to 0.5 LSB
-Code error of visited codes          0.0669  0.0697  0.107  0.75     LSB  convert, whole circuit with the RTL
-Supply plus output current           62.8    62.8    62.8   120      uA   convert plus its own synthesis, full scale
-Controller current                   10.6    10.6    10.6            uA   OpenSTA on the routed controller, 1 MHz
-Bias start-up                        21.9    22.2    23.6   32       us   startup, to 0.5%
-Model yield                          99.93   99.96   99.97  99.9 min %    model, 10,000 samples a run
-Model INL, 99.9th percentile         0.598   0.617   0.619           LSB  model, 10,000 samples a run
-Model DNL, 99.9th percentile         0.471   0.474   0.487           LSB  model, 10,000 samples a run
-C-DAC margin at 4 sigma              48.3    49.2    50.1   0 min    unit model on the cells bench's spreads
-Comparator noise at a decision       0.24    0.24    0.253  0.5      nA   estimate from .noise, cells bench
-Comparator offset sigma              9.8     10.1    10.5            mV   cells bench, 16 comparators, schematic
-Unit device sigma                    1.45    1.61    1.72            %    cells bench, schematic cells
-Unary cell sigma                     0.205   0.228   0.244           %    cells bench, schematic cells
-Unary to binary ratio                -0.956  -0.94   -0.915          %    cells bench, schematic cells
-Calibration time                             860                     us   RTL, 860 cycles at 1 MHz
-Controller setup slack, slow corner                  296    0 min    ns   routed controller, OpenSTA, 5% derate
-Controller hold slack, fast corner                   0.118  0 min    ns   routed controller, OpenSTA, 5% derate
-Repaired DAC, calibrated INL         0.299   0.382   0.382  0.75     LSB  repair, model on a defective copy's currents
-Repaired DAC, calibrated DNL         0.304   0.304   0.34   0.5      LSB  repair, model on a defective copy's currents
-Repair misses, a count               0       0       0      0             repair, defects not taken out plus cells taken wrongly
-==================================== ======= ======= ====== ======== ==== =============================================
+============================================= ======= ======= ====== ======== ==== =============================================
+Parameter                                     Min     Typ     Max    Limit    Unit Source
+============================================= ======= ======= ====== ======== ==== =============================================
+LSB                                           40.2    40.2    40.4            nA   convert, code 1023 against code 0
+Full-scale output current                     41.7    41.8    42              uA   convert, code 1023, C-DAC correction included
+Calibrated INL                                0.328   0.384   0.384  0.75     LSB  linearity, transistor sweep
+Calibrated DNL                                0.284   0.284   0.357  0.5      LSB  linearity, transistor sweep
+Raw INL (model)                               0.652   0.677   0.695           LSB  model on linearity's cell currents
+Calibrated INL 20 C from calibration          0.304   0.367   0.367  0.75     LSB  model on linearity's cell currents
+Calibrated DNL 20 C from calibration          0.283   0.283   0.349  0.5      LSB  model on linearity's cell currents
+Unit current from 40 nA at 1 uA               0.965   0.98    1.03   2        %    linearity
+Model against transistors, INL                0.0032  0.00895 0.0105 0.15     LSB  linearity
+Search word error                             1       1       1      1        code search, transistors against the model
+Search word error, L bit 2                    1       1       1      1        code search, transistors against the model
+Full-scale shift, 0.6 to 1.2 V                0.0694          0.0694 1        LSB  compliance
+Settling, zero to full scale                  0.496   0.825   0.992  5        us   convert, to 0.5 LSB, stand-in diode from vdd
+Code error of visited codes                   0.0669  0.0697  0.107  0.75     LSB  convert, whole circuit with the RTL
+Supply plus output current                    62.8    62.8    62.8   120      uA   convert plus its own synthesis, full scale
+Controller current                            10.6    10.6    10.6            uA   OpenSTA on the routed controller, 1 MHz
+Bias start-up                                 21.9    22.2    23.6   32       us   startup, to 0.5%
+Model yield                                   99.93   99.96   99.97  99.9 min %    model, 10,000 samples a run
+Model INL, 99.9th percentile                  0.598   0.617   0.619           LSB  model, 10,000 samples a run
+Model DNL, 99.9th percentile                  0.471   0.474   0.487           LSB  model, 10,000 samples a run
+C-DAC margin at 4 sigma                       48.3    49.2    50.1   0 min    unit model on the cells bench's spreads
+Comparator noise, preamp and equalise switch  0.24    0.24    0.253  0.5      nA   estimate from .noise, cells bench
+Comparator offset sigma                       9.8     10.1    10.5            mV   cells bench, 16 comparators, schematic
+Unit device sigma                             1.45    1.61    1.72            %    cells bench, schematic cells
+Unary cell sigma                              0.205   0.228   0.244           %    cells bench, schematic cells
+Unary to binary ratio                         -0.956  -0.94   -0.915          %    cells bench, schematic cells
+Calibration time                                      860                     us   RTL, 860 cycles at 1 MHz
+Controller setup slack, slow corner                           296    0 min    ns   routed controller, OpenSTA, 5% derate
+Controller hold slack, fast corner                            0.118  0 min    ns   routed controller, OpenSTA, 5% derate
+Repaired DAC, calibrated INL                  0.299   0.382   0.382  0.75     LSB  repair, model on a defective copy's currents
+Repaired DAC, calibrated DNL                  0.304   0.304   0.34   0.5      LSB  repair, model on a defective copy's currents
+Repair misses, a count                        0       0       0      0             repair, defects not taken out plus cells taken wrongly
+============================================= ======= ======= ====== ======== ==== =============================================
 
 The calibration time and the serial timing come from the RTL (``doc/controller.rst``). The
 comparator's noise is an estimate: ngspice has no periodic noise analysis, so the cells bench takes
 the preamp's input noise from ``.noise`` at its operating point, adds the equalise switch's kT/C, and
-turns it into a current through the ``hz`` capacitance and the 0.5 us integration.
+turns it into a current through the ``hz`` capacitance and the 0.5 us integration. This estimate, and
+with it the words, yield and percentiles of the model's samples, leaves out the current noise of the
+cells, the sense mirror and the standing sinks, which ``hz`` integrates with the signal and which is
+larger than the comparator's own.
+
+The settling figures hold with ``out`` where the convert bench's stand-in diode, run from ``vdd``,
+puts it; with ``out`` low in its range at a high supply the step settles several times more slowly.
 
 Calibration
 -----------
@@ -235,7 +241,9 @@ Electrical characteristics.
 
    Calibrated INL and DNL of the model over 10,000 fixed-seed samples at each corner, on the cell
    spread, comparator offset, noise estimate and hz capacitance of the cells bench's sample 1. The
-   dashed lines are the limits of the specification.
+   noise is the preamp's and the equalise switch's alone, without the current noise that hz
+   integrates from the cells, the mirror and the sinks. The dashed lines are the limits of the
+   specification.
 
 .. figure:: layout.png
 

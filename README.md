@@ -71,14 +71,18 @@ model on each run's cell currents, was up to 0.69 LSB, and the raw DNL up to 0.8
 at the corner's temperature and the cells 20 C toward the middle of the range (47 C at tt, 20 C at
 ss_cold, 50 C at ff_hot). The unit current is scaled to the 1 uA that its row names from the current
 that the bench's source drives into `iref` (1.010 to 1.015 uA). The stretch goal of 0.4 LSB is met
-in all 15 samples (0.384 LSB at worst, at tt); it gates nothing. No healthy sample of the linearity or
-cells benches replaced a cell or raised the fail bit.
+in all 15 samples with the noiseless words that the model gives the linearity bench (0.384 LSB at
+worst, at tt). With the words of the full calibration on transistors it was missed at ss_cold:
+0.402 LSB in sample 2, from the model on that sample's cell currents (`runs/calibrate/`). It gates
+nothing. No healthy sample of the linearity or cells benches replaced a cell or raised the fail bit.
 
 The cells bench measures, in one deck a sample, 64 unary cells, 128 unit cells and 128 C-DAC units
 cut to their source, cascode and out switch, and 16 comparators, each instance with its own
 mismatch draw. The model then calibrates 10,000 fixed-seed samples drawn with that corner's spreads,
 comparator offset and noise estimate, and gives model_yield, the 99.9th percentiles of INL and DNL,
-and the C-DAC range that the corrections need at 4 sigma. The model's samples include the spare with
+and the C-DAC range that the corrections need at 4 sigma. That noise is the preamp's and the
+equalise switch's alone; it leaves out the larger current noise of the cells, the mirror and the
+sinks, which `hz` integrates with the signal. The model's samples include the spare with
 its own mismatch draw, and a sample that raises the fail bit counts as lost. The yield is at least
 99.93% at every corner, the 99.9th percentiles are at most 0.62 LSB of INL and 0.49 LSB of DNL, and at
 least 48.3 C-DAC units are left on either side at 4 sigma. The DNL percentile sits close to its 0.5 LSB limit, so the yield has
