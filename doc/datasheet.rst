@@ -229,9 +229,9 @@ Electrical characteristics.
 
 .. figure:: step_tt.png
 
-   Zero to full-scale step at tt into the LED driver's PMOS diode mirror, extracted array, with the
-   controller's correction path in d_cosim. The spike of a few nanoseconds at the code change is the
-   charge of the switches' gates.
+   Zero to full-scale step at tt into the stand-in for the LED driver's PMOS diode mirror, extracted
+   array, with the controller's correction path in d_cosim. The spike of a few nanoseconds at the code
+   change is the charge of the switches' gates.
 
 .. figure:: compliance.png
 

@@ -279,9 +279,9 @@ The controller runs inside ngspice through d_cosim, built by Verilator. We use V
 Icarus because ngspice's Icarus bridge stalled on our benches (see `doc/failures.rst`).
 
 The last CI run, `.ci/run` on a clean clone with an empty HOME on an 8-core machine, beside
-`../shared` so that signoff compared the lock, ran at commit 5bd1865; the commit after it changes
-only this paragraph and the next. It ended with SIGNOFF PASS for both `signoff/scitrim.toml` (24 of 24 rows, 4 of
-4 planted faults, the lock) and `signoff/scitrim_array.toml`, and 443 tests passed. It printed
+`../shared` so that signoff compared the lock, ran at commit 5bd1865; the commits after it change
+only documents. It ended with SIGNOFF PASS for both `signoff/scitrim.toml` (24 of 24 rows, 4 of 4
+planted faults, the lock) and `signoff/scitrim_array.toml`, and 443 tests passed. It printed
 `CI time: 1126 s wall, 6063 s CPU (user plus system), 101 core-minutes`. The runs at 6ac47bf and
 c964d25, with the same circuits, benches and model, printed 1208 s and 108 core-minutes and 1166 s
 and 105, and the one at 1b51a31 with the flow on one thread 2963 s and 222. Every figure of the
@@ -291,8 +291,8 @@ The last three runs are within the budget of 150 core-minutes, which a 2-core ma
 within a landing's 120 minutes, and took about 20 minutes of wall time on 8 cores. The benches did
 the same work as at 1b51a31, apart from the flow's threads: at c964d25 and 6ac47bf each sweep deck
 took 136 and 138 s of CPU against 339 s then, and every other transistor deck 40% to 50% of its CPU
-then, so most of the fall is the machine. CPU time on this kind of machine follows the host, and a run as slow as the one
-at 1b51a31 would again take about 220 core-minutes for the same work. `python3 doc/cost.py build`
+then, so most of the fall is the machine. CPU time on this kind of machine follows the host, and a
+run as slow as the one at 1b51a31 would again take about 220 core-minutes for the same work. `python3 doc/cost.py build`
 tabulates a run's CPU from its own logs, and `doc/failures.rst` ("CI cost" and "CI cost with the
 spare cell") has the tables. In the run at c964d25 the fifteen 1024-code sweeps that the linearity
 rows ask for took 34 core-minutes and their operating points 12, the six search transients 11, the
